@@ -1,0 +1,38 @@
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
+TRENZA = $(PYTHON) -m trenza.cli
+SIGNOFF ?= signoff
+
+T16 = templates/t16.toml
+T16_CELLS = trz16_inv_4 trz16_tap_1
+SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
+
+.PHONY: all layouts views unit test clean
+
+all: layouts
+
+# LAYOUTS
+layouts: $(T16_CELLS:%=build/gds/%.gds) build/lef/trz16.lef
+
+out/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES)
+	$(TRENZA) draw $* --template $(T16) -o out/t16
+
+build/gds/%.gds: out/t16/%.mag $(T16) $(SOURCES)
+	$(TRENZA) gds $< --template $(T16) -o $@ --log build/log/$*.gds.log
+
+build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=out/t16/%.mag) $(T16) $(SOURCES)
+	$(TRENZA) views out/t16 --lef --template $(T16) --lef-dir build/lef
+
+# COMMITTED VIEWS
+views: build/lef/trz16.lef
+	cp build/lef/trz16.lef build/lef/trz16_site.lef lef/
+
+# TESTS AND SIGN-OFF
+unit:
+	$(PYTHON) -m pytest -q
+
+test: unit
+	$(MAKE) all
+	$(SIGNOFF) run signoff/trz16.toml
+
+clean:
+	rm -rf out build/gds build/lef build/log build/signoff

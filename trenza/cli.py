@@ -1,0 +1,81 @@
+import argparse
+import sys
+from pathlib import Path
+
+from trenza.draw import DrawError, draw
+from trenza.finish import FinishError, finish
+from trenza.mag import MagError, write_mag
+from trenza.magic import MagicError
+from trenza.placement import PlacementError, load_placement
+from trenza.template import Template, TemplateError
+from trenza.topology import TopologyError, read_cdl
+from trenza.views.lef import LefError, write_lef
+
+ERRORS = (DrawError, FinishError, MagError, MagicError, PlacementError, TemplateError, TopologyError, LefError)
+
+
+def command_draw(arguments):
+    template = Template.load(arguments.template)
+    cell = arguments.cell
+    schematic = arguments.schematic or Path("cells") / f"{cell}.cdl"
+    placement = arguments.placement or Path("plans") / f"{cell}.toml"
+    layout = draw(read_cdl(schematic, cell), load_placement(placement), template)
+    path = write_mag(layout, Path(arguments.output) / f"{cell}.mag")
+    print(f"wrote {path}")
+
+
+def command_gds(arguments):
+    template = Template.load(arguments.template)
+    path = finish(arguments.mag, arguments.output, template, arguments.log)
+    print(f"wrote {path}")
+
+
+def command_views(arguments):
+    if not arguments.lef:
+        raise LefError("choose a view to write (--lef)")
+    template = Template.load(arguments.template)
+    names = write_lef(arguments.folder, template, Path(arguments.lef_dir) / f"{template.prefix.rstrip('_')}.lef",
+                      Path(arguments.lef_dir) / f"{template.site_name}_site.lef")
+    print(f"wrote LEF of {len(names)} cells to {arguments.lef_dir}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="trenza")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    draw_command = commands.add_parser("draw", help="draw a cell from its schematic and placement plan")
+    draw_command.add_argument("cell")
+    draw_command.add_argument("--template", required=True)
+    draw_command.add_argument("--schematic")
+    draw_command.add_argument("--placement")
+    draw_command.add_argument("-o", "--output", required=True)
+    draw_command.set_defaults(run=command_draw)
+
+    gds_command = commands.add_parser("gds", help="write the layout of record: Magic's GDS plus implant bands")
+    gds_command.add_argument("mag")
+    gds_command.add_argument("--template", required=True)
+    gds_command.add_argument("-o", "--output", required=True)
+    gds_command.add_argument("--log")
+    gds_command.set_defaults(run=command_gds)
+
+    views_command = commands.add_parser("views", help="write views of every cell in a folder")
+    views_command.add_argument("folder")
+    views_command.add_argument("--template", default="t16")
+    views_command.add_argument("--lef", action="store_true")
+    views_command.add_argument("--lef-dir", default="lef")
+    views_command.set_defaults(run=command_views)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except ERRORS as error:
+        print(f"trenza: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

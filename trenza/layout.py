@@ -1,0 +1,56 @@
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from trenza.geometry import Rect, bounding
+
+
+@dataclass(frozen=True)
+class Port:
+    index: int
+    use: str = "signal"            # signal, power, ground
+    direction: str = "input"       # input, output, bidirectional
+    abutment: bool = False
+
+
+@dataclass(frozen=True)
+class Label:
+    layer: str
+    rect: Rect
+    text: str
+    port: Port | None = None
+
+
+@dataclass
+class Layout:
+    name: str
+    tech: str = "sky130A"
+    shapes: dict = field(default_factory=lambda: defaultdict(list))
+    labels: list = field(default_factory=list)
+    properties: dict = field(default_factory=dict)
+
+    def add(self, layer, rect):
+        if rect.width <= 0 or rect.height <= 0:
+            raise ValueError(f"{self.name}: empty {layer} rectangle {rect}")
+        self.shapes[layer].append(rect)
+        return rect
+
+    def label(self, layer, rect, text, port=None):
+        self.labels.append(Label(layer, rect, text, port))
+
+    @property
+    def bbox(self):
+        value = self.properties.get("FIXED_BBOX")
+        if value:
+            return Rect(*(int(number) for number in value.split()))
+        return bounding(rect for rects in self.shapes.values() for rect in rects)
+
+    def ports(self):
+        found = {}
+        for label in self.labels:
+            if label.port is not None:
+                found.setdefault(label.text, label)
+        return sorted(found.values(), key=lambda label: label.port.index)
+
+    def pin_labels(self, text):
+        return [label for label in self.labels if label.text == text and label.port is not None]
+
