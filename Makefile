@@ -1,3 +1,4 @@
+SHELL = bash
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 TRENZA = $(PYTHON) -m trenza.cli
 SIGNOFF ?= signoff
@@ -27,12 +28,18 @@ views: build/lef/trz16.lef
 	cp build/lef/trz16.lef build/lef/trz16_site.lef lef/
 
 # TESTS AND SIGN-OFF
+# Each step of the test job appends its name and wall time to build/steps.tsv for .ci/run.
+STEPS = build/steps.tsv
+step = start=$$(date +%s); $(2); status=$$?; printf '%s\t%s\n' "$(1)" $$(( $$(date +%s) - start )) >> $(STEPS); exit $$status
+
 unit:
 	$(PYTHON) -m pytest -q
 
-test: unit
-	$(MAKE) all
-	$(SIGNOFF) run signoff/trz16.toml
+test:
+	@mkdir -p build && rm -f $(STEPS)
+	@$(call step,unit tests,$(PYTHON) -m pytest -q)
+	@$(call step,layouts and LEF,$(MAKE) all)
+	@$(call step,signoff run trz16,$(SIGNOFF) run signoff/trz16.toml)
 
 clean:
 	rm -rf out build/gds build/lef build/log build/signoff

@@ -177,7 +177,7 @@ def read_mag(path):
     if not saw_tech:
         raise MagError(f"{path}: no 'tech' line, expected tech sky130A")
     if section != "end":
-        raise MagError(f"{path}: ends without '<< end >>'")
+        raise MagError(f"{path}:{len(lines)}: file ends without '<< end >>'")
     return layout
 
 

@@ -116,6 +116,8 @@ def load_placement(path):
 
     # PINS
     for where, entry in entries("pin", {"name", "at"}):
+        if not isinstance(entry["at"], list) or len(entry["at"]) != 2:
+            raise PlacementError(f"{where}: at = {entry['at']!r}, expected [column, row]")
         column, row = entry["at"]
         placement.pins.append(Pin(entry["name"], _column(column, where, even=False), _count(row, where, "row", zero=True)))
 

@@ -142,7 +142,7 @@ def _convert(raw, schema, path, prefix):
         raise TemplateError(f"{path}: unknown key {prefix}{unknown[0]} (expected one of {', '.join(sorted(schema))})")
     missing = sorted(set(schema) - set(raw))
     if missing:
-        raise TemplateError(f"{path}: missing key {prefix}{missing[0]}")
+        raise TemplateError(f"{path}: missing key {prefix}{missing[0]} (expected {_describe(schema[missing[0]])})")
     table = {}
     for key, kind in schema.items():
         value = raw[key]
@@ -170,6 +170,13 @@ def _convert(raw, schema, path, prefix):
                 raise TemplateError(f"{path}: {where}: expected a list of [bottom, top] pairs")
             table[key] = [_span(item, path, where) for item in value]
     return table
+
+
+def _describe(kind):
+    if isinstance(kind, dict):
+        return "a table with " + ", ".join(sorted(kind))
+    return {str: "a name", int: "a count", "um": "a length in um", "um list": "a list of lengths in um",
+            "span": "[bottom, top] in um", "spans": "a list of [bottom, top] pairs in um"}[kind]
 
 
 def _length(value, path, where):

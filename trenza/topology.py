@@ -112,7 +112,8 @@ def _flatten(path, circuits, name, mapping, prefix, topology, depth):
     for number, words in circuit["lines"]:
         where = f"{path}:{number}"
         instance = words[0]
-        positional = [word for word in words[1:] if "=" not in word]
+        # CDL may put a slash before the subcircuit name
+        positional = [word for word in words[1:] if "=" not in word and word != "/"]
         parameters = {}
         for word in words[1:]:
             if "=" in word:

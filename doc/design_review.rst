@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the brief and the plan. Each row is a fault that they showed with a failing case, and the plan was changed for it. A second review of the plan added rows 11 and 12. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``retarget trz_dcvs_ao221_1.mag --fold 2`` gives each reversed copy of a series chain its own internal nodes, so the cell is two parallel stacks. netgen merges parallel devices only, so it fails LVS against the drive-2 CDL.
+     - serious
+     - Every copy of an internal node of a series stack is contacted and strapped in li1 to its twins.
+     - Not covered yet: LVS of trz16_dcvs_ao221_2 made both ways against one CDL (brief:tool:retarget, brief:cell:trz16_dcvs_ao221_2).
+   * - 2
+     - trz16_tap_1 under the logic cells' implant bands: NSDM over its substrate tap and PSDM over its well tap break n/psdm.8.
+     - serious
+     - templates/t16.toml holds an implant map for each cell class. The tap class has PSDM over the substrate tap and NSDM over the well tap, and both classes meet the cell sides at the same heights.
+     - ``signoff run signoff/trz16.toml``: drc of trz16_tap_1 and abutment of trz16_tap_1 with trz16_inv_4 in every flip. tests/test_finish.py checks the bands of each class in the finished GDS.
+   * - 3
+     - ao221's complementary path (three 0.42 um nfets in series) against a 0.42 um load pfet at ss holds Q at 1.01 V and escapes only after 2.8 ns, and the planned bench could not see it.
+     - serious
+     - Series paths of three start at 0.65 um. The margin bench also judges the contention level and the flip time of the weakest path, at both skews and with mismatch.
+     - Not covered yet: spec rows pulldown_contention, pulldown_flip_time, pulldown_skew_contention and pulldown_mismatch (brief:bench:margin).
+   * - 4
+     - The resizer of the flow may swap pins whose exchange leaves the Liberty function unchanged (A1_N with B1_N of oa22), change drives, remove buf_8 or add port buffers, and routed LVS compares against the changed netlist.
+     - serious
+     - Every instance dont_touch, SKIP_PIN_SWAP=1, DONT_BUFFER_PORTS=1, no buffer removal, and Verilog models that drive x while a pair is equal.
+     - Not covered yet: make check-block and the Icarus run of the routed netlist (brief:test:check_block, brief:block:slice4).
+   * - 5
+     - One ngspice process per arc loads the models 212 times and runs 20,776 transients, far over the CI budget.
+     - serious
+     - One process per cell and corner, one transient per pair and edge, the slowest side state found at one grid point.
+     - Not covered yet: characterisation times in doc/ci_times.md (brief:tool:views_lib).
+   * - 6
+     - signoff/trz.toml is of kind cells, so its liberty, logic and arcs checks and its routed block need Liberty for the source cells.
+     - serious
+     - lib/trz__tt_025C_1v80.lib and lib/trz__ss_100C_1v60.lib are views of the source library, characterised the same way.
+     - Not covered yet: ``signoff run signoff/trz.toml`` (brief:config:trz).
+   * - 7
+     - A patched retargeter with no fault build keeps the clean build, and with ``make`` as the build the merged-diffusion cell crashes extraction before LVS is judged.
+     - moderate
+     - ``make layouts`` remakes only the layouts, their GDS and the LEF, and is the build of every layout fault. The pin check reads build/.
+     - Not covered yet: the faults check (brief:fault:pin_off_grid, brief:fault:merged_diffusion, brief:fault:ao221_pin_swap).
+   * - 8
+     - ngspice 45 here is built with OpenMP, so one unpinned run uses more than one core.
+     - moderate
+     - ``set num_threads=1`` in every deck and in ``[spice] init`` of both configurations.
+     - signoff/trz16.toml sets it. Our own decks are not written yet.
+   * - 9
+     - The compressor macros with no tap fail Magic's latch-up rules (a tap within 15 um of every diffusion).
+     - moderate
+     - Each macro holds a trz16_tap_1.
+     - Not covered yet: drc of both macros (brief:macro:trz16_cmp42_opt, brief:macro:trz16_cmp42_orig).
+   * - 10
+     - ``trenza check`` on a cell outside the library reads or overwrites the library's extracted netlist.
+     - moderate
+     - ``trenza check`` extracts in a scratch folder with its own configuration, and refuses a netlist of another layout.
+     - Not covered yet: brief:tool:check.
+   * - 11
+     - ``trenza views out/alt --lib`` after ``retarget ... --fold 1 --drive 2 -o out/alt`` characterises build/extracted/CELL.spice, which the library build extracted from the ``--fold 2`` layout, so the Liberty belongs to another layout of the same name.
+     - moderate
+     - ``trenza views`` extracts the layouts of its folder through the same scratch configuration as ``trenza check``, and refuses to characterise a netlist whose layout is not the one in the folder.
+     - Not covered yet: brief:tool:views_scratch.
+   * - 12
+     - The mirror test compares only pins. A retargeter error that puts the right-hand load pfet and output inverter two columns from their mirrored places passes LVS, DRC and rails_balanced.
+     - moderate
+     - The mirror test also holds every tree gate, load pfet and output-inverter finger within one grid step of its partner's mirror image, with a test case just past that limit.
+     - Not covered yet: brief:test:check_mirror_devices.

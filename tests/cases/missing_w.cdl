@@ -1,0 +1,4 @@
+.SUBCKT trz16_inv_1 A VGND VNB VPB VPWR Y
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ENDS trz16_inv_1

@@ -1,0 +1,7 @@
+magic
+tech nokit
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 0 0 34 34
+<< end >>

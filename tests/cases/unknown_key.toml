@@ -1,0 +1,4 @@
+cell = "trz16_tap_1"
+class = "tap"
+sites = 1
+site = 1
