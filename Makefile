@@ -4,15 +4,28 @@ TRENZA = $(PYTHON) -m trenza.cli
 SIGNOFF ?= signoff
 
 T16 = templates/t16.toml
+HD = templates/hd.toml
 T16_CELLS = trz16_inv_4 trz16_tap_1
+TRZ_CELLS = trz_dcvs_xnor2_1
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
 
-.PHONY: all layouts views unit test clean
+.PHONY: all layouts sources views unit test clean
 
 all: layouts
 
 # LAYOUTS
-layouts: $(T16_CELLS:%=build/gds/%.gds) build/lef/trz16.lef
+layouts: sources $(T16_CELLS:%=build/gds/%.gds) build/lef/trz16.lef $(TRZ_CELLS:%=build/gds/%.gds) build/lef/trz.lef
+
+# SOURCE LIBRARY
+# Every make redraws the sources from their Tcl, so the committed .mag is always the script's.
+sources:
+	@for cell in $(TRZ_CELLS); do $(TRENZA) source src/hd/$$cell.tcl --log build/log/$$cell.tcl.log || exit 1; done
+
+build/gds/trz_%.gds: src/hd/trz_%.mag $(HD) $(SOURCES) | sources
+	$(TRENZA) gds $< --template $(HD) -o $@ --log build/log/trz_$*.gds.log
+
+build/lef/trz.lef: $(TRZ_CELLS:%=src/hd/%.mag) $(HD) $(SOURCES) | sources
+	$(TRENZA) views src/hd --lef --template $(HD) --lef-dir build/lef
 
 out/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES)
 	$(TRENZA) draw $* --template $(T16) -o out/t16
@@ -24,8 +37,8 @@ build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=out/t16/%.mag) $(T
 	$(TRENZA) views out/t16 --lef --template $(T16) --lef-dir build/lef
 
 # COMMITTED VIEWS
-views: build/lef/trz16.lef
-	cp build/lef/trz16.lef build/lef/trz16_site.lef lef/
+views: build/lef/trz16.lef build/lef/trz.lef
+	cp build/lef/trz16.lef build/lef/trz16_site.lef build/lef/trz.lef lef/
 
 # TESTS AND SIGN-OFF
 # Each step of the test job appends its name and wall time to build/steps.tsv for .ci/run.
@@ -40,6 +53,7 @@ test:
 	@$(call step,unit tests,$(PYTHON) -m pytest -q)
 	@$(call step,layouts and LEF,$(MAKE) all)
 	@$(call step,signoff run trz16,$(SIGNOFF) run signoff/trz16.toml)
+	@$(call step,signoff run trz,$(SIGNOFF) run signoff/trz.toml)
 
 clean:
 	rm -rf out build/gds build/lef build/log build/signoff

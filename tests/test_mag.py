@@ -93,3 +93,11 @@ def test_unlabelled_cell_reads():
     layout = read_mag(CASES / "no_ports" / "trz16_bare_1.mag")
     assert [label.text for label in layout.labels] == ["A"]
     assert layout.ports() == []
+
+
+# MAGIC'S LAMBDA FILES
+def test_file_without_magscale_is_lambda():
+    layout = read_mag(CASES / "lambda_scale.mag")
+    assert layout.shapes["locali"] == [Rect(0, 0, 200, 34)]
+    assert layout.labels[0].rect == Rect(40, 0, 74, 34)
+    assert layout.bbox == Rect(0, 0, 92, 544)

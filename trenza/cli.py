@@ -5,7 +5,7 @@ from pathlib import Path
 from trenza.draw import DrawError, draw
 from trenza.finish import FinishError, finish
 from trenza.mag import MagError, write_mag
-from trenza.magic import MagicError
+from trenza.magic import MagicError, run_script
 from trenza.placement import PlacementError, load_placement
 from trenza.template import Template, TemplateError
 from trenza.topology import TopologyError, read_cdl
@@ -30,11 +30,17 @@ def command_gds(arguments):
     print(f"wrote {path}")
 
 
+def command_source(arguments):
+    run_script(arguments.script, arguments.log)
+    print(f"ran {arguments.script}")
+
+
 def command_views(arguments):
     if not arguments.lef:
         raise LefError("choose a view to write (--lef)")
     template = Template.load(arguments.template)
-    names = write_lef(arguments.folder, template, Path(arguments.lef_dir) / f"{template.prefix.rstrip('_')}.lef",
+    library = template.prefix.rstrip("_")
+    names = write_lef(arguments.folder, template, Path(arguments.lef_dir) / f"{library}.lef",
                       Path(arguments.lef_dir) / f"{template.site_name}_site.lef")
     print(f"wrote LEF of {len(names)} cells to {arguments.lef_dir}")
 
@@ -57,6 +63,11 @@ def parser():
     gds_command.add_argument("-o", "--output", required=True)
     gds_command.add_argument("--log")
     gds_command.set_defaults(run=command_gds)
+
+    source_command = commands.add_parser("source", help="run a Magic Tcl drawing script in batch")
+    source_command.add_argument("script")
+    source_command.add_argument("--log")
+    source_command.set_defaults(run=command_source)
 
     views_command = commands.add_parser("views", help="write views of every cell in a folder")
     views_command.add_argument("folder")

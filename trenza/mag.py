@@ -98,6 +98,9 @@ def read_mag(path):
     if not lines or lines[0].strip() != "magic":
         raise MagError(f"{path}:1: expected the line 'magic'")
     layout = Layout(name=path.stem)
+
+    # Without a magscale line Magic writes lambda, two of our 5 nm units.
+    scale = 2
     section = None
     last_label = None
     saw_tech = False
@@ -135,6 +138,7 @@ def read_mag(path):
             elif words[0] == "magscale":
                 if words[1:] != ["1", "2"]:
                     raise MagError(f"{where}: magscale {' '.join(words[1:])}, expected 1 2")
+                scale = 1
             elif words[0] == "timestamp":
                 pass
             else:
@@ -158,7 +162,7 @@ def read_mag(path):
                 layout.labels[-1] = _with_port(last_label, words, where)
                 last_label = None
                 continue
-            label = _parse_label(words, where)
+            label = _parse_label(words, where, scale)
             layout.labels.append(label)
             last_label = label
             continue
@@ -172,8 +176,14 @@ def read_mag(path):
             raise MagError(f"{where}: garbled rectangle {line!r}") from None
         if x2 <= x1 or y2 <= y1:
             raise MagError(f"{where}: empty or inverted rectangle {line!r}")
-        layout.shapes[section].append(Rect(x1, y1, x2, y2))
+        layout.shapes[section].append(Rect(x1 * scale, y1 * scale, x2 * scale, y2 * scale))
 
+    if scale != 1 and "FIXED_BBOX" in layout.properties:
+        try:
+            values = [int(value) * scale for value in layout.properties["FIXED_BBOX"].split()]
+        except ValueError:
+            raise MagError(f"{path}: garbled FIXED_BBOX {layout.properties['FIXED_BBOX']!r}") from None
+        layout.properties["FIXED_BBOX"] = " ".join(str(value) for value in values)
     if not saw_tech:
         raise MagError(f"{path}: no 'tech' line, expected tech sky130A")
     if section != "end":
@@ -181,7 +191,7 @@ def read_mag(path):
     return layout
 
 
-def _parse_label(words, where):
+def _parse_label(words, where, scale):
     # rlabel LAYER [s] X1 Y1 X2 Y2 POSITION TEXT
     # flabel LAYER [s] X1 Y1 X2 Y2 ROTATION FONT SIZE XOFF YOFF ANCHOR TEXT
     kind = words[0]
@@ -203,7 +213,7 @@ def _parse_label(words, where):
     text = " ".join(rest[needed - 1:])
     if x2 < x1 or y2 < y1:
         raise MagError(f"{where}: inverted label box {' '.join(words)!r}")
-    return Label(LAYERS[layer_name], Rect(x1, y1, x2, y2), text)
+    return Label(LAYERS[layer_name], Rect(x1 * scale, y1 * scale, x2 * scale, y2 * scale), text)
 
 
 def _with_port(label, words, where):

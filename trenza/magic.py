@@ -58,3 +58,19 @@ def write_gds(mag_path, gds_path, log_path=None):
         raise MagicError(f"{mag_path}: magic wrote no GDS:\n{output[-2000:]}")
     return temporary
 
+
+
+def run_script(script_path, log_path=None):
+    """Run a drawing script in Magic and fail on any Tcl error inside it."""
+    script_path = Path(script_path).resolve()
+    if not script_path.is_file():
+        raise MagicError(f"{script_path}: no such script")
+    output = run("\n".join([
+        f"if {{[catch {{source {{{script_path}}}}} message]}} {{",
+        '    puts "TRENZA-SCRIPT-FAILED: $message"',
+        '    puts $::errorInfo',
+        "}",
+    ]), log_path)
+    if "TRENZA-SCRIPT-FAILED" in output:
+        raise MagicError(f"{script_path}: {output.split('TRENZA-SCRIPT-FAILED:', 1)[1][:2000]}")
+    return output

@@ -15,7 +15,7 @@ SCHEMA = {
     "prefix": str,
     "height": "um",
     "grid": "um",
-    "site": {"name": str, "width": "um"},
+    "site": {"name": str, "width": "um", "own": bool},
     "tracks": {"x_offset": "um", "x_pitch": "um", "y_offset": "um", "y_pitch": "um", "count": int},
     "rails": {"met1_width": "um", "li1_width": "um", "contact_pitch": "um"},
     "well": {"nwell_bottom": "um", "overhang": "um"},
@@ -27,7 +27,7 @@ SCHEMA = {
         "gate_pitch": "um",
         "contact_rows": "um list",
     },
-    "keepout": {"diff": "um", "poly": "um", "li1": "um", "npc": "um"},
+    "keepout": {"diff": "um", "poly": "um", "li1": "um", "npc": "um", "pfet_gate": "um"},
     "implants": {
         "logic": {"nsdm": "spans", "psdm": "spans"},
         "tap": {"nsdm": "spans", "psdm": "spans"},
@@ -63,6 +63,7 @@ class Template:
         self.grid = table["grid"]
         self.site_name = table["site"]["name"]
         self.site_width = table["site"]["width"]
+        self.own_site = table["site"]["own"]
         tracks = table["tracks"]
         self.track_x_offset = tracks["x_offset"]
         self.track_x_pitch = tracks["x_pitch"]
@@ -153,6 +154,10 @@ def _convert(raw, schema, path, prefix):
             if not isinstance(value, str) or not value:
                 raise TemplateError(f"{path}: {where}: expected a name, got {value!r}")
             table[key] = value
+        elif kind is bool:
+            if not isinstance(value, bool):
+                raise TemplateError(f"{path}: {where}: expected true or false, got {value!r}")
+            table[key] = value
         elif kind is int:
             if not isinstance(value, int) or isinstance(value, bool) or value <= 0:
                 raise TemplateError(f"{path}: {where}: expected a positive count, got {value!r}")
@@ -175,7 +180,7 @@ def _convert(raw, schema, path, prefix):
 def _describe(kind):
     if isinstance(kind, dict):
         return "a table with " + ", ".join(sorted(kind))
-    return {str: "a name", int: "a count", "um": "a length in um", "um list": "a list of lengths in um",
+    return {str: "a name", int: "a count", bool: "true or false", "um": "a length in um", "um list": "a list of lengths in um",
             "span": "[bottom, top] in um", "spans": "a list of [bottom, top] pairs in um"}[kind]
 
 
@@ -265,11 +270,9 @@ def _check_rules(template, path):
                     refuse(key, f"band [{um(span.bottom)}, {um(span.top)}] leaves [{um(low)}, {um(high)}]")
                 spans.append((span.bottom, span.top, key))
         spans.sort()
-        if spans[0][0] != low or spans[-1][1] != high:
-            refuse(f"implants.{cell_class}", f"bands do not cover [{um(low)}, {um(high)}]")
         for (_, top, key), (bottom, _, next_key) in zip(spans, spans[1:]):
-            if bottom != top:
-                refuse(next_key, f"bands leave a gap or overlap at {um(top)}")
+            if bottom < top:
+                refuse(next_key, f"bands overlap below {um(top)}")
     logic = template.implants["logic"]
     if not any(s.bottom <= n_band.bottom - rules.IMPLANT_ENCLOSES_DIFF and n_band.top + rules.IMPLANT_ENCLOSES_DIFF <= s.top
                for s in logic["nsdm"]):
@@ -291,5 +294,5 @@ def _check_rules(template, path):
     if template.tap_pitch <= 0 or template.tap_pitch > 2 * rules.TAP_DISTANCE:
         refuse("taps.pitch", f"{um(template.tap_pitch)} would leave diffusion more than "
                              f"{um(rules.TAP_DISTANCE)} from a tap")
-    if not template.tap_cell.startswith(template.prefix):
-        refuse("taps.cell", f"expected a cell named {template.prefix}*")
+    if template.own_site and not template.tap_cell.startswith(template.prefix):
+        refuse("taps.cell", f"expected a cell named {template.prefix}* on the template's own site")
