@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 T16 = templates/t16.toml
 HD = templates/hd.toml
 T16_CELLS = trz16_inv_4 trz16_tap_1
-TRZ_CELLS = trz_dcvs_xnor2_1
+TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
 
 .PHONY: all layouts sources views unit test clean

@@ -111,6 +111,92 @@ proc trz::mcon {x y} {
     trz::paint metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
+# LATCH AND OUTPUT STAGE
+# Output contacts on columns c and c + 12: output inverter, latch pfet of Q, a
+# diffusion break, latch pfet of Q_N, output inverter. Q_N arrives on a tree
+# contact with an mcon at row 2 (x q_n_from), Q on one with an mcon at row 1.
+# The latch pfets sit 0.015 um off their tracks to clear the output pfets'
+# diffusion by poly.4 while that diffusion keeps its poly.7 overhang, and their
+# gate contacts sit 0.235 um from the output pfets (licon.9).
+proc trz::stage {c q_n_from q_from out out_n} {
+    set latch_q [expr {[trz::x [expr {$c + 3}]] + 0.015}]
+    set latch_qn [expr {[trz::x [expr {$c + 9}]] - 0.015}]
+    set output_gate [trz::x [expr {$c + 1}]]
+    set output_n_gate [trz::x [expr {$c + 11}]]
+
+    # devices
+    trz::finger n $c 0.235 0.885
+    trz::finger n [expr {$c + 10}] 0.235 0.885
+    trz::fet n $output_gate 0.235 0.885
+    trz::fet n $output_n_gate 0.235 0.885
+    trz::diff p [expr {[trz::x $c] - 0.125}] 1.485 [expr {$output_gate + 0.325}] 2.485
+    trz::diff p [expr {[trz::x [expr {$c + 2}]] - 0.125}] 2.065 [expr {[trz::x [expr {$c + 4}]] + 0.125}] 2.485
+    trz::diff p [expr {[trz::x [expr {$c + 8}]] - 0.125}] 2.065 [expr {[trz::x [expr {$c + 10}]] + 0.125}] 2.485
+    trz::diff p [expr {$output_n_gate - 0.325}] 1.485 [expr {[trz::x [expr {$c + 12}]] + 0.125}] 2.485
+    trz::fet p $output_gate 1.485 2.485
+    trz::fet p $latch_q 2.065 2.485
+    trz::fet p $latch_qn 2.065 2.485
+    trz::fet p $output_n_gate 1.485 2.485
+
+    # gates
+    trz::gate $output_gate 0.105 2.615
+    trz::gate $latch_q 1.0 2.615
+    trz::gate $latch_qn 1.0 2.615
+    trz::gate $output_n_gate 0.105 2.615
+    trz::paint poly $output_gate 1.0 $latch_q 1.33
+    trz::paint poly $latch_qn 1.0 $output_n_gate 1.33
+    trz::polycontact $latch_q 1.165
+    trz::polycontact $latch_qn 1.165
+
+    # ground and power
+    foreach column [list [expr {$c + 2}] [expr {$c + 10}]] {
+        set x [trz::x $column]
+        trz::contact n $x 0.39
+        trz::contact n $x 0.73
+        trz::strap $x 0 0.895
+        trz::contact p $x 2.275
+        trz::strap $x 2.11 2.72
+    }
+
+    # outputs
+    foreach column [list $c [expr {$c + 12}]] {
+        set x [trz::x $column]
+        trz::contact n $x 0.74
+        trz::contact p $x 1.63
+        trz::contact p $x 1.97
+        trz::strap $x 0.575 2.135
+    }
+    trz::li [trz::x $c] 1.19 [trz::x [expr {$c - 1}]] 1.19
+    trz::li [trz::x [expr {$c + 12}]] 1.19 [trz::x [expr {$c + 13}]] 1.19
+
+    # latch drains
+    set q_drain [trz::x [expr {$c + 4}]]
+    set q_n_drain [trz::x [expr {$c + 8}]]
+    trz::contact p $q_drain 2.275
+    trz::strap $q_drain 1.445 2.44
+    trz::contact p $q_n_drain 2.275
+    trz::strap $q_n_drain 2.11 2.44
+
+    # Q_N over metal1 row 6
+    set q_n_via [trz::x [expr {$c + 2}]]
+    trz::mcon $q_n_from 0.85
+    trz::m1 $q_n_from 0.85 $q_n_from 2.21 $q_n_drain 2.21
+    trz::mcon $q_n_drain 2.21
+    trz::li $latch_q 1.165 $q_n_via 1.165
+    trz::mcon $q_n_via 1.165
+    trz::m1 $q_n_via 2.21 $q_n_via 1.165
+
+    # Q over metal1 row 1
+    trz::mcon $q_from 0.51
+    trz::m1 $q_from 0.51 $latch_qn 0.51 $latch_qn 1.53
+    trz::li $latch_qn 1.165 $latch_qn 1.53 $q_drain 1.53
+    trz::mcon $latch_qn 1.53
+
+    # pins
+    trz::pin $out [trz::x [expr {$c - 1}]] [trz::y 3] output
+    trz::pin $out_n [trz::x [expr {$c + 13}]] [trz::y 3] output
+}
+
 # PORTS
 proc trz::port {text use class} {
     magic::port make [expr {[lsearch -exact $trz::ports $text] + 1}]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797708819
+timestamp 1797708926
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
@@ -431,6 +431,10 @@ rect 1351 -17 1409 17
 rect 1443 -17 1472 17
 rect 0 -48 1472 -17
 << labels >>
+rlabel locali 765 221 799 255 0 Y
+port 9 nsew signal output
+rlabel locali 1409 221 1443 255 0 Y_N
+port 10 nsew signal output
 rlabel locali 213 221 247 255 0 A
 port 1 nsew signal input
 rlabel locali 121 357 155 391 0 A_N
@@ -439,10 +443,6 @@ rlabel locali 305 357 339 391 0 B
 port 3 nsew signal input
 rlabel locali 397 221 431 255 0 B_N
 port 4 nsew signal input
-rlabel locali 765 221 799 255 0 Y
-port 9 nsew signal output
-rlabel locali 1409 221 1443 255 0 Y_N
-port 10 nsew signal output
 rlabel metal1 0 -48 1472 48 0 VGND
 port 5 nsew ground bidirectional abutment
 rlabel metal1 0 496 1472 592 0 VPWR
