@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the brief and the plan. Each row is a fault that they showed with a failing case, and the plan was changed for it. A second review of the plan added rows 11 and 12. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+The plan was reviewed before any design work by reviewers who had only the brief and the plan. Each row is a fault that they showed with a failing case, and the plan was changed for it. A second review of the plan added rows 11 and 12, and our own sizing run of the margin bench added row 13. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,8 @@ The plan was reviewed before any design work by reviewers who had only the brief
      - moderate
      - The mirror test also holds every tree gate, load pfet and output-inverter finger within one grid step of its partner's mirror image, with a test case just past that limit.
      - Not covered yet: brief:test:check_mirror_devices.
+   * - 13
+     - ao221's complementary path of three 0.65 um nfets against a 0.42 um load pfet with the fs models at 1.6 V and 100 C holds its node at 49.5 % of the supply, over the specification's 35 % limit of pulldown_skew_contention (schematic run of the margin bench). At 0.84 um it holds 28.0 %, and at 0.9 um the two-high true tree becomes the weakest path at 26.2 %.
+     - serious
+     - The complementary tree of ao221 starts at 0.9 um rather than 0.65 um. The fs section of the kit's combined library is the one with the slow nfet, so the bench runs both skews and keeps the worse.
+     - Not covered yet: the margin rows of trz_dcvs_ao221_1 and trz16_dcvs_ao221_2 (brief:cell:trz_dcvs_ao221_1).

@@ -8,10 +8,27 @@ The same drawing engine draws the t16 cells that have no source layout. It takes
 
 | cell | library | function | size (um) | state |
 |---|---|---|---|---|
-| trz16_inv_4 | trz16 | Y = !A | 1.84 x 5.44 | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
-| trz16_tap_1 | trz16 | substrate and well ties | 0.46 x 5.44 | drawn, passes drc, abutment, lvs, pex and lef |
+| trz16_inv_4 | trz16 | Y = !A | 1.84 x 5.44 | drawn by trenza, passes drc, abutment, lvs, pex, lef, original and logic |
+| trz16_tap_1 | trz16 | substrate and well ties | 0.46 x 5.44 | drawn by trenza, passes drc, abutment, lvs, pex and lef |
+| trz_dcvs_oa22_1 | trz | X = (A1 \| A2) & (B1 \| B2), X_N = !X | 8.28 x 2.72 | drawn in Magic Tcl, passes drc, abutment with the kit's cells, lvs, pex, lef, original, logic and the margin rows |
+| trz_dcvs_xnor2_1 | trz | Y = !(A ^ B), Y_N = !Y | 7.36 x 2.72 | as trz_dcvs_oa22_1 |
 
-The DCVSL cells, the source library on the kit's hd rows, the compressor macros and the routed slice come later. signoff/pending lists every part that is not built yet.
+The retargeted DCVSL cells, the drive-2 sources, the compressor macros and the routed slice come later. signoff/pending lists every part that is not built yet.
+
+The source cells are DCVSL stages. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um) drive X = !Q_N and X_N = !Q. Every tree finger is 0.65 um. The sources are drawn by src/hd/*.tcl with the procedures of src/hd/trz.tcl, and each .mag beside its script is written by it. The schematics are cells/dcvs_*.cdl, with the wrappers trz_* and trz16_* around one device-level subcircuit, so that the source and every retargeted form of a drive match one schematic.
+
+## Margin of the source cells
+
+The margin bench (trenza/checks/margin.py) finds the weakest pull-down path of each DCVSL cell, measures its static contention against the fully-on load pfet, and flips the loaded latch from the opposite state. These figures come from `signoff run signoff/trz.toml` on 2026-12-19, on the extracted netlists.
+
+| cell | corner | weakest path | contention (%) | skew contention, fs (%) | flip (ns) | rail gap (%) |
+|---|---|---|---|---|---|---|
+| trz_dcvs_oa22_1 | tt | B1_N B2_N | 12.95 | 18.79 | 0.148 | 0.007 |
+| trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.254 | 0.015 |
+| trz_dcvs_xnor2_1 | tt | A B | 12.95 | 18.79 | 0.160 | 0.007 |
+| trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.275 | 0.015 |
+
+The specification's limits are 35 % for both contention rows, 1.0 ns for the flip and 10 % for the rail gap. In the kit's combined library the fs section has the slow nfet, so fs is the worse skew. Every single path of both cells is two 0.65 um nfets in series, so the contention levels tie.
 
 ## The t16 template
 
@@ -38,11 +55,11 @@ On a fresh machine, from the top of the repository:
 
 ```
 make          # draws the cells, writes their GDS of record and the LEF under build/
-make test     # unit tests, the build, then signoff run signoff/trz16.toml
+make test     # unit tests, the build, then signoff run on signoff/trz16.toml and signoff/trz.toml
 make views    # copies the rebuilt LEF over the committed one in lef/
 ```
 
-.ci/run does the same on a clean clone: it installs make from Debian, builds a virtual environment under build/venv with the package, z3-solver, klayout and pytest, and runs `make test`. doc/ci_times.md holds the step times of the last measured CI run.
+.ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, builds a virtual environment under build/venv with the package, z3-solver, klayout and pytest, and runs `make test`. doc/ci_times.md holds the step times of the last measured CI run.
 
 The command line:
 
@@ -56,7 +73,7 @@ trenza views out/t16 --lef
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the routed block and our own benches. signoff/trz16.toml configures it for the trz16 library and includes the locked specification signoff/trz16.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the best verdict is SIGNOFF OPEN and no release is cut.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the routed block and our own benches. signoff/trz16.toml and signoff/trz.toml configure it for the two libraries, and each includes its locked specification (signoff/trz16.limits.toml, signoff/trz.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the best verdict is SIGNOFF OPEN and no release is cut.
 
 ## Tools
 
@@ -66,7 +83,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | Magic 8.3 with the sky130A tech | GDS writing from .mag, and inside signoff for DRC and extraction |
 | netgen | LVS, inside signoff |
 | KLayout (the klayout Python package) | adding the implant bands to the GDS |
-| ngspice 45 | simulation, inside signoff and in our benches to come |
+| ngspice 45 | simulation, inside signoff and in the margin bench |
+| Icarus Verilog | the unit test of the Verilog models |
 | OpenROAD and OpenSTA | the routed slice, to come |
 | z3-solver | the equation proof, to come |
 
@@ -77,8 +95,9 @@ Every package that the brief names is served here, so nothing stands in for one.
 | folder | holds |
 |---|---|
 | trenza/ | the package: template, geometry, drawing engine, .mag reader and writer, GDS finishing, views |
-| templates/ | template rule tables |
+| templates/ | template rule tables (t16, and hd for the source rows) |
 | cells/ | CDL schematics, written directly |
+| src/hd/ | Magic Tcl sources of the trz cells and the .mag each writes |
 | plans/ | placement plans of the drawn cells |
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configuration, locked limits and the pending list |
