@@ -1,11 +1,12 @@
 # CI times
 
-Measured by .ci/run on 2026-12-19 on 8 cores, at commit 6aa1bd2.
+Measured by .ci/run on 2026-12-19 on 8 cores, at commit 70d939e.
 
 | step | seconds |
 |---|---|
-| install | 19 |
-| unit tests | 2 |
-| layouts and LEF | 2 |
-| signoff run trz16 | 9 |
-| total | 32 |
+| install | 16 |
+| unit tests | 4 |
+| layouts and LEF | 5 |
+| signoff run trz16 | 7 |
+| signoff run trz | 17 |
+| total | 49 |
