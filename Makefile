@@ -5,7 +5,9 @@ SIGNOFF ?= signoff
 
 T16 = templates/t16.toml
 HD = templates/hd.toml
-T16_CELLS = trz16_inv_4 trz16_tap_1
+T16_DRAWN = trz16_inv_4 trz16_tap_1
+T16_RETARGETED = trz16_dcvs_oa22_2 trz16_dcvs_xnor2_2
+T16_CELLS = $(T16_DRAWN) $(T16_RETARGETED)
 TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
 
@@ -29,6 +31,10 @@ build/lef/trz.lef: $(TRZ_CELLS:%=src/hd/%.mag) $(HD) $(SOURCES) | sources
 
 out/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES)
 	$(TRENZA) draw $* --template $(T16) -o out/t16
+
+# Drive 2 of the target comes from drive 1 of the source, folded twice.
+out/t16/trz16_dcvs_%_2.mag: src/hd/trz_dcvs_%_1.mag $(T16) $(SOURCES) | sources
+	$(TRENZA) retarget $< --template $(T16) --fold 2 -o out/t16
 
 build/gds/%.gds: out/t16/%.mag $(T16) $(SOURCES)
 	$(TRENZA) gds $< --template $(T16) -o $@ --log build/log/$*.gds.log

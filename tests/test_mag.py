@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import CASES, CELLS
+from conftest import CASES, CELLS, ROOT
 from trenza import magic
 from trenza.geometry import Rect, merge
 from trenza.layout import Layout
@@ -101,3 +101,25 @@ def test_file_without_magscale_is_lambda():
     assert layout.shapes["locali"] == [Rect(0, 0, 200, 34)]
     assert layout.labels[0].rect == Rect(40, 0, 74, 34)
     assert layout.bbox == Rect(0, 0, 92, 544)
+
+
+# SECTION ORDER AND FREE LABELS
+def test_sections_in_any_order(tmp_path):
+    path = ROOT / "src" / "hd" / "trz_dcvs_oa22_1.mag"
+    head, *sections = re.split(r"(?m)^(?=<< )", path.read_text())
+    *body, end = sections
+    moved = tmp_path / path.name
+    moved.write_text(head + "".join(reversed(body)) + end)
+    original, reordered = read_mag(path), read_mag(moved)
+    assert body[0].startswith("<< checkpaint >>") and end == "<< end >>\n"
+    assert {layer: sorted(rects) for layer, rects in reordered.shapes.items()} == \
+        {layer: sorted(rects) for layer, rects in original.shapes.items()}
+    assert (reordered.labels, reordered.properties) == (original.labels, original.properties)
+
+
+def test_label_on_no_layer_reads():
+    layout = read_mag(CASES / "space_label.mag")
+    free, attached = layout.labels
+    assert (free.layer, free.text, free.rect) == ("space", "FOO", Rect(200, 200, 220, 220))
+    assert (free.port.index, free.port.direction) == (1, "bidirectional")
+    assert (attached.layer, attached.port) == ("locali", None)

@@ -6,12 +6,17 @@ from trenza.draw import DrawError, draw
 from trenza.finish import FinishError, finish
 from trenza.mag import MagError, write_mag
 from trenza.magic import MagicError, run_script
+from trenza.mag import read_mag
+from trenza.plan import PlanError
+from trenza.route import RouteError
+from trenza.symmetry import SymmetryError
 from trenza.placement import PlacementError, load_placement
 from trenza.template import Template, TemplateError
 from trenza.topology import TopologyError, read_cdl
 from trenza.views.lef import LefError, write_lef
 
-ERRORS = (DrawError, FinishError, MagError, MagicError, PlacementError, TemplateError, TopologyError, LefError)
+ERRORS = (DrawError, FinishError, MagError, MagicError, PlacementError, TemplateError, TopologyError, LefError,
+          PlanError, RouteError, SymmetryError)
 
 
 def command_draw(arguments):
@@ -21,6 +26,13 @@ def command_draw(arguments):
     placement = arguments.placement or Path("plans") / f"{cell}.toml"
     layout = draw(read_cdl(schematic, cell), load_placement(placement), template)
     path = write_mag(layout, Path(arguments.output) / f"{cell}.mag")
+    print(f"wrote {path}")
+
+
+def command_retarget(arguments):
+    template = Template.load(arguments.template)
+    layout = read_mag(arguments.source).retarget(template, fold=arguments.fold, drive=arguments.drive)
+    path = write_mag(layout, Path(arguments.output) / f"{layout.name}.mag")
     print(f"wrote {path}")
 
 
@@ -56,6 +68,14 @@ def parser():
     draw_command.add_argument("--placement")
     draw_command.add_argument("-o", "--output", required=True)
     draw_command.set_defaults(run=command_draw)
+
+    retarget_command = commands.add_parser("retarget", help="draw a DCVSL cell again on another template")
+    retarget_command.add_argument("source")
+    retarget_command.add_argument("--template", required=True)
+    retarget_command.add_argument("--fold", type=int, default=1)
+    retarget_command.add_argument("--drive", type=int)
+    retarget_command.add_argument("-o", "--output", required=True)
+    retarget_command.set_defaults(run=command_retarget)
 
     gds_command = commands.add_parser("gds", help="write the layout of record: Magic's GDS plus implant bands")
     gds_command.add_argument("mag")

@@ -271,7 +271,11 @@ class Drawing:
             layout.label("locali", Rect.around(x, y, HALF_CONTACT), pin.name,
                          Port(ports.index(pin.name) + 1, "signal", direction))
 
-        # supplies
+        self.supply_labels(layout)
+
+    def supply_labels(self, layout):
+        t = self.template
+        ports = self.topology.ports
         for name, layer, y, use in (("VGND", "metal1", 0, "ground"), ("VPWR", "metal1", self.height, "power"),
                                     ("VNB", "pwell", 0, "ground"), ("VPB", "nwell", self.height, "power")):
             if name not in ports:
@@ -322,3 +326,45 @@ def draw(topology, placement, template):
     if topology.name != placement.cell:
         raise DrawError(f"placement is for {placement.cell}, schematic for {topology.name}")
     return Drawing(topology, placement, template).layout()
+
+
+def paint_plan(plan, topology, template):
+    """A Layout from a Plan: the frame, the plan's shapes, the pin labels and the cell properties."""
+    frame = Drawing(topology, _FramePlacement(plan), template)
+    frame.draw_frame()
+    for layer, rect, net in plan.shapes:
+        frame.painter.paint(layer, rect)
+        if layer == "locali" and net:
+            frame.net_li1[net].append(rect)
+    layout = Layout(plan.cell, tech=template.tech)
+    for layer, rects in frame.painter.tiles().items():
+        layout.shapes[layer].extend(rects)
+
+    # pins
+    ports = topology.ports
+    placed = {name for name, *_ in plan.pins}
+    for name in ports:
+        if name not in ("VGND", "VPWR", "VNB", "VPB") and name not in placed:
+            raise DrawError(f"{plan.cell}: port {name} has no pin")
+    for name, x, y, direction in plan.pins:
+        if not (template.on_x_track(x) and template.on_y_track(y)):
+            raise DrawError(f"{plan.cell}: pin {name} at ({to_um(x):.3f}, {to_um(y):.3f}) um is off the track grid")
+        if not any(rect.contains_point(x, y) for rect in frame.net_li1[name]):
+            raise DrawError(f"{plan.cell}: pin {name} at ({to_um(x):.3f}, {to_um(y):.3f}) um is on no li1 of its net")
+        layout.label("locali", Rect.around(x, y, HALF_CONTACT), name,
+                     Port(ports.index(name) + 1, "signal", direction))
+    frame.supply_labels(layout)
+    layout.properties["FIXED_BBOX"] = f"0 0 {frame.width} {frame.height}"
+    layout.properties["LEFclass"] = "CORE"
+    layout.properties["LEFsite"] = template.site_name
+    layout.properties["LEFsymmetry"] = "X Y"
+    return layout
+
+
+class _FramePlacement:
+    def __init__(self, plan):
+        self.cell = plan.cell
+        self.cell_class = plan.cell_class
+        self.sites = plan.sites
+        self.pins = []
+        self.chains = self.contacts = self.routes = self.taps = []

@@ -54,3 +54,6 @@ class Layout:
     def pin_labels(self, text):
         return [label for label in self.labels if label.text == text and label.port is not None]
 
+    def retarget(self, template, fold=1, drive=None):
+        from trenza.retarget import retarget
+        return retarget(self, template, fold, drive)

@@ -198,7 +198,9 @@ def _parse_label(words, where, scale):
     if kind not in ("rlabel", "flabel") or len(words) < 4:
         raise MagError(f"{where}: garbled label line {' '.join(words)!r}")
     layer_name = words[1]
-    if layer_name not in LAYERS:
+
+    # Magic writes a label that is attached to no layer as "space".
+    if layer_name not in LAYERS and layer_name != "space":
         raise MagError(f"{where}: unknown layer {layer_name!r} in a label")
     rest = words[2:]
     if rest and rest[0] == "s":
@@ -213,7 +215,7 @@ def _parse_label(words, where, scale):
     text = " ".join(rest[needed - 1:])
     if x2 < x1 or y2 < y1:
         raise MagError(f"{where}: inverted label box {' '.join(words)!r}")
-    return Label(LAYERS[layer_name], Rect(x1 * scale, y1 * scale, x2 * scale, y2 * scale), text)
+    return Label(LAYERS.get(layer_name, layer_name), Rect(x1 * scale, y1 * scale, x2 * scale, y2 * scale), text)
 
 
 def _with_port(label, words, where):

@@ -1,0 +1,12 @@
+from trenza.draw import paint_plan
+from trenza.plan import plan_dcvsl
+from trenza.topology import topology
+
+
+def retarget(layout, template, fold=1, drive=None):
+    """Draw a DCVSL cell again on another template from the devices, nets and pairs of its layout.
+
+    Taps of the source are not carried over: the target template says where taps go, and t16 is tapless."""
+    found = topology(layout)
+    plan = plan_dcvsl(found, template, fold, drive)
+    return paint_plan(plan, found, template)
