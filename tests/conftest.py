@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from trenza import magic
 from trenza.draw import draw
 from trenza.placement import load_placement
 from trenza.template import Template
@@ -10,6 +11,7 @@ from trenza.topology import read_cdl
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = ("trz16_inv_4", "trz16_tap_1")
+SOURCES = {"trz_dcvs_oa22_1": "dcvs_oa22_1", "trz_dcvs_xnor2_1": "dcvs_xnor2_1"}
 
 @pytest.fixture(scope="session")
 def template():
@@ -24,3 +26,21 @@ def draw_cell(cell, template):
 @pytest.fixture(scope="session")
 def layouts(template):
     return {cell: draw_cell(cell, template) for cell in CELLS}
+
+
+@pytest.fixture(scope="session")
+def drawn(tmp_path_factory):
+    """Magic's own copies of the sources, flipped and moved, and the two-finger case."""
+    folder = tmp_path_factory.mktemp("magic_cases")
+    output = magic.run("\n".join([
+        f"set source_dir {{{ROOT / 'src' / 'hd'}}}",
+        f"set copy_dir {{{folder}}}",
+        f"set cells {{{' '.join(SOURCES)}}}",
+        "foreach script {resave.tcl trz_dcvs_buf_1.tcl} {",
+        f"    if {{[catch {{source [file join {{{CASES}}} $script]}} message]}} {{",
+        '        puts "CASE FAILED: $script: $message"',
+        "    }",
+        "}",
+    ]))
+    assert "CASE FAILED" not in output, output[-2000:]
+    return folder

@@ -3,7 +3,7 @@ from itertools import permutations
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, SOURCES
 from trenza import magic
 from trenza.geometry import Rect, bounding
 from trenza.mag import MagError, read_mag
@@ -48,7 +48,6 @@ def test_refused(case, parts):
 
 
 # LAYOUTS
-SOURCES = {"trz_dcvs_oa22_1": "dcvs_oa22_1", "trz_dcvs_xnor2_1": "dcvs_xnor2_1"}
 VARIANTS = ("moved", "sideways", "both", "upside")
 LATCH = ("Q", "Q_N")
 
@@ -69,24 +68,6 @@ CHAINS = {
         ("p", "Q_N Q VPWR Q Y_N"),
     ],
 }
-
-
-@pytest.fixture(scope="session")
-def drawn(tmp_path_factory):
-    """Magic's own copies of the sources, flipped and moved, and the two-finger case."""
-    folder = tmp_path_factory.mktemp("magic_cases")
-    output = magic.run("\n".join([
-        f"set source_dir {{{ROOT / 'src' / 'hd'}}}",
-        f"set copy_dir {{{folder}}}",
-        f"set cells {{{' '.join(SOURCES)}}}",
-        "foreach script {resave.tcl trz_dcvs_buf_1.tcl} {",
-        f"    if {{[catch {{source [file join {{{CASES}}} $script]}} message]}} {{",
-        '        puts "CASE FAILED: $script: $message"',
-        "    }",
-        "}",
-    ]))
-    assert "CASE FAILED" not in output, output[-2000:]
-    return folder
 
 
 def source_topology(cell):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from trenza.draw import DrawError, draw
 from trenza.finish import FinishError, finish
-from trenza.mag import MagError, write_mag
+from trenza.mag import MagError, write_atomically, write_mag
 from trenza.magic import MagicError, run_script
 from trenza.mag import read_mag
 from trenza.plan import PlanError
@@ -44,6 +44,14 @@ def command_gds(arguments):
 
 def command_source(arguments):
     run_script(arguments.script, arguments.log)
+
+    # Magic stamps the save time; a zero stamp keeps the committed .mag equal to a redrawn one.
+    drawn = Path(arguments.script).with_suffix(".mag")
+    if not drawn.is_file():
+        raise MagicError(f"{arguments.script}: wrote no {drawn.name}")
+    lines = drawn.read_text().splitlines()
+    lines = ["timestamp 0" if line.startswith("timestamp ") else line for line in lines]
+    write_atomically(drawn, "\n".join(lines) + "\n")
     print(f"ran {arguments.script}")
 
 

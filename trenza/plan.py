@@ -153,7 +153,9 @@ class Builder:
         centres = []
         for bottom, top in rows:
             found = _contact_centres(bottom + rules.DIFF_ENCLOSES_LICON_END, top - rules.DIFF_ENCLOSES_LICON_END)
-            centres += found[-1:] if single else found
+            if single and found:
+                found = [top - rules.DIFF_ENCLOSES_LICON_END - HALF_CONTACT]
+            centres += found
         if not centres:
             self.refuse(f"no room for a contact of {net} at x {to_um(x):.3f} um")
         for y in centres:
@@ -161,6 +163,8 @@ class Builder:
             self.add(layer, square, net)
             self.contacts.append(square)
         low = min(centres) - HALF_CONTACT - rules.LI_ENCLOSES_LICON_END
+        if single:
+            low = min(low, rows[0][0])
         high = max(centres) + HALF_CONTACT + rules.LI_ENCLOSES_LICON_END
         if net == "VGND":
             low = 0
@@ -409,7 +413,8 @@ class Builder:
             router.block(MET1, Rect(0, y - rail, self.width, y + rail), "VGND" if y == 0 else "VPWR")
         router.contacts = list(self.contacts)
         for net in order:
-            router.connect(net, _merge_touching([self._nodes(rect) for rect in self.terminals[net]]))
+            router.connect(net, _merge_touching([self._nodes(rect) for rect in self.terminals[net]]),
+                           shapes=[rect for rect in self.terminals[net] if rect.height > rules.LI_WIDTH])
         return router
 
     def _nodes(self, rect):

@@ -11,6 +11,7 @@ HALF_MET1 = 14                  # 0.14 um wires
 MCON_PAD = (29, 23)             # metal1 around an mcon, half sizes (met1.4, met1.5)
 SPACING = {LI1: rules.LI_SPACING, MET1: rules.MET1_SPACING}
 MCON_SPACING = 38               # mcon.2, 0.19 um
+DELTAS = {"L": (-1, 0), "R": (1, 0), "U": (0, 1), "D": (0, -1)}
 BUCKET = 100
 
 # Costs of a step: metal1 is dearer than li1 so that wires stay low, and a via dearest.
@@ -37,7 +38,7 @@ class Obstacles:
             for by in range(rect.y1 // BUCKET, rect.y2 // BUCKET + 1):
                 yield bx, by
 
-    def clear(self, layer, rect, net, strict=False):
+    def clear(self, layer, rect, net, strict=False, behind=()):
         """True when rect keeps its spacing to every shape of another net, and joins or clears its own.
 
         Magic's spacing rules are geometric, so a piece of the same net that comes close without joining is a notch
@@ -56,7 +57,7 @@ class Obstacles:
                 if (pad or strict) and not _joins(other, rect):
                     return False
                 near.add(other)
-        joined = [other for other in near if _joins(other, rect)]
+        joined = [other for other in near if _joins(other, rect)] + list(behind)
         return all(other in joined or any(_joins(other, piece) for piece in joined) for other in near)
 
 
@@ -75,6 +76,7 @@ class Router:
         self.vias = []                  # (x, y, net)
         self.contacts = []              # licon squares, where Magic cannot stack an mcon
         self.via_squares = []           # mcons placed so far, for mcon.2
+        self.heading_into = []
         self.step_cost = step_cost or (lambda net, layer: STEP_COST[layer])
 
     def block(self, layer, rect, net):
@@ -94,13 +96,19 @@ class Router:
         return self.limits.contains(rect)
 
     # SEARCH
-    # A state is (layer, node, moves, last via): moves holds the last two metal1 steps ("H", "V" or "via"), because a
-    # metal1 wire must not turn beside a via pad, and two vias need two grid steps between them (mcon.2).
-    def connect(self, net, terminals):
-        """Join the li1 nodes of each terminal group of a net into one piece."""
+    # A state is (layer, node, moves): moves holds the last three steps, each L, R, U, D or "via". Two vias need two
+    # straight steps between them (mcon.2), and a metal1 wire must not turn beside a via pad, where it would leave a
+    # notch. The last step also tells which wire lies behind the node, which counts as joined when a step is
+    # checked against its own net.
+    def connect(self, net, terminals, shapes=()):
+        """Join the li1 nodes of each terminal group of a net into one piece.
+
+        shapes are the net's terminal rectangles: a path heading into one may pass closer than the spacing before
+        it joins, which is no notch."""
         groups = [set(group) for group in terminals if group]
         if len(groups) < 2:
             return
+        self.heading_into = list(shapes)
         tree = {(LI1, node) for node in groups[0]}
         pending = groups[1:]
         while pending:
@@ -113,55 +121,74 @@ class Router:
 
     def _search(self, net, sources, targets):
         goal = set().union(*targets)
-        starts = [(layer, node, (), None) for layer, node in sorted(sources)]
+        low_column = min(column for column, _ in goal)
+        high_column = max(column for column, _ in goal)
+        low_row = min(row for _, row in goal)
+        high_row = max(row for _, row in goal)
+        cheapest = min(min(self.step_cost(net, LI1), self.step_cost(net, MET1)), VIA_COST)
+
+        # distance to the box of the goal nodes, a lower bound of what is left (A*)
+        def estimate(node):
+            column, row = node
+            return cheapest * (max(low_column - column, 0, column - high_column) + max(low_row - row, 0, row - high_row))
+
+        starts = [(layer, node, ()) for layer, node in sorted(sources)]
         order = itertools.count()
-        frontier = [(0, next(order), state) for state in starts]
+        frontier = [(estimate(state[1]), next(order), 0, state) for state in starts]
         heapq.heapify(frontier)
         cost = {state: 0 for state in starts}
         parent = {}
         while frontier:
-            spent, _, state = heapq.heappop(frontier)
+            _, _, spent, state = heapq.heappop(frontier)
             if spent > cost.get(state, spent):
                 continue
-            layer, node, _, _ = state
+            layer, node = state[:2]
             if layer == LI1 and node in goal and (layer, node) not in sources:
                 path = [state]
                 while path[-1] in parent:
                     path.append(parent[path[-1]])
-                return [(layer, node) for layer, node, _, _ in reversed(path)]
+                return [state[:2] for state in reversed(path)]
             for step, price in self._steps(net, state):
                 total = spent + price
                 if total < cost.get(step, total + 1):
                     cost[step] = total
                     parent[step] = state
-                    heapq.heappush(frontier, (total, next(order), step))
+                    heapq.heappush(frontier, (total + estimate(step[1]), next(order), total, step))
         return None
 
     def _steps(self, net, state):
-        layer, (column, row), moves, last_via = state
-        for next_column, next_row in ((column + 1, row), (column - 1, row), (column, row + 1), (column, row - 1)):
+        layer, (column, row), moves = state
+        last = moves[-1] if moves else None
+        behind = []
+        if last in DELTAS:
+            dx, dy = DELTAS[last]
+            behind = [self.wire(layer, (column - dx, row - dy), (column, row))]
+        for heading, (dx, dy) in DELTAS.items():
+            next_column, next_row = column + dx, row + dy
             if next_column not in self.columns or next_row not in self.rows:
                 continue
-            heading = "H" if next_row == row else "V"
-            if layer == MET1 and heading == "V" and moves[-2:] == ("via", "H"):
+            if layer == MET1 and heading in "UD" and moves[-2:-1] == ("via",) and last in ("L", "R"):
                 continue
             rect = self.wire(layer, (column, row), (next_column, next_row))
-            if self.inside(rect) and self.obstacles.clear(layer, rect, net):
-                next_moves = (moves + (heading,))[-2:] if layer == MET1 else ()
-                yield (layer, (next_column, next_row), next_moves, last_via), self.step_cost(net, layer)
-        if layer == MET1 and (moves[-1:] == ("via",) or moves[-2:] in (("via", "H"), ("via", "V"), ("V", "H"))):
+            if self.inside(rect) and self.obstacles.clear(layer, rect, net, behind=behind + self.heading_into):
+                yield (layer, (next_column, next_row), (moves + (heading,))[-3:]), self.step_cost(net, layer)
+
+        # vias
+        if "via" in moves[-2:]:
             return
-        if last_via and abs(last_via[0] - column) < 2 and abs(last_via[1] - row) < 2:
+        if moves[:1] == ("via",) and len(moves) == 3 and moves[1] != moves[2]:
+            return
+        if layer == MET1 and len(moves) >= 2 and moves[-2] in ("U", "D") and last in ("L", "R"):
             return
         square = self.wire(LI1, (column, row), (column, row))
         pad = self.pad((column, row))
         if (not any(square.overlaps(contact) for contact in self.contacts)
                 and all(_distance(square, other) >= MCON_SPACING for other in self.via_squares)
                 and self.inside(pad)
-                and self.obstacles.clear(LI1, square, net)
+                and self.obstacles.clear(LI1, square, net, behind=behind if layer == LI1 else [])
                 and self.obstacles.clear(MET1, pad, net, strict=True)):
             other = MET1 if layer == LI1 else LI1
-            yield (other, (column, row), ("via",) if other == MET1 else (), (column, row)), VIA_COST
+            yield (other, (column, row), (moves + ("via",))[-3:]), VIA_COST
 
     def _commit(self, net, path):
         for (layer, a), (next_layer, b) in zip(path, path[1:]):

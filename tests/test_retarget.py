@@ -1,0 +1,131 @@
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT, SOURCES
+from trenza.cli import main
+from trenza.finish import finish
+from trenza.mag import read_mag, write_mag
+from trenza.plan import PlanError
+from trenza.template import Template
+
+
+def signoff_match(folder, gds, cell, schematic):
+    """signoff extract in a scratch project: the layout against its schematic."""
+    (folder / "signoff").mkdir(parents=True, exist_ok=True)
+    (folder / "signoff" / "match.toml").write_text("\n".join([
+        'kind = "cells"',
+        'kit = "sky130"',
+        "[[corner]]",
+        'name = "tt_025C_1v80"',
+        'process = "tt"',
+        "vdd = 1.8",
+        "temp = 25",
+        "[library]",
+        f'cells = ["{cell}"]',
+        f'layout = "{gds}"',
+        f'schematic = "{schematic}"',
+        "",
+    ]))
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    done = subprocess.run(["signoff", "extract", "signoff/match.toml", cell], cwd=folder, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, timeout=600)
+    return done.returncode, done.stdout + done.stderr
+
+
+def retarget_and_match(tmp_path, source, fold=2, drive=None, schematic=None):
+    template = Template.load("t16")
+    layout = read_mag(source).retarget(template, fold=fold, drive=drive)
+    mag = write_mag(layout, tmp_path / "out" / f"{layout.name}.mag")
+    gds = finish(mag, tmp_path / "gds" / f"{layout.name}.gds", template)
+    base = layout.name.removeprefix("trz16_")
+    schematic = schematic or ROOT / "cells" / f"{base}.cdl"
+    code, output = signoff_match(tmp_path, gds, layout.name, schematic)
+    return layout, code, output
+
+
+# COMMITTED SOURCES
+@pytest.mark.parametrize("cell", sorted(SOURCES))
+def test_source_folded_twice_matches(tmp_path, cell):
+    layout, code, output = retarget_and_match(tmp_path, ROOT / "src" / "hd" / f"{cell}.mag")
+    assert layout.name == cell.replace("trz_", "trz16_").replace("_1", "_2")
+    assert code == 0, output
+    assert "wrote build/extracted" in output
+
+
+def test_oa22_drive_2_both_ways(tmp_path):
+    source = ROOT / "src" / "hd" / "trz_dcvs_oa22_1.mag"
+    folded, code, output = retarget_and_match(tmp_path / "fold", source, fold=2)
+    assert code == 0, output
+    single, code, output = retarget_and_match(tmp_path / "drive", source, fold=1, drive=2)
+    assert code == 0, output
+    assert folded.name == single.name == "trz16_dcvs_oa22_2"
+
+    # one finger of 1.3 um against two of 0.65 um
+    assert folded.shapes != single.shapes
+
+
+# MAGIC'S OWN COPIES
+@pytest.mark.parametrize("variant", ["moved", "sideways", "both", "upside"])
+@pytest.mark.parametrize("cell", sorted(SOURCES))
+def test_magic_copy_matches(drawn, tmp_path, cell, variant):
+    layout, code, output = retarget_and_match(tmp_path, drawn / variant / f"{cell}.mag")
+    assert code == 0, output
+
+
+# TWO FINGERS OF ONE SOURCE DEVICE
+# A listed miss: the planner stacks every device of a tree to one size and mirrors its gates, and this buffer's
+# trees (two fingers against one) have no mirror order.
+@pytest.mark.xfail(strict=True, raises=PlanError, reason="unequal trees have no mirror-symmetric order")
+def test_source_with_two_fingers(drawn, tmp_path):
+    schematic = CASES / "dcvs_buf_1.cdl"
+    layout, code, output = retarget_and_match(tmp_path, drawn / "trz_dcvs_buf_1.mag", fold=1, schematic=schematic)
+    assert code == 0, output
+
+
+# REFUSALS
+def test_fold_that_does_not_fit(tmp_path):
+    with pytest.raises(PlanError, match=r"3 fingers of 0\.650 um stack to 2\.490 um, more than the n band of 2\.000 um"):
+        read_mag(ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag").retarget(Template.load("t16"), fold=3)
+
+
+@pytest.mark.parametrize("source, message", [
+    (CASES / "nokit.mag", "expected sky130A"),
+    (CASES / "garbled_rect.mag", "garbled rectangle"),
+    (CASES / "no_ports" / "trz16_bare_1.mag", "no labelled ports"),
+    (CASES / "trz_unpaired_1.mag", "has no partner"),
+])
+def test_bad_source_leaves_output_alone(tmp_path, capsys, source, message):
+    output = tmp_path / "out"
+    output.mkdir()
+    kept = output / "trz16_dcvs_xnor2_2.mag"
+    kept.write_text("kept\n")
+    code = main(["retarget", str(source), "--template", str(ROOT / "templates" / "t16.toml"), "--fold", "2",
+                 "-o", str(output)])
+    assert code == 1
+    assert message in capsys.readouterr().err
+    assert sorted(path.name for path in output.iterdir()) == [kept.name]
+    assert kept.read_text() == "kept\n"
+
+
+def test_template_with_missing_key(tmp_path, capsys):
+    broken = tmp_path / "t16.toml"
+    broken.write_text((ROOT / "templates" / "t16.toml").read_text().replace("gate_pitch = 0.46\n", ""))
+    output = tmp_path / "out"
+    code = main(["retarget", str(ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag"), "--template", str(broken),
+                 "-o", str(output)])
+    assert code == 1
+    assert "missing key devices.gate_pitch" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_command_line_writes_the_cell(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "trenza.cli", "retarget",
+                           str(ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag"), "--template", "templates/t16.toml",
+                           "--fold", "2", "-o", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "trz16_dcvs_xnor2_2.mag").is_file()
+    assert read_mag(tmp_path / "trz16_dcvs_xnor2_2.mag").properties["LEFsite"] == "trz16"

@@ -1,0 +1,315 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+from trenza.template import Template, TemplateError
+
+# GDS LAYERS
+BOUNDARY = (235, 4)         # prBoundary, Magic's FIXED_BBOX
+CELL_AREA = (81, 4)         # areaid.standardc, drawn over the same box
+LI1_LABEL = (67, 5)
+LI1_PIN = (67, 16)
+POLY = (66, 20)
+DIFFUSION = (65, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NWELL = (64, 20)
+
+RAILS = ("VGND", "VPWR")
+WELLS = ("VNB", "VPB")
+PARTNER = "_N"
+WIDTH_TOLERANCE = 1         # 5 nm units
+
+
+class PinCheckError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Gate:
+    kind: str               # n or p
+    width: float            # database units
+    x: float
+    y: float
+
+
+@dataclass
+class Cell:
+    name: str
+    path: Path
+    dbu: float              # um per database unit
+    scale: int              # database units per 5 nm
+    outline: object         # klayout Box
+    pins: dict = field(default_factory=dict)
+    rails: list = field(default_factory=list)
+    wells: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
+
+    def um(self, value):
+        return f"{value * self.dbu:.3f}"
+
+    @property
+    def pairs(self):
+        return sorted((name, name + PARTNER) for name in self.pins if name + PARTNER in self.pins)
+
+
+# READING
+def find_layouts(paths, template):
+    found = []
+    for path in map(Path, paths):
+        if path.is_dir():
+            files = sorted(path.glob(f"{template.prefix}*.gds"))
+            if not files:
+                raise PinCheckError(f"{path}: no {template.prefix}*.gds to check")
+            found.extend(files)
+        elif path.is_file():
+            found.append(path)
+        else:
+            raise PinCheckError(f"{path}: no such file or folder")
+    return found
+
+
+def read_cell(path, template):
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise PinCheckError(f"{path}: not a readable GDS ({error})") from None
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise PinCheckError(f"{path}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    top.flatten(True)
+
+    # UNITS
+    scale = Fraction(5, 1000) / Fraction(repr(layout.dbu))
+    if scale.denominator != 1:
+        raise PinCheckError(f"{path}: database unit {layout.dbu} um does not divide the 5 nm grid")
+    scale = int(scale)
+
+    def region(pair):
+        return db.Region(top.shapes(layout.layer(*pair)))
+
+    # OUTLINE
+    outline = region(BOUNDARY).merged()
+    if outline.is_empty():
+        outline = region(CELL_AREA).merged()
+    if outline.is_empty():
+        raise PinCheckError(f"{path}: {top.name} has no outline (no prBoundary 235/4 or areaid.standardc 81/4)")
+    if outline.count() != 1 or not outline.is_box():
+        raise PinCheckError(f"{path}: the outline of {top.name} is not one rectangle")
+    box = outline.bbox()
+    if box.height() != template.height * scale:
+        raise PinCheckError(f"{path}: {top.name} is {box.height() * layout.dbu:.3f} um high, "
+                            f"not the {template.name} height {template.height / 200:.3f} um")
+    cell = Cell(top.name, Path(path), layout.dbu, scale, box)
+
+    # LABELS
+    pin_shapes = [shape.polygon for shape in top.shapes(layout.layer(*LI1_PIN)).each() if shape.polygon]
+    labels = 0
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            labels += 1
+            name, position = shape.text_string, shape.text_pos
+            if name in RAILS:
+                cell.rails.append(name)
+            elif name in WELLS:
+                cell.wells.append(name)
+            elif (info.layer, info.datatype) != LI1_LABEL:
+                cell.problems.append(f"{cell.name} {name} is a label on {info.layer}/{info.datatype}, not an li1 pin")
+            elif name in cell.pins and cell.pins[name] != position:
+                first = cell.pins[name]
+                raise PinCheckError(f"{path}: {cell.name} {name} has labels at ({cell.um(first.x)}, {cell.um(first.y)}) "
+                                    f"and ({cell.um(position.x)}, {cell.um(position.y)}) um, and the check "
+                                    f"takes one centre per pin")
+            else:
+                cell.pins[name] = position
+                if not any(polygon.inside(position) for polygon in pin_shapes):
+                    cell.problems.append(f"{cell.name} {name} has no li1 pin shape (67/16) under its label")
+    if labels == 0:
+        raise PinCheckError(f"{path}: {cell.name} has no labels")
+
+    # GATES
+    poly, diffusion = region(POLY), region(DIFFUSION)
+    terminals = (diffusion - poly).edges()
+    nsdm, psdm, nwell = region(NSDM), region(PSDM), region(NWELL)
+    for polygon in (poly & diffusion).merged().each():
+        gate = db.Region(polygon)
+        in_n, in_p = not gate.inside(nsdm).is_empty(), not gate.inside(psdm).is_empty()
+        if in_n != in_p:
+            kind = "p" if in_p else "n"
+        else:
+            kind = "p" if not gate.interacting(nwell).is_empty() else "n"
+        width = (db.Edges(polygon) & terminals).length() / 2
+        centre = polygon.bbox().center()
+        cell.gates.append(Gate(kind, width, centre.x, centre.y))
+    if cell.gates and not cell.pins:
+        cell.problems.append(f"{cell.name} has {len(cell.gates)} transistor gates but no signal pins")
+    return cell
+
+
+# TRACK GRID
+def nearest_track(value, offset, pitch, count):
+    """A value half way between two tracks takes the lower one."""
+    index = (value - offset + (pitch - 1) // 2) // pitch
+    index = min(max(index, 0), max(count - 1, 0))
+    return offset + index * pitch
+
+
+def off_grid(cell, template):
+    offenders = []
+    x_offset, x_pitch = template.track_x_offset * cell.scale, template.track_x_pitch * cell.scale
+    y_offset, y_pitch = template.track_y_offset * cell.scale, template.track_y_pitch * cell.scale
+    x_count = (cell.outline.width() - x_offset) // x_pitch + 1
+    for name, position in sorted(cell.pins.items()):
+        x = position.x - cell.outline.left
+        y = position.y - cell.outline.bottom
+        dx = x - nearest_track(x, x_offset, x_pitch, x_count)
+        dy = y - nearest_track(y, y_offset, y_pitch, template.track_count)
+        if dx or dy:
+            offenders.append(f"{cell.name} {name} off grid by {cell.um(dx)}, {cell.um(dy)} um")
+    return offenders
+
+
+# PIN MIRROR
+def unmirrored_pins(cell, template):
+    offenders = []
+    step = template.track_x_pitch * cell.scale
+    centre_twice = cell.outline.left + cell.outline.right
+    for true, complement in cell.pairs:
+        image = cell.pins[true]
+        partner = cell.pins[complement]
+        dx = partner.x - (centre_twice - image.x)
+        dy = partner.y - image.y
+        if abs(dx) > step or dy:
+            offenders.append(f"{cell.name} {complement} is {cell.um(dx)}, {cell.um(dy)} um from the mirror image "
+                             f"of {true} (limit {cell.um(step)} um in x, the same y track)")
+    for name in sorted(cell.pins):
+        if name.endswith(PARTNER) and name[:-len(PARTNER)] not in cell.pins:
+            offenders.append(f"{cell.name} {name} has no partner {name[:-len(PARTNER)]}")
+    return offenders
+
+
+# DEVICE MIRROR
+def unmirrored_gates(cell, template):
+    step = template.track_x_pitch * cell.scale
+    tolerance = WIDTH_TOLERANCE * cell.scale
+    centre_twice = cell.outline.left + cell.outline.right
+
+    def distance(gate, other):
+        return math.hypot(gate.x - (centre_twice - other.x), gate.y - other.y)
+
+    def alike(gate, other):
+        return gate.kind == other.kind and abs(gate.width - other.width) <= tolerance
+
+    candidates = [[index for index, other in enumerate(cell.gates) if alike(gate, other) and distance(gate, other) <= step]
+                  for gate in cell.gates]
+    matched = _match(candidates)
+
+    offenders = []
+    for index, gate in enumerate(cell.gates):
+        if index in matched:
+            continue
+        where = f"{cell.name} {gate.kind} gate {cell.um(gate.width)} um wide at ({cell.um(gate.x)}, {cell.um(gate.y)}) um"
+        nearest = min(distance(gate, other) for other in cell.gates if alike(gate, other))
+        offenders.append(f"{where} has no mirror partner within {cell.um(step)} um "
+                         f"(nearest mirror image of its type and width {cell.um(nearest)} um)")
+    return offenders
+
+
+def _match(candidates):
+    """Gates that get a partner of their own in the largest one-to-one matching.
+
+    Two fingers may not share one mirror image, so partners are matched one to one rather than merely looked up."""
+    owner = {}
+
+    def claim(index, seen):
+        for other in candidates[index]:
+            if other in seen:
+                continue
+            seen.add(other)
+            if other not in owner or claim(owner[other], seen):
+                owner[other] = index
+                return True
+        return False
+
+    for index in range(len(candidates)):
+        claim(index, set())
+    return set(owner.values())
+
+
+# CELL REPORT
+def check_cell(cell, template):
+    offenders = list(cell.problems)
+    offenders += off_grid(cell, template)
+    notes = [f"{len(cell.pins)} signal pins"]
+    if cell.pairs or any(name.endswith(PARTNER) for name in cell.pins):
+        offenders += unmirrored_pins(cell, template)
+        offenders += unmirrored_gates(cell, template)
+        notes.append(f"{len(cell.pairs)} pin pairs and {len(cell.gates)} gates mirror-checked")
+    else:
+        notes.append("single rail, no mirror check")
+    if cell.rails:
+        notes.append(f"rails {' '.join(sorted(set(cell.rails)))} not track pins")
+    if cell.wells:
+        notes.append(f"well labels {' '.join(sorted(set(cell.wells)))} skipped, not track pins")
+    return offenders, notes
+
+
+def check(paths, template):
+    """Each cell's offenders and notes, and the files that could not be checked."""
+    results, failures = [], []
+    for path in find_layouts(paths, template):
+        try:
+            cell = read_cell(path, template)
+        except PinCheckError as error:
+            failures.append(str(error))
+            continue
+        offenders, notes = check_cell(cell, template)
+        results.append((cell.name, offenders, notes))
+    return results, failures
+
+
+# COMMAND
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m trenza.checks.pins",
+                                     description="pin grid and mirror check of built GDS layouts")
+    parser.add_argument("paths", nargs="+", help="GDS files, or folders whose PREFIX*.gds are all checked")
+    parser.add_argument("--template", default="t16")
+    parser.add_argument("--cells", nargs="*", default=[], help="cells that must be among those checked")
+    arguments = parser.parse_args(argv)
+
+    try:
+        template = Template.load(arguments.template)
+        results, failures = check(arguments.paths, template)
+    except (PinCheckError, TemplateError) as error:
+        print(f"check-pins: cannot run: {error}", file=sys.stderr)
+        return 1
+
+    for name, offenders, notes in results:
+        print(f"{name}: {'; '.join(notes)}")
+        for offender in offenders:
+            print(f"  {offender}")
+    for failure in failures:
+        print(f"cannot check {failure}", file=sys.stderr)
+    missing = sorted(set(arguments.cells) - {name for name, _, _ in results})
+    for name in missing:
+        print(f"cannot check {name}: not among the layouts read", file=sys.stderr)
+
+    count = sum(len(offenders) for _, offenders, _ in results)
+    unchecked = len(failures) + len(missing)
+    print(f"check-pins: {len(results)} cells, {count} offenders, {unchecked} not checked")
+    return 1 if count or unchecked else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
