@@ -1,12 +1,13 @@
 # CI times
 
-Measured by .ci/run on 2026-12-19 on 8 cores, at commit 70d939e.
+Measured by .ci/run on 2026-12-19 on 8 cores, at commit 5e49a42.
 
 | step | seconds |
 |---|---|
-| install | 16 |
-| unit tests | 4 |
-| layouts and LEF | 5 |
-| signoff run trz16 | 7 |
-| signoff run trz | 17 |
-| total | 49 |
+| install | 17 |
+| unit tests | 68 |
+| layouts and LEF | 14 |
+| check-pins | 1 |
+| signoff run trz16 | 43 |
+| signoff run trz | 12 |
+| total | 155 |
