@@ -11,7 +11,7 @@ T16_CELLS = $(T16_DRAWN) $(T16_RETARGETED)
 TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
 
-.PHONY: all layouts sources views unit check-pins test clean
+.PHONY: all layouts sources views unit prove check-pins test clean
 
 all: layouts
 
@@ -54,6 +54,9 @@ step = start=$$(date +%s); $(2); status=$$?; printf '%s\t%s\n' "$(1)" $$(( $$(da
 unit:
 	$(PYTHON) -m pytest -q
 
+prove:
+	$(PYTHON) -m trenza.prove
+
 # Reads what the build left in build/gds and rebuilds nothing, so a missing cell fails the check.
 check-pins:
 	$(PYTHON) -m trenza.checks.pins build/gds --template $(T16) --cells $(T16_CELLS)
@@ -61,6 +64,7 @@ check-pins:
 test:
 	@mkdir -p build && rm -f $(STEPS)
 	@$(call step,unit tests,$(PYTHON) -m pytest -q)
+	@$(call step,prove,$(PYTHON) -m trenza.prove)
 	@$(call step,layouts and LEF,$(MAKE) all)
 	@$(call step,check-pins,$(MAKE) check-pins)
 	@$(call step,signoff run trz16,$(SIGNOFF) run signoff/trz16.toml)
