@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 T16 = templates/t16.toml
 HD = templates/hd.toml
 T16_DRAWN = trz16_inv_4 trz16_tap_1
-T16_RETARGETED = trz16_dcvs_oa22_2 trz16_dcvs_xnor2_2
+T16_RETARGETED = trz16_dcvs_ao221_2 trz16_dcvs_oa22_2 trz16_dcvs_xnor2_2
 T16_CELLS = $(T16_DRAWN) $(T16_RETARGETED)
-TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1
+TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1 trz_dcvs_ao221_1
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
 
 .PHONY: all layouts sources views unit prove check-pins test clean

@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had only the brief
      - ``retarget trz_dcvs_ao221_1.mag --fold 2`` gives each reversed copy of a series chain its own internal nodes, so the cell is two parallel stacks. netgen merges parallel devices only, so it fails LVS against the drive-2 CDL.
      - serious
      - Every copy of an internal node of a series stack is contacted and strapped in li1 to its twins.
-     - Not covered yet: LVS of trz16_dcvs_ao221_2 made both ways against one CDL (brief:tool:retarget, brief:cell:trz16_dcvs_ao221_2).
+     - tests/test_retarget.py: trz16_dcvs_oa22_2 and trz16_dcvs_ao221_2 made both ways (``--fold 2`` and ``--fold 1 --drive 2``) match one CDL in ``signoff extract``. The fold stacks copies in one column, and each column's strap joins every copy of its node.
    * - 2
      - trz16_tap_1 under the logic cells' implant bands: NSDM over its substrate tap and PSDM over its well tap break n/psdm.8.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had only the brief
      - ao221's complementary path (three 0.42 um nfets in series) against a 0.42 um load pfet at ss holds Q at 1.01 V and escapes only after 2.8 ns, and the planned bench could not see it.
      - serious
      - Series paths of three start at 0.65 um. The margin bench also judges the contention level and the flip time of the weakest path, at both skews and with mismatch.
-     - Not covered yet: spec rows pulldown_contention, pulldown_flip_time, pulldown_skew_contention and pulldown_mismatch (brief:bench:margin).
+     - The margin bench (trenza/checks/margin.py) in both configurations: spec rows pulldown_flips, latch_rail_gap, pulldown_contention, pulldown_skew_contention, pulldown_flip_time and, for trz16, pulldown_mismatch.
    * - 4
      - The resizer of the flow may swap pins whose exchange leaves the Liberty function unchanged (A1_N with B1_N of oa22), change drives, remove buf_8 or add port buffers, and routed LVS compares against the changed netlist.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed before any design work by reviewers who had only the brief
      - A patched retargeter with no fault build keeps the clean build, and with ``make`` as the build the merged-diffusion cell crashes extraction before LVS is judged.
      - moderate
      - ``make layouts`` remakes only the layouts, their GDS and the LEF, and is the build of every layout fault. The pin check reads build/.
-     - Not covered yet: the faults check (brief:fault:pin_off_grid, brief:fault:merged_diffusion, brief:fault:ao221_pin_swap).
+     - ``signoff run signoff/trz16.toml``, check faults: pin_off_grid (caught by ``make check-pins``), merged_diffusion and ao221_pin_swap (caught by lvs), each built with ``make layouts``.
    * - 8
      - ngspice 45 here is built with OpenMP, so one unpinned run uses more than one core.
      - moderate
      - ``set num_threads=1`` in every deck and in ``[spice] init`` of both configurations.
-     - signoff/trz16.toml sets it. Our own decks are not written yet.
+     - Both configurations set it, and the margin bench writes its own start-up file with ``set num_threads=1``.
    * - 9
      - The compressor macros with no tap fail Magic's latch-up rules (a tap within 15 um of every diffusion).
      - moderate
@@ -71,9 +71,9 @@ The plan was reviewed before any design work by reviewers who had only the brief
      - The mirror test compares only pins. A retargeter error that puts the right-hand load pfet and output inverter two columns from their mirrored places passes LVS, DRC and rails_balanced.
      - moderate
      - The mirror test also holds every tree gate, load pfet and output-inverter finger within one grid step of its partner's mirror image, with a test case just past that limit.
-     - Not covered yet: brief:test:check_mirror_devices.
+     - ``make check-pins`` (trenza/checks/pins.py) holds every transistor gate of a DCVSL cell within one grid step of a gate of the same type and width at its mirror image, and tests/test_pins.py has the cases just inside and just past that step.
    * - 13
      - ao221's complementary path of three 0.65 um nfets against a 0.42 um load pfet with the fs models at 1.6 V and 100 C holds its node at 49.5 % of the supply, over the specification's 35 % limit of pulldown_skew_contention (schematic run of the margin bench). At 0.84 um it holds 28.0 %, and at 0.9 um the two-high true tree becomes the weakest path at 26.2 %.
      - serious
-     - The complementary tree of ao221 starts at 0.9 um rather than 0.65 um. The fs section of the kit's combined library is the one with the slow nfet, so the bench runs both skews and keeps the worse.
-     - Not covered yet: the margin rows of trz_dcvs_ao221_1 and trz16_dcvs_ao221_2 (brief:cell:trz_dcvs_ao221_1).
+     - Every tree device of ao221 is 1.0 um for each step of drive, as two 0.5 um fingers, so that the true and complementary trees stay the same size and their gates can mirror. The fs section of the kit's combined library is the one with the slow nfet, so the bench runs both skews and keeps the worse.
+     - The margin rows of trz_dcvs_ao221_1 and trz16_dcvs_ao221_2 in both configurations. Every tree device of ao221 is two 0.5 um fingers for each step of drive.

@@ -11,7 +11,7 @@ from trenza.topology import read_cdl
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = ("trz16_inv_4", "trz16_tap_1")
-SOURCES = {"trz_dcvs_oa22_1": "dcvs_oa22_1", "trz_dcvs_xnor2_1": "dcvs_xnor2_1"}
+SOURCES = {"trz_dcvs_ao221_1": "dcvs_ao221_1", "trz_dcvs_oa22_1": "dcvs_oa22_1", "trz_dcvs_xnor2_1": "dcvs_xnor2_1"}
 
 @pytest.fixture(scope="session")
 def template():
@@ -30,13 +30,13 @@ def layouts(template):
 
 @pytest.fixture(scope="session")
 def drawn(tmp_path_factory):
-    """Magic's own copies of the sources, flipped and moved, and the two-finger case."""
+    """Magic's own copies of the sources, flipped and moved, the two-finger case and the AND2 cases."""
     folder = tmp_path_factory.mktemp("magic_cases")
     output = magic.run("\n".join([
         f"set source_dir {{{ROOT / 'src' / 'hd'}}}",
         f"set copy_dir {{{folder}}}",
         f"set cells {{{' '.join(SOURCES)}}}",
-        "foreach script {resave.tcl trz_dcvs_buf_1.tcl} {",
+        "foreach script {resave.tcl trz_dcvs_buf_1.tcl trz_dcvs_and2_1.tcl trz_dcvs_and2_tap_1.tcl} {",
         f"    if {{[catch {{source [file join {{{CASES}}} $script]}} message]}} {{",
         '        puts "CASE FAILED: $script: $message"',
         "    }",

@@ -10,6 +10,7 @@ from trenza.finish import finish
 from trenza.mag import read_mag, write_mag
 from trenza.plan import PlanError
 from trenza.template import Template
+from trenza.topology import topology
 
 
 def signoff_match(folder, gds, cell, schematic):
@@ -56,15 +57,22 @@ def test_source_folded_twice_matches(tmp_path, cell):
     assert "wrote build/extracted" in output
 
 
-def test_oa22_drive_2_both_ways(tmp_path):
-    source = ROOT / "src" / "hd" / "trz_dcvs_oa22_1.mag"
+# A listed miss: with one 1.0 um finger a device, ao221's twenty tree columns leave the router no way for Q_N
+# across the cell, and the planner gives up after its net orders.
+@pytest.mark.parametrize("cell", [
+    pytest.param("trz_dcvs_ao221_1", marks=pytest.mark.xfail(strict=True, raises=PlanError,
+                                                             reason="no route for Q_N with single 1.0 um fingers")),
+    "trz_dcvs_oa22_1",
+])
+def test_drive_2_both_ways(tmp_path, cell):
+    source = ROOT / "src" / "hd" / f"{cell}.mag"
     folded, code, output = retarget_and_match(tmp_path / "fold", source, fold=2)
     assert code == 0, output
     single, code, output = retarget_and_match(tmp_path / "drive", source, fold=1, drive=2)
     assert code == 0, output
-    assert folded.name == single.name == "trz16_dcvs_oa22_2"
+    assert folded.name == single.name == cell.replace("trz_", "trz16_").replace("_1", "_2")
 
-    # one finger of 1.3 um against two of 0.65 um
+    # fewer, wider fingers against more, narrower ones
     assert folded.shapes != single.shapes
 
 
@@ -84,6 +92,36 @@ def test_source_with_two_fingers(drawn, tmp_path):
     schematic = CASES / "dcvs_buf_1.cdl"
     layout, code, output = retarget_and_match(tmp_path, drawn / "trz_dcvs_buf_1.mag", fold=1, schematic=schematic)
     assert code == 0, output
+
+
+# OTHER CONVENTIONS
+# The AND2 cases are drawn with plain Magic commands: scnmos and scpmos at the kit's 0.42 um pitch, two contacts a
+# finger, straps across the signal contacts, gate contacts beside their gates, the inverter nfet sharing the tree's
+# VGND and Q_N on metal1. The tap case adds a substrate and a well tap past the X_N inverter.
+AND2_CASES = ["trz_dcvs_and2_1", "trz_dcvs_and2_tap_1"]
+
+
+@pytest.mark.parametrize("cell", AND2_CASES)
+def test_other_source_matches_its_schematic(drawn, tmp_path, cell):
+    code, output = signoff_match(tmp_path, drawn / f"{cell}.mag", cell, CASES / "dcvs_and2_1.cdl")
+    assert code == 0, output
+
+
+@pytest.mark.parametrize("cell", AND2_CASES)
+def test_other_source_folded_twice_matches(drawn, tmp_path, cell):
+    layout, code, output = retarget_and_match(tmp_path, drawn / f"{cell}.mag", schematic=CASES / "dcvs_and2_2.cdl")
+    assert layout.name == cell.replace("trz_", "trz16_").replace("_1", "_2")
+    assert code == 0, output
+
+
+def test_taps_of_the_source_are_dropped(drawn, tmp_path):
+    source = read_mag(drawn / "trz_dcvs_and2_tap_1.mag")
+    assert sorted(kind for kind, _ in topology(source).taps) == ["ntap", "ptap"]
+
+    written = write_mag(source.retarget(Template.load("t16"), fold=2), tmp_path / "trz16_dcvs_and2_tap_2.mag")
+    shapes = read_mag(written).shapes
+    for layer in ("psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont"):
+        assert not shapes.get(layer), layer
 
 
 # REFUSALS

@@ -53,6 +53,14 @@ LATCH = ("Q", "Q_N")
 
 # chains, each device written as its gate
 CHAINS = {
+    "trz_dcvs_ao221_1": [
+        ("n", "VGND A2 n1 A1 Q_N A1 n1 A2 VGND B2 n2 B1 Q_N B1 n2 B2 VGND C1 Q_N C1 VGND C1_N n3 B1_N n4 B1_N n3 "
+              "B2_N n4 A1_N Q A1_N n4 A2_N Q A2_N n4 B2_N n3 C1_N VGND"),
+        ("n", "X Q_N VGND"),
+        ("n", "VGND Q X_N"),
+        ("p", "X Q_N VPWR Q_N Q"),
+        ("p", "Q_N Q VPWR Q X_N"),
+    ],
     "trz_dcvs_oa22_1": [
         ("n", "VGND B1 n1 A1 Q_N A2 n1 B2 VGND A2_N n2 A1_N Q B1_N n3 B2_N VGND"),
         ("n", "X Q_N VGND"),
@@ -138,7 +146,8 @@ def test_source_chains(cell):
     assert written == CHAINS[cell]
     uses = Counter(device for chain in found.chains for device in chain.devices)
     assert uses == {name: device.fingers for name, device in found.devices.items()}
-    assert found.frame == Rect(0, 0, 1656 if "oa22" in cell else 1472, 544)
+    widths = {"trz_dcvs_ao221_1": 2760, "trz_dcvs_oa22_1": 1656, "trz_dcvs_xnor2_1": 1472}
+    assert found.frame == Rect(0, 0, widths[cell], 544)
     assert found.taps == []
 
 

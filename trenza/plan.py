@@ -1,5 +1,5 @@
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from trenza import rules
 from trenza.geometry import Rect, to_um
@@ -16,6 +16,7 @@ CENTRE_PAD_SHIFT = 4            # 0.02 um apart from the centre, where two pads 
 LATCH_OFFSET = 3                # 0.015 um; see stage()
 STAGE_ROW = 7                   # gate contact row of the output stage
 GATE_CONTACT_CLEARANCE = rules.POLY_LICON_TO_DIFF
+ORDER_LIMIT = 12                # net orders the router tries before the planner gives up
 
 
 class PlanError(ValueError):
@@ -114,7 +115,8 @@ class Builder:
             if "VPWR" in (device.drain, device.source):
                 self.refuse(f"{name} touches VPWR, so it belongs to no pull-down tree")
 
-    def fingers(self, device, band):
+    def fingers(self, device, band, columns=1):
+        """Finger count and width of a device on the target, stacked in at most columns columns."""
         total = device.width * device.fingers * self.drive
         count = device.fingers * self.fold
         if total % (self.source_drive * count):
@@ -124,11 +126,34 @@ class Builder:
         if width < least:
             self.refuse(f"{device.name}: finger of {to_um(width):.3f} um is under the least {device.kind}fet "
                         f"finger of {to_um(least):.3f} um")
-        height = count * width + (count - 1) * STACK_GAP
+        if width > band.height:
+            self.refuse(f"{device.name}: finger of {to_um(width):.3f} um is wider than the {device.kind} band of "
+                        f"{to_um(band.height):.3f} um")
+        rows = -(-count // columns)
+        height = rows * width + (rows - 1) * STACK_GAP
         if height > band.height:
             self.refuse(f"{device.name}: {count} fingers of {to_um(width):.3f} um stack to {to_um(height):.3f} um, "
                         f"more than the {device.kind} band of {to_um(band.height):.3f} um")
         return count, width
+
+    def units(self):
+        """The tree's devices as columns of stacked fingers: a device whose fingers do not stack in the band takes
+        more columns, each a parallel copy, so that the mirror search places them like parallel devices."""
+        band = self.template.bands["n"]
+        units = {}
+        for name in self.tree:
+            device = self.topology.devices[name]
+            count, width = self.fingers(device, band, columns=device.fingers * self.fold)
+            most = (band.height + STACK_GAP) // (width + STACK_GAP)
+            columns = -(-count // most)
+            while count % columns:
+                columns += 1
+            self.fingers(device, band, columns=columns)
+            rows = count // columns
+            for index in range(columns):
+                unit = f"{name}.{index}" if columns > 1 else name
+                units[unit] = replace(device, name=unit, width=width, fingers=rows)
+        return units
 
     def rows_up(self, count, width):
         bottom = self.template.bands["n"].bottom
@@ -186,14 +211,16 @@ class Builder:
     def plan(self):
         self.classify()
         template = self.template
+        self.devices = self.units()
+        view = _TreeView(self.topology.name, self.topology.pairs, self.devices)
         try:
-            order = arrange(self.topology, self.tree)
+            order = arrange(view, sorted(self.devices))
         except SymmetryError as error:
             raise PlanError(str(error)) from None
         self.order = order
 
         # columns: stage (3 contacts), tree, stage
-        tree_contacts = sum(1 for slot in order.slots if slot is BREAK or slot not in self.topology.devices)
+        tree_contacts = sum(1 for slot in order.slots if slot is BREAK or slot not in self.devices)
         self.sites = tree_contacts + 7
         self.width = self.sites * template.site_width
         centre = self.sites            # half-site column of the centre line
@@ -219,7 +246,7 @@ class Builder:
             if slot is BREAK:
                 column += 4
                 continue
-            if slot in self.topology.devices:
+            if slot in self.devices:
                 placed.append((slot, column + 1))
                 column += 2
             else:
@@ -231,13 +258,12 @@ class Builder:
         rows_of = {}
         heights = set()
         for index, (slot, column) in enumerate(placed):
-            if slot not in self.topology.devices:
+            if slot not in self.devices:
                 continue
-            device = self.topology.devices[slot]
-            count, width = self.fingers(device, band)
-            rows = self.rows_up(count, width)
+            device = self.devices[slot]
+            rows = self.rows_up(device.fingers, device.width)
             rows_of[slot] = rows
-            heights.add((count, width))
+            heights.add((device.fingers, device.width))
             self.finger("n", self.x(column - 1) - DIFF_REACH, self.x(column), self.x(column + 1) + DIFF_REACH, rows)
         if len(heights) > 1:
             self.refuse("the tree mixes finger sizes; each chain must be one size")
@@ -245,10 +271,10 @@ class Builder:
 
         # contacts
         for index, (slot, column) in enumerate(placed):
-            if slot in self.topology.devices:
+            if slot in self.devices:
                 continue
             neighbours = [rows_of[other] for other, other_column in placed
-                          if other in self.topology.devices and abs(other_column - column) == 1]
+                          if other in self.devices and abs(other_column - column) == 1]
             rows = [(max(spans[0] for spans in group), min(spans[1] for spans in group))
                     for group in zip(*neighbours)]
             self.contact_column("n", self.x(column), rows, slot, single=slot != "VGND")
@@ -259,9 +285,9 @@ class Builder:
         centre = self.sites
         self.gate_rows = {}
         for slot, column in placed:
-            if slot not in self.topology.devices:
+            if slot not in self.devices:
                 continue
-            device = self.topology.devices[slot]
+            device = self.devices[slot]
             distance = abs(column - centre)
             row = low_row + 2 * ((distance // 2) % 2)
             x = self.x(column)
@@ -342,7 +368,7 @@ class Builder:
         mirrored = {pair for pair in order.swapped}
         for true, complement in self.topology.pairs:
             if (true, complement) in mirrored:
-                true_slot = min((slot for slot in self.gate_rows if self.topology.devices[slot].gate == true),
+                true_slot = min((slot for slot in self.gate_rows if self.devices[slot].gate == true),
                                 key=lambda slot: self.gate_rows[slot][0])
                 column, row = self.gate_rows[true_slot]
                 self.pins.append((true, self.x(column), self.y(row), "input"))
@@ -379,6 +405,7 @@ class Builder:
         orders = [nets, latch + others + routed_inputs]
         for permutation in itertools.islice(itertools.permutations(routed_inputs), 24):
             orders += [list(permutation) + inner, inner + list(permutation), latch + list(permutation) + others]
+        orders = orders[:ORDER_LIMIT]
         failures = []
         for order in orders:
             try:
@@ -465,3 +492,10 @@ def _merge_touching(groups):
         else:
             merged.append(set(group))
     return merged
+
+
+@dataclass
+class _TreeView:
+    name: str
+    pairs: list
+    devices: dict

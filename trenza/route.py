@@ -17,6 +17,7 @@ BUCKET = 100
 # Costs of a step: metal1 is dearer than li1 so that wires stay low, and a via dearest.
 STEP_COST = {LI1: 2, MET1: 3}
 VIA_COST = 12
+SEARCH_LIMIT = 60000            # states expanded for one connection
 
 
 class RouteError(RuntimeError):
@@ -138,10 +139,14 @@ class Router:
         heapq.heapify(frontier)
         cost = {state: 0 for state in starts}
         parent = {}
+        expanded = 0
         while frontier:
             _, _, spent, state = heapq.heappop(frontier)
             if spent > cost.get(state, spent):
                 continue
+            expanded += 1
+            if expanded > SEARCH_LIMIT:
+                raise RouteError(f"no route for {net} within {SEARCH_LIMIT} states")
             layer, node = state[:2]
             if layer == LI1 and node in goal and (layer, node) not in sources:
                 path = [state]

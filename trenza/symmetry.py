@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from functools import lru_cache
 from itertools import product
 
 BREAK = None
@@ -26,7 +27,7 @@ class Arrangement:
 
     @property
     def cost(self):
-        return (self.breaks, self.straps, -len(self.swapped))
+        return (-len(self.swapped), self.breaks, self.straps)
 
 
 def latch_of(topology):
@@ -52,9 +53,9 @@ def latch_of(topology):
 def arrange(topology, tree):
     """The narrowest order of the tree's devices whose gates mirror about the centre.
 
-    Each input pair either trades places (P opposite P_N) or keeps them (P opposite P). Fewest diffusion breaks
-    wins, then fewest straps between contacts of one net, then most traded pairs, so that pins land opposite their
-    partners where the circuit allows."""
+    Each input pair either trades places (P opposite P_N) or keeps them (P opposite P). Most traded pairs wins, so
+    that pins land opposite their partners where the circuit allows, then fewest diffusion breaks, then fewest
+    straps between contacts of one net."""
     best = None
     for choice in product((True, False), repeat=len(topology.pairs)):
         gate_image = {}
@@ -71,61 +72,94 @@ def arrange(topology, tree):
 
 
 def _search(topology, tree, gate_image):
+    """The fewest-break mirror orders, as a dynamic programme over the two open ends and what is left.
+
+    Units of one device (same nets, gate and size) are interchangeable, so what is left is a count per device."""
     devices = {name: topology.devices[name] for name in tree}
-    best = None
+    kinds = {}
+    for name, device in sorted(devices.items()):
+        key = (device.drain, device.gate, device.source, device.width, device.fingers, device.model)
+        kinds.setdefault(key, []).append(name)
+    keys = sorted(kinds)
+    partner_of = {}
+    for key in keys:
+        drain, gate, source, width, fingers, model = key
+        partner_of[key] = [other for other in keys if other[1] == gate_image.get(gate)
+                           and other[3:] == (width, fingers, model)]
 
-    def ends(name):
-        device = devices[name]
-        return ((device.drain, device.source), (device.source, device.drain))
+    def ends(key):
+        return ((key[0], key[2]), (key[2], key[0]))
 
-    def partners(name):
-        wanted = gate_image.get(devices[name].gate)
-        return [other for other in devices if devices[other].gate == wanted
-                and devices[other].width == devices[name].width and devices[other].fingers == devices[name].fingers]
+    def supply(net):
+        return net == "VGND"
 
-    # left grows rightwards from the left edge, right grows leftwards from the right edge
-    def search(left, right, remaining):
-        nonlocal best
-        breaks = left.count(BREAK) * 2
-        if best is not None and breaks > best[0]:
-            return
-        if not remaining:
-            if left[-1] == right[0]:
-                offer(left + right[1:], breaks)
-            else:
-                offer(left + [BREAK] + right, breaks + 1)
-            return
-        if len(remaining) == 1:
-            name = next(iter(remaining))
-            if gate_image.get(devices[name].gate) != devices[name].gate:
-                return
-            for near, far in ends(name):
-                middle = [name, far] if left[-1] == near else [BREAK, near, name, far]
-                tail = right[1:] if right[0] == far else [BREAK] + right
-                offer(left + middle + tail, breaks + (left[-1] != near) + (right[0] != far))
-            return
-        for name in sorted(remaining):
-            for partner in partners(name):
-                if partner == name or partner not in remaining:
+    @lru_cache(maxsize=None)
+    def best(left, right, remaining):
+        """(cost, left slots, right slots) for the inside, given the nets at the two open ends."""
+        counts = dict(zip(keys, remaining))
+        left_over = [key for key in keys if counts[key]]
+        if not left_over:
+            if left == right:
+                return ((0, 0), (), ())
+            return ((1, 0), (BREAK,), ())
+        found = None
+        if sum(counts.values()) == 1:
+            key = left_over[0]
+            if key not in partner_of[key]:
+                return None
+            name = kinds[key][0]
+            for near, far in ends(key):
+                breaks = (left != near) + (right != far)
+                middle = ((BREAK, near) if left != near else ()) + (name, far)
+                tail = () if right == far else (BREAK,)
+                cost = (breaks, -(supply(far)))
+                if found is None or cost < found[0]:
+                    found = (cost, middle + tail, ())
+            return found
+        for key in left_over:
+            for partner in partner_of[key]:
+                if counts.get(partner, 0) < (2 if partner == key else 1):
                     continue
-                for near, far in ends(name):
+                after = dict(counts)
+                after[key] -= 1
+                after[partner] -= 1
+                inner_remaining = tuple(after[k] for k in keys)
+                name = kinds[key][counts[key] - 1]
+                partner_name = kinds[partner][counts[partner] - 1 - (1 if partner == key else 0)]
+                for near, far in ends(key):
                     for outer, inner in ends(partner):
-                        joined = left[-1] == near
-                        if joined != (right[0] == outer):
+                        joined = left == near
+                        if joined != (right == outer):
                             continue
-                        new_left = left + [name, far] if joined else left + [BREAK, near, name, far]
-                        new_right = [inner, partner] + right if joined else [inner, partner, outer, BREAK] + right
-                        search(new_left, new_right, remaining - {name, partner})
+                        inside = best(far, inner, inner_remaining)
+                        if inside is None:
+                            continue
+                        cost = (inside[0][0] + (0 if joined else 2), inside[0][1] - supply(far) - supply(inner))
+                        if found is not None and cost >= found[0]:
+                            continue
+                        left_slots = ((name, far) if joined else (BREAK, near, name, far)) + inside[1]
+                        right_slots = inside[2] + ((inner, partner_name) if joined else (inner, partner_name, outer, BREAK))
+                        found = (cost, left_slots, right_slots)
+        return found
 
-    def offer(sequence, breaks):
-        nonlocal best
-        if best is None or breaks < best[0]:
-            best = (breaks, [sequence])
-        elif breaks == best[0] and sequence not in best[1]:
-            best[1].append(sequence)
-
-    nets = sorted({net for name in tree for net in (devices[name].drain, devices[name].source)})
+    nets = sorted({net for key in keys for net in (key[0], key[2])})
+    start = tuple(len(kinds[key]) for key in keys)
+    results = []
     for first, last in product(nets, nets):
-        search([first], [last], frozenset(tree))
-    return best[1] if best else []
+        inside = best(first, last, start)
+        if inside is not None:
+            results.append((inside[0], _joined([first, *inside[1], *inside[2], last])))
+    if not results:
+        return []
+    least = min(cost for cost, _ in results)
+    return [sequence for cost, sequence in results if cost[0] == least[0]]
 
+
+def _joined(slots):
+    """Where the two halves meet on one net, that net is one contact, not two."""
+    result = []
+    for slot in slots:
+        if result and slot is not BREAK and slot == result[-1]:
+            continue
+        result.append(slot)
+    return result
