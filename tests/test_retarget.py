@@ -57,13 +57,7 @@ def test_source_folded_twice_matches(tmp_path, cell):
     assert "wrote build/extracted" in output
 
 
-# A listed miss: with one 1.0 um finger a device, ao221's twenty tree columns leave the router no way for Q_N
-# across the cell, and the planner gives up after its net orders.
-@pytest.mark.parametrize("cell", [
-    pytest.param("trz_dcvs_ao221_1", marks=pytest.mark.xfail(strict=True, raises=PlanError,
-                                                             reason="no route for Q_N with single 1.0 um fingers")),
-    "trz_dcvs_oa22_1",
-])
+@pytest.mark.parametrize("cell", ["trz_dcvs_ao221_1", "trz_dcvs_oa22_1"])
 def test_drive_2_both_ways(tmp_path, cell):
     source = ROOT / "src" / "hd" / f"{cell}.mag"
     folded, code, output = retarget_and_match(tmp_path / "fold", source, fold=2)

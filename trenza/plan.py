@@ -68,6 +68,7 @@ class Builder:
         self.shapes = []
         self.contacts = []              # squares of diffusion and poly contacts, where no mcon may go
         self.terminals = {}             # net -> list of li1 rects to join
+        self.stage_pieces = {}          # latch node -> its gate pad and latch drain in the two stages
         self.pins = []
 
     # COORDINATES
@@ -347,7 +348,7 @@ class Builder:
                               latch_gate + HALF_GATE, latch_rows[-1][1] + rules.POLY_ENDCAP), gate_net)
         self.add("poly", Rect(min(output_gate, latch_gate), stage_y - PAD_HALF[1],
                               max(output_gate, latch_gate), stage_y + PAD_HALF[1]), gate_net)
-        self.gate_contact(latch_gate, stage_y, gate_net)
+        self.stage_pieces.setdefault(gate_net, []).append(self.gate_contact(latch_gate, stage_y, gate_net))
 
         # contacts
         output_strap_n = self.contact_column("n", x(0), n_rows, output)
@@ -355,7 +356,7 @@ class Builder:
         self.terminals[output] = [self.add(LI1, output_strap_n.union(output_strap_p), output)]
         self.contact_column("n", x(2), n_rows, "VGND")
         self.contact_column("p", x(2), latch_rows, "VPWR")
-        self.contact_column("p", x(4), latch_rows, drain_net)
+        self.stage_pieces.setdefault(drain_net, []).append(self.contact_column("p", x(4), latch_rows, drain_net))
 
         # output pin one track outside the strap
         pin_x = self.x(column(-1))
@@ -394,7 +395,8 @@ class Builder:
 
     # ROUTES
     def route(self):
-        """Route every net that has more than one piece, trying a few net orders before giving up."""
+        """Route every net that has more than one piece, trying net orders, first with the mirrored crossing of the
+        latch nodes and then without it, before giving up."""
         nets = sorted((net for net, rects in self.terminals.items() if len(rects) > 1 and net not in ("VGND", "VPWR")),
                       key=lambda net: (net in (self.q, self.q_n), _span(self.terminals[net]), net))
         inputs = {rail for pair in self.topology.pairs for rail in pair}
@@ -405,11 +407,12 @@ class Builder:
         orders = [nets, latch + others + routed_inputs]
         for permutation in itertools.islice(itertools.permutations(routed_inputs), 24):
             orders += [list(permutation) + inner, inner + list(permutation), latch + list(permutation) + others]
-        orders = orders[:ORDER_LIMIT]
+        half = ORDER_LIMIT // 2
+        attempts = [(order, True) for order in orders[:half]] + [(order, False) for order in orders[:half]]
         failures = []
-        for order in orders:
+        for order, mirror in attempts:
             try:
-                router = self._route(order, inputs)
+                router = self._route(order, inputs, mirror)
             except RouteError as error:
                 failures.append(str(error))
                 continue
@@ -420,7 +423,7 @@ class Builder:
             return
         self.refuse(f"no net order routes the cell ({failures[0]})")
 
-    def _route(self, order, inputs):
+    def _route(self, order, inputs, mirror=True):
         template = self.template
         keep = template.keepout["li1"]
 
@@ -439,8 +442,25 @@ class Builder:
         for y in (0, template.height):
             router.block(MET1, Rect(0, y - rail, self.width, y + rail), "VGND" if y == 0 else "VPWR")
         router.contacts = list(self.contacts)
+
+        # The latch nodes cross the cell between the two stages; Q takes the mirror image of Q_N's crossing where
+        # it is free, so that the two carry the same wire.
+        joined = {}
+        crossing = []
+        if mirror:
+            pieces = self.stage_pieces[self.q_n]
+            crossing = router.connect(self.q_n, [self._nodes(rect) for rect in pieces],
+                                      shapes=[rect for rect in pieces if rect.height > rules.LI_WIDTH])
+        mirrored = [(layer, (2 * self.sites - column, row)) for layer, (column, row) in crossing]
+        if mirrored and router.commit_if_clear(self.q, mirrored):
+            joined[self.q] = {node for layer, node in mirrored if layer == LI1}
+        joined[self.q_n] = {node for layer, node in crossing if layer == LI1}
+
         for net in order:
-            router.connect(net, _merge_touching([self._nodes(rect) for rect in self.terminals[net]]),
+            groups = [self._nodes(rect) for rect in self.terminals[net]]
+            if joined.get(net):
+                groups.append(joined[net])
+            router.connect(net, _merge_touching(groups),
                            shapes=[rect for rect in self.terminals[net] if rect.height > rules.LI_WIDTH])
         return router
 

@@ -108,17 +108,40 @@ class Router:
         it joins, which is no notch."""
         groups = [set(group) for group in terminals if group]
         if len(groups) < 2:
-            return
+            return []
         self.heading_into = list(shapes)
         tree = {(LI1, node) for node in groups[0]}
         pending = groups[1:]
+        routed = []
         while pending:
             path = self._search(net, tree, pending)
             if path is None:
                 raise RouteError(f"no route for {net} between {sorted(tree)[:3]} and {[sorted(g)[:3] for g in pending]}")
             self._commit(net, path)
+            routed += path
             tree.update(path)
             pending = [group for group in pending if not any((LI1, node) in tree for node in group)]
+        return routed
+
+    def commit_if_clear(self, net, path):
+        """Commit a path found elsewhere when every step of it keeps the rules; False leaves nothing drawn."""
+        if any(node[0] not in self.columns or node[1] not in self.rows for _, node in path):
+            return False
+        for (layer, a), (next_layer, b) in zip(path, path[1:]):
+            if layer == next_layer:
+                rect = self.wire(layer, a, b)
+                if not (self.inside(rect) and self.obstacles.clear(layer, rect, net)):
+                    return False
+            else:
+                square = self.wire(LI1, a, a)
+                if (any(square.overlaps(contact) for contact in self.contacts)
+                        or any(_distance(square, other) < MCON_SPACING for other in self.via_squares)
+                        or not self.inside(self.pad(a))
+                        or not self.obstacles.clear(LI1, square, net)
+                        or not self.obstacles.clear(MET1, self.pad(a), net, strict=True)):
+                    return False
+        self._commit(net, path)
+        return True
 
     def _search(self, net, sources, targets):
         goal = set().union(*targets)

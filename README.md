@@ -1,38 +1,66 @@
 # trenza
 
-trenza is a Python 3.11 tool and two SKY130 cell libraries. It retargets our dual-rail DCVSL compressor cells, which come from the optimized Momeni approximate 4-2 compressor, from 2.72 um rows to t16, a 16-track, 5.44 um high-drive template. The retargeter reads a Magic layout, recovers devices, chains and differential pairs, refolds the devices, snaps pins to the new track grid, re-places taps and keeps the two halves of each cell mirrored.
+trenza is a Python 3.11 tool and two SKY130 cell libraries. It retargets our dual-rail DCVSL compressor cells, which come from the optimized Momeni approximate 4-2 compressor, from 2.72 um rows to t16, a 16-track, 5.44 um high-drive template. The retargeter reads a Magic layout, recovers its devices, nets, input pairs and latch, orders the two pull-down trees so that every gate mirrors its partner's, refolds the devices, snaps the pins to the new track grid, drops the source's taps (t16 is tapless) and routes the cell again in li1 and metal1.
 
-The same drawing engine draws the t16 cells that have no source layout. It takes a cell's CDL, which is written directly, and a short placement plan, and writes Magic .mag text. The layout of record is the GDS that Magic writes from that .mag, with the template's full-width implant bands added. This keeps NSDM and PSDM continuous across every abutment.
+The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts the kit's cells. The target library, trz16, holds the retargeted cells and the cells that have no source (inv_4 and the tap so far), which the same drawing engine draws from their CDL and a short placement plan. Every schematic in cells/ is written directly. The layout of record of a cell is the GDS that Magic writes from its .mag, with the template's full-width implant bands added, so that NSDM and PSDM run on across every abutment.
 
 ## Cells
 
-| cell | library | function | size (um) | state |
+| cell | function | size (um) | made by |
+|---|---|---|---|
+| trz_dcvs_oa22_1 | X = (A1 \| A2) & (B1 \| B2), X_N = !X | 8.28 x 2.72 | src/hd/trz_dcvs_oa22_1.tcl |
+| trz_dcvs_ao221_1 | X = A1 & A2 \| B1 & B2 \| C1, X_N = !X | 13.80 x 2.72 | src/hd/trz_dcvs_ao221_1.tcl |
+| trz_dcvs_xnor2_1 | Y = !(A ^ B), Y_N = !Y | 7.36 x 2.72 | src/hd/trz_dcvs_xnor2_1.tcl |
+| trz16_dcvs_oa22_2 | as trz_dcvs_oa22_1, drive 2 | 8.28 x 5.44 | `trenza retarget --fold 2` |
+| trz16_dcvs_ao221_2 | as trz_dcvs_ao221_1, drive 2 | 14.72 x 5.44 | `trenza retarget --fold 2` |
+| trz16_dcvs_xnor2_2 | as trz_dcvs_xnor2_1, drive 2 | 8.28 x 5.44 | `trenza retarget --fold 2` |
+| trz16_inv_4 | Y = !A | 1.84 x 5.44 | `trenza draw` |
+| trz16_tap_1 | substrate and well ties | 0.46 x 5.44 | `trenza draw` |
+
+Every cell above passes drc, abutment, lvs, pex, lef, original and logic in `signoff run` (the DCVSL sources abut the kit's hd cells too). The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros, the Liberty views and the routed slice are not built yet, and signoff/pending lists each of them.
+
+A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um at drive 1) drive X = !Q_N and X_N = !Q. The tree fingers of oa22 and xnor2 are 0.65 um. Every tree device of ao221 is two 0.5 um fingers, so that its three-high complementary path holds its node under the contention limit with the slow-nfet models. Drive 2 doubles every device. The cells in cells/dcvs_*.cdl hold one device-level subcircuit and the wrappers trz_* and trz16_*, so that the source and every retargeted form of a drive match one schematic.
+
+## The retargeter
+
+`read_mag(path).retarget(Template.load("t16"), fold=2)` runs these steps:
+
+- topology() merges the fractured tiles, joins the conductors through their contacts, takes each transistor from Magic's device layers, groups parallel fingers, names the nets from the labels, and finds the input pairs (P, P_N), the latch nodes Q and Q_N and the outputs.
+- The planner sizes every device for the drive and fold. Fingers stack in one column of the band, a gap of 0.27 um apart, and a device whose fingers do not fit in one column takes more columns, each a parallel copy. One li1 strap at each contact column joins every copy of its node.
+- The tree order is the mirror-symmetric sequence of contacts and fingers with the most input pairs placed opposite their partners, then the fewest diffusion breaks. The output inverter and its latch pfet stand at each side, mirror images of each other.
+- Gate contacts alternate between two rows on adjacent gates. A pin sits on its gate contact where the partner's gate is at the mirror place, and on a free mirrored pair of track points otherwise.
+- A maze router (A* on the li1 tracks and a metal1 grid) joins every net of more than one piece. It keeps li1, metal1 and mcon spacing, refuses notches and corners within a net, and stacks no mcon on a contact. Q_N crosses the cell first, and Q takes the mirror image of that crossing where it is free.
+
+The fold keeps the source's finger widths, so `--fold 2` from drive 1 and `--fold 1 --drive 2` give different layouts of the same schematic. Both match it in `signoff extract`.
+
+## Measured figures
+
+From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` on 2026-12-19, on the extracted netlists. The margin bench (trenza/checks/margin.py) finds the weakest single pull-down path of each cell, measures its static level against the fully-on load pfet, and flips the loaded latch from the opposite state. The fs section of the kit's combined library has the slow nfet, so it is the worse skew.
+
+| cell | corner | weakest path | contention (%) | fs contention (%) | flip (ns) |
+|---|---|---|---|---|---|
+| trz16_dcvs_ao221_2 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.381 |
+| trz16_dcvs_oa22_2 | ss | B1_N B2_N | 15.63 | 26.24 | 0.236 |
+| trz16_dcvs_xnor2_2 | ss | A B | 15.63 | 26.24 | 0.259 |
+| trz_dcvs_ao221_1 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.361 |
+| trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.254 |
+| trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.275 |
+
+The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 14.27 %.
+
+The balance bench (trenza/checks/balance.py) compares the extracted wiring capacitance of Q with Q_N and of X with X_N.
+
+| cell | Q (fF) | Q_N (fF) | difference (%) | X, X_N difference (%) |
 |---|---|---|---|---|
-| trz16_inv_4 | trz16 | Y = !A | 1.84 x 5.44 | drawn by trenza, passes drc, abutment, lvs, pex, lef, original and logic |
-| trz16_tap_1 | trz16 | substrate and well ties | 0.46 x 5.44 | drawn by trenza, passes drc, abutment, lvs, pex and lef |
-| trz_dcvs_oa22_1 | trz | X = (A1 \| A2) & (B1 \| B2), X_N = !X | 8.28 x 2.72 | drawn in Magic Tcl, passes drc, abutment with the kit's cells, lvs, pex, lef, original, logic and the margin rows |
-| trz_dcvs_xnor2_1 | trz | Y = !(A ^ B), Y_N = !Y | 7.36 x 2.72 | as trz_dcvs_oa22_1 |
+| trz16_dcvs_ao221_2 | 3.960 | 5.472 | 27.63 | 0.64 |
+| trz16_dcvs_oa22_2 | 2.135 | 2.320 | 7.98 | 1.77 |
+| trz16_dcvs_xnor2_2 | 2.575 | 2.559 | 0.63 | 1.34 |
 
-The retargeted DCVSL cells, the drive-2 sources, the compressor macros and the routed slice come later. signoff/pending lists every part that is not built yet.
-
-The source cells are DCVSL stages. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um) drive X = !Q_N and X_N = !Q. Every tree finger is 0.65 um. The sources are drawn by src/hd/*.tcl with the procedures of src/hd/trz.tcl, and each .mag beside its script is written by it. The schematics are cells/dcvs_*.cdl, with the wrappers trz_* and trz16_* around one device-level subcircuit, so that the source and every retargeted form of a drive match one schematic.
-
-## Margin of the source cells
-
-The margin bench (trenza/checks/margin.py) finds the weakest pull-down path of each DCVSL cell, measures its static contention against the fully-on load pfet, and flips the loaded latch from the opposite state. These figures come from `signoff run signoff/trz.toml` on 2026-12-19, on the extracted netlists.
-
-| cell | corner | weakest path | contention (%) | skew contention, fs (%) | flip (ns) | rail gap (%) |
-|---|---|---|---|---|---|---|
-| trz_dcvs_oa22_1 | tt | B1_N B2_N | 12.95 | 18.79 | 0.148 | 0.007 |
-| trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.254 | 0.015 |
-| trz_dcvs_xnor2_1 | tt | A B | 12.95 | 18.79 | 0.160 | 0.007 |
-| trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.275 | 0.015 |
-
-The specification's limits are 35 % for both contention rows, 1.0 ns for the flip and 10 % for the rail gap. In the kit's combined library the fs section has the slow nfet, so fs is the worse skew. Every single path of both cells is two 0.65 um nfets in series, so the contention levels tie.
+The specification allows 10 %, so trz16_dcvs_ao221_2 misses rails_balanced, and signoff/pending holds the row. Its trees reach Q_N at four contact columns and Q at three.
 
 ## The t16 template
 
-templates/t16.toml is the rule table that drawing reads. `Template.load("t16")` refuses a missing or unknown key, a value off the 5 nm grid and a value that the kit's rules forbid.
+templates/t16.toml is the rule table that drawing reads; templates/hd.toml describes the source rows in the same form. `Template.load("t16")` refuses a missing or unknown key, a value off the 5 nm grid and a value that the kit's rules forbid.
 
 | item | value |
 |---|---|
@@ -47,16 +75,19 @@ templates/t16.toml is the rule table that drawing reads. `Template.load("t16")` 
 | implants, tap class | reversed over the taps (PSDM 0.19 to 1.19 um, NSDM 4.25 to 5.25 um) |
 | tap pitch | 14 um |
 
-Gates sit on the x tracks and diffusion contacts on the site boundaries, so an input pin can sit right on its gate contact. An output strap jogs one half site to reach a track.
+Gates sit on the x tracks and diffusion contacts on the site boundaries, so an input pin can sit on its gate contact. An output strap jogs one half site to reach a track.
 
 ## Use
 
 On a fresh machine, from the top of the repository:
 
 ```
-make          # draws the cells, writes their GDS of record and the LEF under build/
-make test     # unit tests, the build, then signoff run on signoff/trz16.toml and signoff/trz.toml
-make views    # copies the rebuilt LEF over the committed one in lef/
+make              # draws the sources and the t16 cells, writes their GDS of record and the LEF under build/
+make test         # unit tests, make prove, the build, make check-pins, then signoff run on both configurations
+make layouts      # only the layouts, their GDS and the LEF (the build of the layout faults)
+make prove        # z3: eq. (7) equals form (4) and eq. (8) equals form (5)
+make check-pins   # every pin of every built trz16 cell on the track grid, partners and gates mirrored
+make views        # copies the rebuilt LEF over the committed one in lef/
 ```
 
 .ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, builds a virtual environment under build/venv with the package, z3-solver, klayout and pytest, and runs `make test`. doc/ci_times.md holds the step times of the last measured CI run.
@@ -64,29 +95,40 @@ make views    # copies the rebuilt LEF over the committed one in lef/
 The command line:
 
 ```
+trenza retarget src/hd/trz_dcvs_ao221_1.mag --template templates/t16.toml --fold 2 -o out/t16
 trenza draw trz16_inv_4 --template templates/t16.toml -o out/t16
 trenza gds out/t16/trz16_inv_4.mag --template templates/t16.toml -o build/gds/trz16_inv_4.gds
+trenza source src/hd/trz_dcvs_oa22_1.tcl
 trenza views out/t16 --lef
 ```
 
-`trenza retarget`, `trenza check` and the Liberty and Verilog views are not built yet.
+`trenza check` and the Liberty and Verilog writers of `trenza views` are not built yet. The Verilog models in verilog/ are written directly; each gives the function in the true inputs and drives x on both outputs while any rail pair is equal.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the routed block and our own benches. signoff/trz16.toml and signoff/trz.toml configure it for the two libraries, and each includes its locked specification (signoff/trz16.limits.toml, signoff/trz.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the best verdict is SIGNOFF OPEN and no release is cut.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the routed block, our own benches and the planted faults. signoff/trz16.toml and signoff/trz.toml configure it for the two libraries, and each includes its locked specification (signoff/trz16.limits.toml, signoff/trz.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the best verdict is SIGNOFF OPEN and no release is cut.
+
+The faults are patches under tests/faults/ that signoff applies to a copy of the project:
+
+| fault | caught by |
+|---|---|
+| a pin label half a track off the grid | `make check-pins`, which says "off grid" |
+| the Q and Q_N latch drain diffusions merged in the folded rows | lvs |
+| A1 and C1 (Carry_N) of ao221 swapped by the pin mapping | lvs |
+| the !Carry term dropped from eq. (8) | `make prove`, which prints the counterexample |
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | signoff | sign-off of every view |
-| Magic 8.3 with the sky130A tech | GDS writing from .mag, and inside signoff for DRC and extraction |
+| Magic 8.3 with the sky130A tech | drawing the sources, GDS writing, and inside signoff for DRC and extraction |
 | netgen | LVS, inside signoff |
-| KLayout (the klayout Python package) | adding the implant bands to the GDS |
-| ngspice 45 | simulation, inside signoff and in the margin bench |
+| KLayout (the klayout Python package) | the implant bands of the GDS, and the GDS reading of make check-pins |
+| ngspice 45 | the margin bench, the second simulations of the tests, and inside signoff |
+| z3-solver | make prove |
 | Icarus Verilog | the unit test of the Verilog models |
 | OpenROAD and OpenSTA | the routed slice, to come |
-| z3-solver | the equation proof, to come |
 
 Every package that the brief names is served here, so nothing stands in for one.
 
@@ -94,12 +136,13 @@ Every package that the brief names is served here, so nothing stands in for one.
 
 | folder | holds |
 |---|---|
-| trenza/ | the package: template, geometry, drawing engine, .mag reader and writer, GDS finishing, views |
+| trenza/ | the package: template, geometry, .mag reader and writer, topology, planner, router, drawing engine, GDS finishing, views, equations, proof |
+| trenza/checks/ | the margin and balance benches and make check-pins |
 | templates/ | template rule tables (t16, and hd for the source rows) |
+| src/hd/ | Magic Tcl sources of the trz cells, and the .mag each writes |
 | cells/ | CDL schematics, written directly |
-| src/hd/ | Magic Tcl sources of the trz cells and the .mag each writes |
-| plans/ | placement plans of the drawn cells |
+| plans/ | placement plans of the drawn trz16 cells |
 | lef/, verilog/ | committed views |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests; our own inputs in tests/cases/, inputs from elsewhere in tests/fixtures/ |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | unit tests; our own inputs in tests/cases/, inputs from elsewhere in tests/fixtures/, fault patches in tests/faults/ |
 | doc/ | design review table and CI times |
