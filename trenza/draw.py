@@ -148,7 +148,7 @@ class Drawing:
                 low = max(y1 for y1, _ in spans)
                 high = min(y2 for _, y2 in spans)
                 column = chain.column + 2 * index
-                centres = _contact_centres(low + rules.DIFF_ENCLOSES_LICON_END,
+                centres = contact_centres(low + rules.DIFF_ENCLOSES_LICON_END,
                                            high - rules.DIFF_ENCLOSES_LICON_END)
                 if not centres:
                     self.refuse(f"no room for a contact on column {column} of the {chain.band} band")
@@ -236,7 +236,7 @@ class Drawing:
             diffusion = Rect(x - HALF_CONTACT, span.bottom, x + HALF_CONTACT, span.top)
             self.keep_out(diff_layer, diffusion, t.keepout["diff"])
             self.painter.paint(diff_layer, diffusion)
-            centres = _contact_centres(span.bottom + rules.TAP_ENCLOSES_LICON_END,
+            centres = contact_centres(span.bottom + rules.TAP_ENCLOSES_LICON_END,
                                        span.top - rules.TAP_ENCLOSES_LICON_END)
             if not centres:
                 self.refuse(f"no room for a contact in the {tap.kind}")
@@ -311,7 +311,7 @@ class Drawing:
         return layout
 
 
-def _contact_centres(low, high):
+def contact_centres(low, high):
     """Contacts at licon pitch, centred in [low, high] (edges of the contact, not centres)."""
     pitch = rules.LICON + rules.LICON_SPACING
     room = high - low - rules.LICON

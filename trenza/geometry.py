@@ -154,3 +154,26 @@ def decompose(shapes, order):
 def merge(rects):
     rects = list(rects)
     return decompose([(0, r) for r in rects], ["only"]).get("only", []) if rects else []
+
+
+def connected(rects, joined):
+    """Groups of rectangles that joined() links, directly or through others."""
+    parent = list(range(len(rects)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    order = sorted(range(len(rects)), key=lambda index: rects[index].x1)
+    for position, first in enumerate(order):
+        for second in order[position + 1:]:
+            if rects[second].x1 > rects[first].x2:
+                break
+            if joined(rects[first], rects[second]):
+                parent[find(second)] = find(first)
+    groups = defaultdict(list)
+    for index, rect in enumerate(rects):
+        groups[find(index)].append(rect)
+    return list(groups.values())

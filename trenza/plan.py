@@ -2,6 +2,7 @@ import itertools
 from dataclasses import dataclass, field, replace
 
 from trenza import rules
+from trenza.draw import contact_centres
 from trenza.geometry import Rect, to_um
 from trenza.route import LI1, MET1, Router, RouteError
 from trenza.symmetry import BREAK, SymmetryError, arrange, latch_of
@@ -178,7 +179,7 @@ class Builder:
         layer = "ndiffc" if kind == "n" else "pdiffc"
         centres = []
         for bottom, top in rows:
-            found = _contact_centres(bottom + rules.DIFF_ENCLOSES_LICON_END, top - rules.DIFF_ENCLOSES_LICON_END)
+            found = contact_centres(bottom + rules.DIFF_ENCLOSES_LICON_END, top - rules.DIFF_ENCLOSES_LICON_END)
             if single and found:
                 found = [top - rules.DIFF_ENCLOSES_LICON_END - HALF_CONTACT]
             centres += found
@@ -481,16 +482,6 @@ def _outputs(topology):
     if len(outputs) != 2 or len(true) != 1 or f"{true[0]}_N" not in outputs:
         raise PlanError(f"{topology.name}: expected outputs P and P_N, found {outputs}")
     return true[0], f"{true[0]}_N"
-
-
-def _contact_centres(low, high):
-    pitch = rules.LICON + rules.LICON_SPACING
-    room = high - low - rules.LICON
-    if room < 0:
-        return []
-    count = room // pitch + 1
-    first = low + HALF_CONTACT + (room - (count - 1) * pitch) // 2
-    return [first + index * pitch for index in range(count)]
 
 
 def _spaced(square, others, spacing):

@@ -2,7 +2,7 @@ from collections import defaultdict, deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from trenza.geometry import Rect, bounding, decompose, merge, to_units, um_text
+from trenza.geometry import Rect, bounding, connected, decompose, merge, to_units, um_text
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": "n",
@@ -698,19 +698,4 @@ def _subtract(rects, cuts):
 
 def _regions(rects):
     """Connected groups of rectangles."""
-    parent = list(range(len(rects)))
-
-    def find(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for first in range(len(rects)):
-        for second in range(first + 1, len(rects)):
-            if _joined(rects[first], rects[second]):
-                parent[find(second)] = find(first)
-    groups = defaultdict(list)
-    for index, rect in enumerate(rects):
-        groups[find(index)].append(rect)
-    return sorted(groups.values())
+    return sorted(connected(rects, _joined))

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from trenza.geometry import merge, um_text
+from trenza.geometry import Rect, connected, merge, um_text
 from trenza.mag import read_mag, write_atomically
 
 LI1_PLANE = ("locali", "ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont", "viali")
@@ -15,28 +15,6 @@ BUSBITCHARS "[]" ;
 
 class LefError(ValueError):
     pass
-
-
-def _components(rects):
-    parent = list(range(len(rects)))
-
-    def find(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    order = sorted(range(len(rects)), key=lambda index: rects[index].x1)
-    for position, i in enumerate(order):
-        for j in order[position + 1:]:
-            if rects[j].x1 > rects[i].x2:
-                break
-            if rects[i].touches(rects[j]):
-                parent[find(i)] = find(j)
-    groups = {}
-    for index in range(len(rects)):
-        groups.setdefault(find(index), []).append(rects[index])
-    return list(groups.values())
 
 
 def _plane(layout, layers):
@@ -54,8 +32,8 @@ def macro(layout, site):
         raise LefError(f"{layout.name}: no FIXED_BBOX, so the cell has no outline")
     if not layout.ports():
         raise LefError(f"{layout.name}: no labelled ports")
-    li1_groups = _components(_plane(layout, LI1_PLANE))
-    met1_groups = _components(_plane(layout, MET1_PLANE))
+    li1_groups = connected(_plane(layout, LI1_PLANE), Rect.touches)
+    met1_groups = connected(_plane(layout, MET1_PLANE), Rect.touches)
 
     def group_at(groups, label):
         for group in groups:
