@@ -1,14 +1,14 @@
 # CI times
 
-Measured by .ci/run on 2026-12-19 on 8 cores, at commit 0d42caa.
+Measured by .ci/run on 2026-12-19 on 8 cores, at commit 4453989.
 
 | step | seconds |
 |---|---|
-| install | 14 |
-| unit tests | 262 |
+| install | 12 |
+| unit tests | 271 |
 | prove | 0 |
-| layouts and LEF | 28 |
-| check-pins | 0 |
-| signoff run trz16 | 135 |
-| signoff run trz | 48 |
-| total | 487 |
+| layouts and LEF | 27 |
+| check-pins | 1 |
+| signoff run trz16 | 139 |
+| signoff run trz | 43 |
+| total | 493 |
