@@ -35,7 +35,7 @@ The fold keeps the source's finger widths, so `--fold 2` from drive 1 and `--fol
 
 ## Measured figures
 
-From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` on 2026-12-19, on the extracted netlists. The margin bench (trenza/checks/margin.py) finds the weakest single pull-down path of each cell, measures its static level against the fully-on load pfet, and flips the loaded latch from the opposite state. The fs section of the kit's combined library has the slow nfet, so it is the worse skew.
+From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the CI run of commit 9fd3c0f on 2026-12-19, on the extracted netlists. The margin bench (trenza/checks/margin.py) finds the weakest single pull-down path of each cell, measures its static level against the fully-on load pfet, and flips the loaded latch from the opposite state. The fs section of the kit's combined library has the slow nfet, so it is the worse skew.
 
 | cell | corner | weakest path | contention (%) | fs contention (%) | flip (ns) |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` on 2026
 
 The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 14.27 %.
 
-The balance bench (trenza/checks/balance.py) compares the extracted wiring capacitance of Q with Q_N and of X with X_N.
+The balance bench (trenza/checks/balance.py) compares the extracted wiring capacitance of Q with Q_N and of X with X_N, in the same run.
 
 | cell | Q (fF) | Q_N (fF) | difference (%) | X, X_N difference (%) |
 |---|---|---|---|---|
