@@ -2,6 +2,7 @@ SHELL = bash
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 TRENZA = $(PYTHON) -m trenza.cli
 SIGNOFF ?= signoff
+PYTEST = $(PYTHON) -m pytest -q -n auto --dist worksteal
 
 T16 = templates/t16.toml
 HD = templates/hd.toml
@@ -52,7 +53,7 @@ STEPS = build/steps.tsv
 step = start=$$(date +%s); $(2); status=$$?; printf '%s\t%s\n' "$(1)" $$(( $$(date +%s) - start )) >> $(STEPS); exit $$status
 
 unit:
-	$(PYTHON) -m pytest -q
+	$(PYTEST)
 
 prove:
 	$(PYTHON) -m trenza.prove
@@ -63,7 +64,7 @@ check-pins:
 
 test:
 	@mkdir -p build && rm -f $(STEPS)
-	@$(call step,unit tests,$(PYTHON) -m pytest -q)
+	@$(call step,unit tests,$(PYTEST))
 	@$(call step,prove,$(PYTHON) -m trenza.prove)
 	@$(call step,layouts and LEF,$(MAKE) all)
 	@$(call step,check-pins,$(MAKE) check-pins)

@@ -1,7 +1,7 @@
 .SUBCKT dcvs_ao221_2 A1 A1_N A2 A2_N B1 B1_N B2 B2_N C1 C1_N VGND VNB VPB VPWR X X_N
 *.PININFO A1:I A1_N:I A2:I A2_N:I B1:I B1_N:I B2:I B2_N:I C1:I C1_N:I VGND:B VNB:B VPB:B VPWR:B X:O X_N:O
 * Every tree device has two 0.5 um fingers for each step of drive, so that the three-high complementary
-* path holds its node under the contention limit with the fs models.
+* path holds its node under the specification's contention limit with the fs models.
 * TRUE TREE
 XMA1 Q_N A1 N1 VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4
 XMA2 N1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4

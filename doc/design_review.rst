@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the brief and the plan. Each row is a fault that they showed with a failing case, and the plan was changed for it. A second review of the plan added rows 11 and 12, and our own sizing run of the margin bench added row 13. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, and row 13 from a sizing run of the margin bench. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who had only the brief
    * - 3
      - ao221's complementary path (three 0.42 um nfets in series) against a 0.42 um load pfet at ss holds Q at 1.01 V and escapes only after 2.8 ns, and the planned bench could not see it.
      - serious
-     - Series paths of three start at 0.65 um. The margin bench also judges the contention level and the flip time of the weakest path, at both skews and with mismatch.
+     - Series paths of three started at 0.65 um, which row 13 found too narrow at the fs skew; every tree device of ao221 is now 1.0 um as two 0.5 um fingers. The margin bench also judges the contention level and the flip time of the weakest path, at both skews and with mismatch.
      - The margin bench (trenza/checks/margin.py) in both configurations: spec rows pulldown_flips, latch_rail_gap, pulldown_contention, pulldown_skew_contention, pulldown_flip_time and, for trz16, pulldown_mismatch.
    * - 4
      - The resizer of the flow may swap pins whose exchange leaves the Liberty function unchanged (A1_N with B1_N of oa22), change drives, remove buf_8 or add port buffers, and routed LVS compares against the changed netlist.
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had only the brief
      - signoff/trz.toml is of kind cells, so its liberty, logic and arcs checks and its routed block need Liberty for the source cells.
      - serious
      - lib/trz__tt_025C_1v80.lib and lib/trz__ss_100C_1v60.lib are views of the source library, characterised the same way.
-     - Not covered yet: ``signoff run signoff/trz.toml`` (brief:config:trz).
+     - ``signoff run signoff/trz.toml`` judges the three drive-1 sources in drc, abutment with the kit's cells, lvs, pex, lef, original, logic and the margin rows. Its liberty, arcs and routed checks are not covered yet (trz:liberty, trz:arcs, trz:routed).
    * - 7
      - A patched retargeter with no fault build keeps the clean build, and with ``make`` as the build the merged-diffusion cell crashes extraction before LVS is judged.
      - moderate

@@ -13,6 +13,8 @@ from trenza.checks.margin import MarginError
 
 KIT = "sky130A/libs.tech/combined"
 PAIR = ("a", "a_n")
+SECOND_PAIR = ("b", "b_n")
+XNOR2 = ROOT / "cells" / "dcvs_xnor2_1.cdl"
 
 FAKE_NGSPICE = """
 import os, re, sys
@@ -47,6 +49,13 @@ def make_vector(gates):
 
 def make_path(contention, flip_ns=0.2, gap=0.01, flipped=True, gates=("a_n",)):
     return margin.PathResult(make_vector(gates), contention, [margin.Flip(PAIR, flipped, flip_ns, gap)])
+
+
+def make_two_switch_path(first, second):
+    """A path at 20 % contention with one switch of each pair, each given as (flipped, flip ns, rail gap %)."""
+    path = make_path(20.0)
+    path.flips = [margin.Flip(PAIR, *first), margin.Flip(SECOND_PAIR, *second)]
+    return path
 
 
 def make_cell(name, models, *paths):
@@ -101,6 +110,15 @@ def found_with(figure, value, order):
     return found
 
 
+def found_from(tt, sf, fs, order):
+    """Two cells at tt, sf and fs, the first with the given paths, the second at 20 % and well inside every limit."""
+    found = {}
+    for models, path in (("tt", tt), ("sf", sf), ("fs", fs)):
+        cells = [make_cell("trz_dcvs_one_1", models, path), make_cell("trz_dcvs_two_1", models, make_path(20.0))]
+        found[models] = [cells[index] for index in order]
+    return found
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 @pytest.mark.parametrize("figure, past, within", [
     ("contention_pct", 35.01, 34.99),
@@ -125,9 +143,69 @@ def test_cell_figures_are_not_judged_names():
     assert any("trz_dcvs_one_1" in line and "35.01" in line for line in lines)
 
 
-def test_sample_prints_contention_only():
-    found = {"tt": [make_cell("trz_dcvs_one_1", "tt", make_path(22.5)), make_cell("trz_dcvs_two_1", "tt", make_path(23.5))]}
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sample_prints_contention_only(order):
+    cells = [make_cell("trz_dcvs_one_1", "tt", make_path(22.5)), make_cell("trz_dcvs_two_1", "tt", make_path(23.5))]
+    found = {"tt": [cells[index] for index in order]}
     assert printed(margin.report(found, "tt", sample=True)) == {"contention_pct": 23.5}
+
+
+# WORST SKEW
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("sf, fs", [(20.0, 35.01), (35.01, 20.0)])
+def test_skew_contention_past_the_limit_under_either_skew_fails(sf, fs, order):
+    figures = printed(margin.report(found_from(make_path(20.0), make_path(sf), make_path(fs), order), "tt"))
+    assert figures["skew_contention_pct"] == 35.01
+    assert figures["skew_contention_pct"] > limit("skew_contention_pct")
+    assert figures["contention_pct"] == 20.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("sf, fs", [(20.0, 34.99), (34.99, 20.0)])
+def test_skew_contention_just_within_the_limit_passes(sf, fs, order):
+    figures = printed(margin.report(found_from(make_path(20.0), make_path(sf), make_path(fs), order), "tt"))
+    assert figures["skew_contention_pct"] == 34.99
+    assert figures["skew_contention_pct"] <= limit("skew_contention_pct")
+
+
+# WORST SWITCH
+# Every vector of a real cell has two switches on its path. The slower flip carries the smaller rail gap here, so that
+# each figure must be the worst over the switches on its own.
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("switches", [[(True, 0.3, 0.05), (True, 0.7, 0.02)], [(True, 0.7, 0.02), (True, 0.3, 0.05)]])
+def test_flip_figures_are_the_worst_switch(switches, order):
+    path = make_two_switch_path(*switches)
+    result = make_cell("trz_dcvs_one_1", "tt", path)
+    assert (result.flipped, result.flip_ns, result.rail_gap_pct) == (True, 0.7, 0.05)
+    figures = printed(margin.report(found_from(path, make_path(20.0), make_path(20.0), order), "tt"))
+    assert (figures["unflipped"], figures["flip_ns"], figures["rail_gap_pct"]) == (0, 0.7, 0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("switches, past", [
+    ([(True, 1.001, 0.01), (True, 0.2, 0.01)], True),
+    ([(True, 0.2, 0.01), (True, 1.001, 0.01)], True),
+    ([(True, 0.999, 0.01), (True, 0.2, 0.01)], False),
+    ([(True, 0.2, 0.01), (True, 0.999, 0.01)], False),
+])
+def test_one_switch_past_the_flip_limit_fails(switches, past, order):
+    found = found_from(make_two_switch_path(*switches), make_path(20.0), make_path(20.0), order)
+    figures = printed(margin.report(found, "tt"))
+    assert figures["flip_ns"] == max(flip_ns for _, flip_ns, _ in switches)
+    assert (figures["flip_ns"] > limit("flip_ns")) == past
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("switches", [
+    [(False, margin.WINDOW_NS - 0.15, 50.0), (True, 0.2, 0.01)],
+    [(True, 0.2, 0.01), (False, margin.WINDOW_NS - 0.15, 50.0)],
+])
+def test_one_switch_unflipped_fails(switches, order):
+    path = make_two_switch_path(*switches)
+    assert not make_cell("trz_dcvs_one_1", "tt", path).flipped
+    figures = printed(margin.report(found_from(path, make_path(20.0), make_path(20.0), order), "tt"))
+    assert figures["unflipped"] == 1
+    assert figures["unflipped"] > limit("unflipped")
 
 
 # FLIP DECISION
@@ -160,6 +238,13 @@ def test_no_crossing_is_unflipped():
     values = flip_values(low=1.7, high=0.1)
     del values["c0v0e0_cross"]
     assert not flip(values).flipped
+
+
+@pytest.mark.parametrize("low, high", [(0.05, 1.79), (0.01, 1.75)])
+def test_rail_gap_is_that_of_the_farther_node(low, high):
+    result = flip(flip_values(low=low, high=high))
+    assert result.flipped
+    assert result.rail_gap_pct == pytest.approx(100 * 0.05 / 1.8)
 
 
 def test_latch_not_in_the_opposite_state_fails():
@@ -321,19 +406,31 @@ def kit_section(process):
             for line in section.splitlines() if line.startswith(".")]
 
 
-def test_contention_matches_an_operating_point(tmp_path):
-    header = tmp_path / "header.spice"
+def tt_header(folder):
+    header = folder / "header.spice"
     header.write_text("\n".join([*kit_section("tt"), ".temp 25", ".param vdd=1.8", ""]))
+    return header
+
+
+# Two 0.65 um nfets in series, gates high, against one 0.42 um pfet with its gate at 0 V.
+REFERENCE_PATH = ["vreference reference_supply 0 1.8",
+                  "xreference_load reference 0 reference_supply reference_supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+                  "xreference_top reference reference_supply reference_middle 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                  "xreference_bottom reference_middle reference_supply 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"]
+
+
+def contention_of(results, name):
+    return next(result for result in results if result.cell.name == name).contention_pct
+
+
+def test_contention_matches_an_operating_point(tmp_path):
     netlist = ROOT / "cells" / "dcvs_oa22_1.cdl"
     cell = margin.find_cell(margin.read_netlist(netlist.read_text()), "trz_dcvs_oa22_1")
-    deck = margin.build_deck([cell], header, netlist, "contention against a second operating point", transient=False)
+    deck = margin.build_deck([cell], tt_header(tmp_path), netlist, "contention against a second operating point",
+                             transient=False)
 
     # REFERENCE PATH
-    # Two 0.65 um nfets in series, gates high, against one 0.42 um pfet with its gate at 0 V.
-    deck.circuit += ["vreference reference_supply 0 1.8",
-                     "xreference_load reference 0 reference_supply reference_supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
-                     "xreference_top reference reference_supply reference_middle 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
-                     "xreference_bottom reference_middle reference_supply 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"]
+    deck.circuit += REFERENCE_PATH
     deck.control += ["let reference_level = v(reference)", "print reference_level"]
     deck.wanted.append("reference_level")
 
@@ -341,3 +438,76 @@ def test_contention_matches_an_operating_point(tmp_path):
     result = margin.evaluate([cell], values, "tt", transient=False)[0]
     assert len(result.weakest.vector.path.gates) == 2
     assert result.contention_pct == pytest.approx(100 * values["reference_level"] / 1.8, rel=0.10)
+
+
+@pytest.fixture(scope="module")
+def xnor2_margin(tmp_path_factory):
+    """The bench's own run of XNOR2 at tt, with its sf and fs runs, and the figures that it prints."""
+    folder = tmp_path_factory.mktemp("xnor2_margin")
+    found = margin.run(tt_header(folder), XNOR2, folder, 1.8, "tt")
+    return found, printed(margin.report(found, "tt"))
+
+
+def test_flip_matches_a_second_transient(xnor2_margin, tmp_path):
+    found, figures = xnor2_margin
+    result = next(result for result in found["tt"] if result.cell.name == "trz_dcvs_xnor2_1")
+    path = next(path for path in result.paths if path.vector.high == {"a", "b"})
+    assert path.vector.path.node == "x1.q_n"
+    assert [flip.pair for flip in path.flips] == [PAIR, SECOND_PAIR]
+
+    # SWITCHED PAIRS
+    # A and B end high, so that Q_N is pulled down. Each instance switches one pair and starts from the state that
+    # the other tree holds. The edge starts later than the bench's, so that a flip time taken from the start of the
+    # run would show.
+    deck = margin.Deck("* second transient of trz_dcvs_xnor2_1 at tt")
+    deck.circuit += [*kit_section("tt"), ".temp 25", f'.include "{XNOR2}"', "",
+                     "vpwr vpwr 0 1.8", "vhigh high 0 1.8",
+                     "vrise rise 0 pwl(0 0 0.5n 0 0.6n 1.8)", "vfall fall 0 pwl(0 1.8 0.5n 1.8 0.6n 0)",
+                     "xa rise fall high 0 0 0 vpwr vpwr a_y a_y_n trz_dcvs_xnor2_1",
+                     "xb high 0 rise fall 0 0 vpwr vpwr b_y b_y_n trz_dcvs_xnor2_1"]
+    deck.control += ["tran 2p 5.5n", "meas tran input when v(rise)=0.9"]
+    deck.wanted.append("input")
+    for switch in ("a", "b"):
+        q, q_n = f"v(x{switch}.x1.q)", f"v(x{switch}.x1.q_n)"
+        deck.circuit += [f"c{switch}_y {switch}_y 0 10f", f"c{switch}_y_n {switch}_y_n 0 10f"]
+        deck.control += [f"meas tran {switch}_q_before find {q} at=0.45n",
+                         f"meas tran {switch}_q_n_before find {q_n} at=0.45n",
+                         f"meas tran {switch}_equal when {q}={q_n}",
+                         f"meas tran {switch}_q_after find {q} at=5.5n",
+                         f"meas tran {switch}_q_n_after find {q_n} at=5.5n"]
+        deck.wanted += [f"{switch}_{name}" for name in ("q_before", "q_n_before", "equal", "q_after", "q_n_after")]
+    values = margin.simulate(deck, tmp_path, "second")
+
+    # FLIP OF EACH SWITCH
+    flips, gaps = [], []
+    for switch, flip in zip(("a", "b"), path.flips):
+        assert values[f"{switch}_q_n_before"] > 0.9 > values[f"{switch}_q_before"]
+        assert values[f"{switch}_q_n_after"] < 0.9 < values[f"{switch}_q_after"]
+        flips.append((values[f"{switch}_equal"] - values["input"]) * 1e9)
+        gaps.append(100 * max(abs(values[f"{switch}_q_n_after"]), abs(1.8 - values[f"{switch}_q_after"])) / 1.8)
+        assert flip.flipped
+        assert flip.flip_ns == pytest.approx(flips[-1], rel=0.15)
+        assert flip.flip_ns != pytest.approx(2 * flips[-1], rel=0.15)
+        assert flip.rail_gap_pct == pytest.approx(gaps[-1], abs=0.001)
+
+    # JUDGED FIGURES
+    assert figures["unflipped"] == 0
+    assert figures["flip_ns"] == pytest.approx(max(flips), rel=0.15)
+    assert figures["rail_gap_pct"] == pytest.approx(max(gaps), abs=0.001)
+
+
+def test_skew_contention_matches_an_fs_operating_point(xnor2_margin, tmp_path):
+    found, figures = xnor2_margin
+
+    # REFERENCE PATH AT FS
+    deck = margin.Deck("* reference path at fs", [*kit_section("fs"), ".temp 25", *REFERENCE_PATH],
+                       ["op", "let reference_level = v(reference)", "print reference_level"], wanted=["reference_level"])
+    reference = 100 * margin.simulate(deck, tmp_path, "reference_fs")["reference_level"] / 1.8
+
+    # The kit's fs models give the slower nfet and the faster pfet, so fs holds the node highest and carries the skew
+    # figure. The sf and tt levels are checked to lie outside the tolerance, so that a bench that ran either one for
+    # the skew figure fails here.
+    assert contention_of(found["fs"], "trz_dcvs_xnor2_1") == pytest.approx(reference, rel=0.10)
+    assert figures["skew_contention_pct"] == pytest.approx(reference, rel=0.10)
+    for models in ("sf", "tt"):
+        assert contention_of(found[models], "trz_dcvs_xnor2_1") != pytest.approx(reference, rel=0.10)

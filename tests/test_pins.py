@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from conftest import ROOT
@@ -8,10 +10,13 @@ from trenza.mag import read_mag, write_mag
 WIDTH = 4.6             # ten sites, centre line at 2.3 um
 X = [0.23 + k * 0.46 for k in range(10)]
 Y = [0.17 + k * 0.34 for k in range(17)]
+OUTLINE = ((0, 0, WIDTH, 5.44),)
 
 
-def write_cell(folder, pins=(), gates=(), name="trz16_test_2", outline=True, labels=True):
-    """A small cell: pins as (name, x, y) and gates as (kind, x, bottom, width), in um."""
+def write_cell(folder, pins=(), gates=(), name="trz16_test_2", outline=OUTLINE, labels=True, label_layer=(67, 5),
+               pin_shapes=True, pin_shift=0):
+    """A small cell: pins as (name, x, y), gates as (kind, x, bottom, width) and the outline as boxes
+    (x1, y1, x2, y2), in um. The li1 pin shapes are moved right by pin_shift um from their labels."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -24,15 +29,16 @@ def write_cell(folder, pins=(), gates=(), name="trz16_test_2", outline=True, lab
     def text(layer, label, x, y):
         top.shapes(layout.layer(*layer)).insert(db.Text(label, round(x * 1000), round(y * 1000)))
 
-    if outline:
-        box((235, 4), 0, 0, WIDTH, 5.44)
+    for corners in outline:
+        box((235, 4), *corners)
     if labels:
         text((68, 5), "VGND", WIDTH / 2, 0)
         text((68, 5), "VPWR", WIDTH / 2, 5.44)
         text((64, 5), "VPB", 0.23, 5.355)
     for label, x, y in pins:
-        box((67, 16), x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        text((67, 5), label, x, y)
+        if pin_shapes:
+            box((67, 16), x + pin_shift - 0.085, y - 0.085, x + pin_shift + 0.085, y + 0.085)
+        text(label_layer, label, x, y)
     for kind, x, bottom, width in gates:
         top_edge = bottom + width
         box((65, 20), x - 0.3, bottom, x + 0.3, top_edge)
@@ -114,6 +120,24 @@ def test_gate_step(tmp_path, capsys, left, offset, passes):
     assert ("has no mirror partner within 0.460 um" in output) != passes
 
 
+@pytest.mark.parametrize("left", [True, False])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("dx, dy, passes", [
+    (0, 0.46, True),
+    (0, 0.465, False),
+    (0.325, 0.325, True),
+    (0.33, 0.33, False),
+])
+def test_gate_step_in_y(tmp_path, capsys, left, sign, dx, dy, passes):
+    fixed, moved = (1.15, WIDTH - 1.15 + dx) if left else (WIDTH - 1.15, 1.15 + dx)
+    gates = [("n", fixed, 1.2, 0.65), ("n", moved, 1.2 + sign * dy, 0.65)]
+    status, output = run(capsys, write_cell(tmp_path, PAIR, gates))
+    assert (status == 0) == passes, output
+    if not passes:
+        assert output.count("has no mirror partner within 0.460 um") == 2
+        assert f"(nearest mirror image of its type and width {math.hypot(dx, dy):.3f} um)" in output
+
+
 @pytest.mark.parametrize("width, passes", [(0.655, True), (0.645, True), (0.66, False), (0.64, False)])
 def test_gate_width(tmp_path, capsys, width, passes):
     gates = [("n", 1.15, 1.2, 0.65), ("n", WIDTH - 1.15, 1.2, width)]
@@ -143,6 +167,65 @@ def test_single_rail_gates_unmirrored(tmp_path, capsys):
     assert "single rail, no mirror check" in output
 
 
+# LABELS
+@pytest.mark.parametrize("layer", [(68, 5), (67, 20), (67, 16)])
+def test_label_not_li1(tmp_path, capsys, layer):
+    status, output = run(capsys, write_cell(tmp_path, [("A", X[3], Y[7])], label_layer=layer))
+    assert status != 0
+    assert f"trz16_test_2 A is a label on {layer[0]}/{layer[1]}, not an li1 pin" in output
+
+
+@pytest.mark.parametrize("settings, passes", [
+    ({"pin_shift": 0.085}, True),
+    ({"pin_shift": -0.085}, True),
+    ({"pin_shift": 0.09}, False),
+    ({"pin_shift": -0.09}, False),
+    ({"pin_shapes": False}, False),
+])
+def test_label_without_pin_shape(tmp_path, capsys, settings, passes):
+    status, output = run(capsys, write_cell(tmp_path, [("A", X[3], Y[7])], **settings))
+    assert (status == 0) == passes, output
+    assert ("trz16_test_2 A has no li1 pin shape (67/16) under its label" in output) != passes
+
+
+@pytest.mark.parametrize("column, row", [(6, 7), (3, 9)])
+def test_pin_labelled_twice(tmp_path, capsys, column, row):
+    status, output = run(capsys, write_cell(tmp_path, [("A", X[3], Y[7]), ("A", X[column], Y[row])]))
+    assert status != 0
+    assert "trz16_test_2 A has labels at (" in output
+    assert "(1.610, 2.550)" in output
+    assert f"({X[column]:.3f}, {Y[row]:.3f})" in output
+
+
+def test_pin_labelled_twice_in_one_place(tmp_path, capsys):
+    status, output = run(capsys, write_cell(tmp_path, [("A", X[3], Y[7]), ("A", X[3], Y[7])]))
+    assert status == 0, output
+    assert "trz16_test_2: 1 signal pins" in output
+
+
+# OUTLINE
+@pytest.mark.parametrize("height", [5.445, 5.435, 2.72])
+def test_wrong_height(tmp_path, capsys, height):
+    status, output = run(capsys, write_cell(tmp_path, outline=((0, 0, WIDTH, height),)))
+    assert status != 0
+    assert f"trz16_test_2 is {height:.3f} um high, not the t16 height 5.440 um" in output
+
+
+@pytest.mark.parametrize("outline", [
+    ((0, 0, WIDTH, 5.44), (WIDTH + 0.46, 0, WIDTH + 0.92, 5.44)),
+    ((0, 0, WIDTH, 5.44), (WIDTH, 0, WIDTH + 0.46, 2.72)),
+])
+def test_outline_not_one_rectangle(tmp_path, capsys, outline):
+    status, output = run(capsys, write_cell(tmp_path, outline=outline))
+    assert status != 0
+    assert "the outline of trz16_test_2 is not one rectangle" in output
+
+
+def test_outline_of_two_abutting_boxes(tmp_path, capsys):
+    status, output = run(capsys, write_cell(tmp_path, outline=((0, 0, 2.3, 5.44), (2.3, 0, WIDTH, 5.44))))
+    assert status == 0, output
+
+
 # INPUT THAT CANNOT BE CHECKED
 def test_missing_folder(tmp_path, capsys):
     status, output = run(capsys, tmp_path / "nothing")
@@ -166,7 +249,7 @@ def test_garbled_gds(tmp_path, capsys):
 
 @pytest.mark.parametrize("settings, part", [
     ({"labels": False}, "has no labels"),
-    ({"outline": False}, "has no outline"),
+    ({"outline": ()}, "has no outline"),
 ])
 def test_cell_refused(tmp_path, capsys, settings, part):
     status, output = run(capsys, write_cell(tmp_path, **settings))

@@ -49,25 +49,15 @@ def retarget_and_match(tmp_path, source, fold=2, drive=None, schematic=None):
 
 
 # COMMITTED SOURCES
-@pytest.mark.parametrize("cell", sorted(SOURCES))
-def test_source_folded_twice_matches(tmp_path, cell):
-    layout, code, output = retarget_and_match(tmp_path, ROOT / "src" / "hd" / f"{cell}.mag")
-    assert layout.name == cell.replace("trz_", "trz16_").replace("_1", "_2")
+# `--fold 2` of every committed source is the library build, which signoff's lvs judges, so only the other way of
+# making drive 2 is retargeted here.
+@pytest.mark.parametrize("cell", ["trz_dcvs_ao221_1", "trz_dcvs_oa22_1"])
+def test_drive_2_unfolded_matches(tmp_path, cell):
+    source = ROOT / "src" / "hd" / f"{cell}.mag"
+    layout, code, output = retarget_and_match(tmp_path, source, fold=1, drive=2)
     assert code == 0, output
     assert "wrote build/extracted" in output
-
-
-@pytest.mark.parametrize("cell", ["trz_dcvs_ao221_1", "trz_dcvs_oa22_1"])
-def test_drive_2_both_ways(tmp_path, cell):
-    source = ROOT / "src" / "hd" / f"{cell}.mag"
-    folded, code, output = retarget_and_match(tmp_path / "fold", source, fold=2)
-    assert code == 0, output
-    single, code, output = retarget_and_match(tmp_path / "drive", source, fold=1, drive=2)
-    assert code == 0, output
-    assert folded.name == single.name == cell.replace("trz_", "trz16_").replace("_1", "_2")
-
-    # fewer, wider fingers against more, narrower ones
-    assert folded.shapes != single.shapes
+    assert layout.name == cell.replace("trz_", "trz16_").replace("_1", "_2")
 
 
 # MAGIC'S OWN COPIES

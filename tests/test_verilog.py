@@ -5,8 +5,10 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from trenza import equations
 
-MODELS = sorted((ROOT / "verilog").glob("*_dcvs_*.v"))
+ALL_MODELS = sorted((ROOT / "verilog").glob("*.v"))
+MODELS = [model for model in ALL_MODELS if "_dcvs_" in model.name]
 
 
 def ports(text):
@@ -55,17 +57,52 @@ def test_equal_pair_gives_x(tmp_path, model):
         assert values == ["x"] * len(outputs), vector
 
 
-@pytest.mark.parametrize("model", MODELS, ids=[model.stem for model in MODELS])
-def test_legal_inputs_give_complementary_rails(tmp_path, model):
-    inputs, _ = ports(model.read_text())
-    pairs = [name for name in inputs if not name.endswith("_N")]
+# FUNCTIONS
+# Each model against its cell's function in equations.py, over every legal input. The oa22 of the compressor is
+# Carry of eq. (7), so that one is taken from the compressor's own form.
+FUNCTIONS = {
+    "dcvs_oa22": (("A1", "A2", "B1", "B2"), ("X", "X_N"), equations.carry_eq7),
+    "dcvs_ao221": (("A1", "A2", "B1", "B2", "C1"), ("X", "X_N"), equations.ao221),
+    "dcvs_xnor2": (("A", "B"), ("Y", "Y_N"), equations.xnor2),
+    "dcvs_nor2": (("A", "B"), ("Y", "Y_N"), equations.nor2),
+    "inv": (("A",), ("Y",), lambda a, ops: ops[2](a)),
+}
+
+
+def function_of(model):
+    found = re.fullmatch(r"trz(?:16)?_(\w+?)_\d+", model.stem)
+    if not found or found[1] not in FUNCTIONS:
+        pytest.fail(f"{model.name}: no function in equations.py to compare with")
+    return FUNCTIONS[found[1]]
+
+
+def test_models_found():
+    assert {model.stem for model in ALL_MODELS} >= {"trz16_dcvs_ao221_2", "trz16_dcvs_oa22_2", "trz16_dcvs_xnor2_2",
+                                                 "trz16_inv_4", "trz_dcvs_ao221_1", "trz_dcvs_oa22_1",
+                                                 "trz_dcvs_xnor2_1"}
+
+
+@pytest.mark.parametrize("model", ALL_MODELS, ids=[model.stem for model in ALL_MODELS])
+def test_model_computes_its_function(tmp_path, model):
+    names, outputs, function = function_of(model)
+    inputs, declared = ports(model.read_text())
+    dual = bool(outputs[1:])
+    assert sorted(inputs) == sorted([*names, *(f"{name}_N" for name in names if dual)])
+    assert sorted(declared) == sorted(outputs)
+
     vectors = []
-    for levels in itertools.product("01", repeat=len(pairs)):
+    for levels in itertools.product((0, 1), repeat=len(names)):
         vector = {}
-        for name, level in zip(pairs, levels):
-            vector[name], vector[f"{name}_N"] = level, "1" if level == "0" else "0"
+        for name, level in zip(names, levels):
+            vector[name] = str(level)
+            if dual:
+                vector[f"{name}_N"] = str(1 - level)
         vectors.append(vector)
-    results, _, outputs = simulate(tmp_path, model, vectors)
+    results, _, order = simulate(tmp_path, model, vectors)
     assert len(results) == len(vectors)
-    for values in results:
-        assert sorted(values) == ["0", "1"]
+    for vector, values in zip(vectors, results):
+        expected = function(*(int(vector[name]) for name in names), equations.BITS)
+        wanted = {outputs[0]: str(expected)}
+        if dual:
+            wanted[outputs[1]] = str(1 - expected)
+        assert dict(zip(order, values)) == wanted, vector

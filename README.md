@@ -17,9 +17,9 @@ The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts th
 | trz16_inv_4 | Y = !A | 1.84 x 5.44 | `trenza draw` |
 | trz16_tap_1 | substrate and well ties | 0.46 x 5.44 | `trenza draw` |
 
-Every cell above passes drc, abutment, lvs, pex, lef, original and logic in `signoff run` (the DCVSL sources abut the kit's hd cells too). The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros, the Liberty views and the routed slice are not built yet, and signoff/pending lists each of them.
+Every cell above passes drc, abutment, lvs, pex and lef in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. Its ties to VPB and VNB are not judged in its own cell either, because lvs leaves a tap's well ties to the routed check, which compares each transistor's body. Until slice4 is routed they stay open in signoff/pending. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros, the Liberty views and the routed slice are not built yet, and signoff/pending lists each of them.
 
-A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um at drive 1) drive X = !Q_N and X_N = !Q. The tree fingers of oa22 and xnor2 are 0.65 um. Every tree device of ao221 is two 0.5 um fingers, so that its three-high complementary path holds its node under the contention limit with the slow-nfet models. Drive 2 doubles every device. The cells in cells/dcvs_*.cdl hold one device-level subcircuit and the wrappers trz_* and trz16_*, so that the source and every retargeted form of a drive match one schematic.
+A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um at drive 1) drive X = !Q_N and X_N = !Q. The tree fingers of oa22 and xnor2 are 0.65 um. Every tree device of ao221 is two 0.5 um fingers, so that its three-high complementary path holds its node under the specification's contention limit with the slow-nfet models. Drive 2 doubles every device. The cells in cells/dcvs_*.cdl hold one device-level subcircuit and the wrappers trz_* and trz16_*, so that the source and every retargeted form of a drive match one schematic.
 
 ## The retargeter
 
