@@ -1,5 +1,7 @@
 SHELL = bash
-PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
+PYTHON311 ?= python3.11
+VENV = build/venv/installed
+PYTHON = build/venv/bin/python
 TRENZA = $(PYTHON) -m trenza.cli
 SIGNOFF ?= signoff
 PYTEST = $(PYTHON) -m pytest -q -n auto --dist worksteal
@@ -12,36 +14,51 @@ T16_CELLS = $(T16_DRAWN) $(T16_RETARGETED)
 TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1 trz_dcvs_ao221_1
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
 
-.PHONY: all layouts sources views unit prove check-pins test clean
+.PHONY: all venv layouts sources views unit prove check-pins test clean
 
 all: layouts
 
+# PYTHON ENVIRONMENT
+venv: $(VENV)
+
+$(VENV): pyproject.toml
+	rm -rf build/venv
+	$(PYTHON311) -m venv build/venv
+	build/venv/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -c 'import klayout.db, z3'
+	touch $@
+
 # LAYOUTS
-layouts: sources $(T16_CELLS:%=build/gds/%.gds) build/lef/trz16.lef $(TRZ_CELLS:%=build/gds/%.gds) build/lef/trz.lef
+layouts: $(T16_CELLS:%=build/gds/%.gds) build/lef/trz16.lef $(TRZ_CELLS:%=build/gds/%.gds) build/lef/trz.lef
 
 # SOURCE LIBRARY
-# Every make redraws the sources from their Tcl, so the committed .mag is always the script's.
-sources:
-	@for cell in $(TRZ_CELLS); do $(TRENZA) source src/hd/$$cell.tcl --log build/log/$$cell.tcl.log || exit 1; done
+# Magic saves each drawing under build/source, and the committed .mag is rewritten only where the drawing differs,
+# so a fresh clone redraws every source and a second make redraws none.
+sources: $(TRZ_CELLS:%=build/source/%.mag)
 
-build/gds/trz_%.gds: src/hd/trz_%.mag $(HD) $(SOURCES) | sources
+build/source/%.mag: src/hd/%.tcl src/hd/trz.tcl $(VENV)
+	$(TRENZA) source $< --scratch build/source --log build/log/$*.tcl.log
+
+src/hd/%.mag: build/source/%.mag ;
+
+build/gds/trz_%.gds: src/hd/trz_%.mag $(HD) $(SOURCES) $(VENV)
 	$(TRENZA) gds $< --template $(HD) -o $@ --log build/log/trz_$*.gds.log
 
-build/lef/trz.lef: $(TRZ_CELLS:%=src/hd/%.mag) $(HD) $(SOURCES) | sources
-	$(TRENZA) views src/hd --lef --template $(HD) --lef-dir build/lef
+build/lef/trz.lef: $(TRZ_CELLS:%=src/hd/%.mag) $(HD) $(SOURCES) $(VENV)
+	$(TRENZA) views src/hd --lef --template $(HD) -o build/lef
 
-out/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES)
+out/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) draw $* --template $(T16) -o out/t16
 
 # Drive 2 of the target comes from drive 1 of the source, folded twice.
-out/t16/trz16_dcvs_%_2.mag: src/hd/trz_dcvs_%_1.mag $(T16) $(SOURCES) | sources
+out/t16/trz16_dcvs_%_2.mag: src/hd/trz_dcvs_%_1.mag $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) retarget $< --template $(T16) --fold 2 -o out/t16
 
-build/gds/%.gds: out/t16/%.mag $(T16) $(SOURCES)
+build/gds/%.gds: out/t16/%.mag $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) gds $< --template $(T16) -o $@ --log build/log/$*.gds.log
 
-build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=out/t16/%.mag) $(T16) $(SOURCES)
-	$(TRENZA) views out/t16 --lef --template $(T16) --lef-dir build/lef
+build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=out/t16/%.mag) $(T16) $(SOURCES) $(VENV)
+	$(TRENZA) views out/t16 --lef --template $(T16) -o build/lef
 
 # COMMITTED VIEWS
 views: build/lef/trz16.lef build/lef/trz.lef
@@ -52,24 +69,24 @@ views: build/lef/trz16.lef build/lef/trz.lef
 STEPS = build/steps.tsv
 step = start=$$(date +%s); $(2); status=$$?; printf '%s\t%s\n' "$(1)" $$(( $$(date +%s) - start )) >> $(STEPS); exit $$status
 
-unit:
+unit: $(VENV)
 	$(PYTEST)
 
-prove:
+prove: $(VENV)
 	$(PYTHON) -m trenza.prove
 
 # Reads what the build left in build/gds and rebuilds nothing, so a missing cell fails the check.
-check-pins:
+check-pins: $(VENV)
 	$(PYTHON) -m trenza.checks.pins build/gds --template $(T16) --cells $(T16_CELLS)
 
-test:
+test: $(VENV)
 	@mkdir -p build && rm -f $(STEPS)
 	@$(call step,unit tests,$(PYTEST))
 	@$(call step,prove,$(PYTHON) -m trenza.prove)
-	@$(call step,layouts and LEF,$(MAKE) all)
+	@$(call step,layouts and LEF,$(MAKE) layouts)
 	@$(call step,check-pins,$(MAKE) check-pins)
 	@$(call step,signoff run trz16,$(SIGNOFF) run signoff/trz16.toml)
 	@$(call step,signoff run trz,$(SIGNOFF) run signoff/trz.toml)
 
 clean:
-	rm -rf out build/gds build/lef build/log build/signoff
+	rm -rf out build/source build/gds build/lef build/log build/signoff

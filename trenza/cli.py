@@ -1,118 +1,192 @@
 import argparse
 import sys
+from importlib import metadata
 from pathlib import Path
 
+from trenza import progress
 from trenza.draw import DrawError, draw
 from trenza.finish import FinishError, finish
-from trenza.mag import MagError, write_atomically, write_mag
+from trenza.mag import MagError, read_mag, write_if_changed, write_mag
 from trenza.magic import MagicError, run_script
-from trenza.mag import read_mag
+from trenza.placement import PlacementError, load_placement
 from trenza.plan import PlanError
 from trenza.route import RouteError
 from trenza.symmetry import SymmetryError
-from trenza.placement import PlacementError, load_placement
 from trenza.template import Template, TemplateError
-from trenza.topology import TopologyError, read_cdl
+from trenza.topology import TopologyError, count_transistors, read_cdl
 from trenza.views.lef import LefError, write_lef
 
 ERRORS = (DrawError, FinishError, MagError, MagicError, PlacementError, TemplateError, TopologyError, LefError,
           PlanError, RouteError, SymmetryError)
 
 
+class UsageError(ValueError):
+    pass
+
+
+# CHECKS OF THE COMMAND LINE
+def input_file(path, what):
+    path = Path(path)
+    if path.is_dir():
+        raise UsageError(f"{path}: is a folder, not {what}")
+    if not path.is_file():
+        raise UsageError(f"{path}: no such {what}")
+    return path
+
+
+def input_folder(path):
+    path = Path(path)
+    if path.is_file():
+        raise UsageError(f"{path}: is a file, not a folder of cells")
+    if not path.is_dir():
+        raise UsageError(f"{path}: no such folder")
+    return path
+
+
+def output_folder(path):
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise UsageError(f"{path}: is a file, not an output folder")
+    return path
+
+
+def positive(value, option):
+    if value is not None and value <= 0:
+        raise UsageError(f"{option} {value}: must be 1 or more")
+    return value
+
+
+def summary(path, layout, template):
+    """One line on what was written: cell, size in sites and um2, devices, pins."""
+    box = layout.bbox
+    width, height = box.width / 200, box.height / 200
+    sites = box.width / template.site_width
+    transistors = count_transistors(layout)
+    pins = [label for label in layout.ports() if label.port.use == "signal"]
+    site_text = f"{sites:.0f}" if float(sites).is_integer() else f"{sites:.2f}"
+    return (f"wrote {path}: {layout.name}, {site_text} sites ({width:.2f} x {height:.2f} um, {width * height:.2f} um2), "
+            f"{transistors} transistors, {len(pins)} pins")
+
+
+# COMMANDS
 def command_draw(arguments):
     template = Template.load(arguments.template)
     cell = arguments.cell
-    schematic = arguments.schematic or Path("cells") / f"{cell}.cdl"
-    placement = arguments.placement or Path("plans") / f"{cell}.toml"
+    schematic = input_file(arguments.schematic or Path("cells") / f"{cell}.cdl", "schematic")
+    placement = input_file(arguments.placement or Path("plans") / f"{cell}.toml", "placement plan")
+    folder = output_folder(arguments.output)
     layout = draw(read_cdl(schematic, cell), load_placement(placement), template)
-    path = write_mag(layout, Path(arguments.output) / f"{cell}.mag")
-    print(f"wrote {path}")
+    path = write_mag(layout, folder / f"{cell}.mag")
+    print(summary(path, layout, template))
 
 
 def command_retarget(arguments):
+    source = input_file(arguments.source, ".mag file")
+    fold = positive(arguments.fold, "--fold")
+    drive = positive(arguments.drive, "--drive")
+    folder = output_folder(arguments.output)
     template = Template.load(arguments.template)
-    layout = read_mag(arguments.source).retarget(template, fold=arguments.fold, drive=arguments.drive)
-    path = write_mag(layout, Path(arguments.output) / f"{layout.name}.mag")
-    print(f"wrote {path}")
+    layout = read_mag(source).retarget(template, fold=fold, drive=drive)
+    path = write_mag(layout, folder / f"{layout.name}.mag")
+    print(summary(path, layout, template))
 
 
 def command_gds(arguments):
+    mag = input_file(arguments.mag, ".mag file")
     template = Template.load(arguments.template)
-    path = finish(arguments.mag, arguments.output, template, arguments.log)
+    path = finish(mag, arguments.output, template, arguments.log)
     print(f"wrote {path}")
 
 
 def command_source(arguments):
-    run_script(arguments.script, arguments.log)
+    script = input_file(arguments.script, "Tcl script")
+    scratch = output_folder(arguments.scratch) if arguments.scratch else None
+    drawn = run_script(script, arguments.log, scratch)
 
     # Magic stamps the save time; a zero stamp keeps the committed .mag equal to a redrawn one.
-    drawn = Path(arguments.script).with_suffix(".mag")
-    if not drawn.is_file():
-        raise MagicError(f"{arguments.script}: wrote no {drawn.name}")
-    lines = drawn.read_text().splitlines()
+    lines = drawn.splitlines()
     lines = ["timestamp 0" if line.startswith("timestamp ") else line for line in lines]
-    write_atomically(drawn, "\n".join(lines) + "\n")
-    print(f"ran {arguments.script}")
+    target = script.with_suffix(".mag")
+    changed = write_if_changed(target, "\n".join(lines) + "\n")
+    print(f"ran {script}: {target} {'rewritten' if changed else 'unchanged'}")
 
 
 def command_views(arguments):
+    folder = input_folder(arguments.folder)
     if not arguments.lef:
-        raise LefError("choose a view to write (--lef)")
+        raise UsageError("choose a view to write (--lef)")
+    output = output_folder(arguments.output or folder)
     template = Template.load(arguments.template)
     library = template.prefix.rstrip("_")
-    names = write_lef(arguments.folder, template, Path(arguments.lef_dir) / f"{library}.lef",
-                      Path(arguments.lef_dir) / f"{template.site_name}_site.lef")
-    print(f"wrote LEF of {len(names)} cells to {arguments.lef_dir}")
+    names = write_lef(folder, template, output / f"{library}.lef", output / f"{template.site_name}_site.lef")
+    print(f"wrote LEF of {len(names)} cells to {output}")
+
+
+# PARSER
+def version():
+    try:
+        return metadata.version("trenza")
+    except metadata.PackageNotFoundError:
+        return "unknown (not installed)"
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="trenza")
-    commands = top.add_subparsers(dest="command", required=True)
+    top = argparse.ArgumentParser(prog="trenza", description="retargets DCVSL cells of SKY130 to the t16 template")
+    top.add_argument("--version", action="version", version=f"trenza {version()}")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    template_help = "template name (t16, hd) or path of its .toml file"
 
     draw_command = commands.add_parser("draw", help="draw a cell from its schematic and placement plan")
-    draw_command.add_argument("cell")
-    draw_command.add_argument("--template", required=True)
-    draw_command.add_argument("--schematic")
-    draw_command.add_argument("--placement")
-    draw_command.add_argument("-o", "--output", required=True)
+    draw_command.add_argument("cell", help="cell name, for example trz16_inv_4")
+    draw_command.add_argument("--template", required=True, help=template_help)
+    draw_command.add_argument("--schematic", help="CDL file holding the cell (default cells/CELL.cdl)")
+    draw_command.add_argument("--placement", help="placement plan (default plans/CELL.toml)")
+    draw_command.add_argument("-o", "--output", required=True, help="folder for CELL.mag, made if missing")
     draw_command.set_defaults(run=command_draw)
 
     retarget_command = commands.add_parser("retarget", help="draw a DCVSL cell again on another template")
-    retarget_command.add_argument("source")
-    retarget_command.add_argument("--template", required=True)
-    retarget_command.add_argument("--fold", type=int, default=1)
-    retarget_command.add_argument("--drive", type=int)
-    retarget_command.add_argument("-o", "--output", required=True)
+    retarget_command.add_argument("source", help="Magic .mag of the source cell (tech sky130A)")
+    retarget_command.add_argument("--template", required=True, help=template_help)
+    retarget_command.add_argument("--fold", type=int, default=1,
+                                  help="target fingers for every source finger, 1 or more (default 1)")
+    retarget_command.add_argument("--drive", type=int,
+                                  help="output drive, 1 or more (default: the source drive times the fold)")
+    retarget_command.add_argument("-o", "--output", required=True, help="folder for PREFIX_NAME_DRIVE.mag, made if missing")
     retarget_command.set_defaults(run=command_retarget)
 
     gds_command = commands.add_parser("gds", help="write the layout of record: Magic's GDS plus implant bands")
-    gds_command.add_argument("mag")
-    gds_command.add_argument("--template", required=True)
-    gds_command.add_argument("-o", "--output", required=True)
-    gds_command.add_argument("--log")
+    gds_command.add_argument("mag", help="Magic .mag of the cell")
+    gds_command.add_argument("--template", required=True, help=template_help)
+    gds_command.add_argument("-o", "--output", required=True, help="GDS file to write")
+    gds_command.add_argument("--log", help="file for Magic's output")
     gds_command.set_defaults(run=command_gds)
 
     source_command = commands.add_parser("source", help="run a Magic Tcl drawing script in batch")
-    source_command.add_argument("script")
-    source_command.add_argument("--log")
+    source_command.add_argument("script", help="Tcl script under src/hd; its .mag beside it is rewritten when it differs")
+    source_command.add_argument("--log", help="file for Magic's output")
+    source_command.add_argument("--scratch", help="folder where Magic saves its drawing (default: a temporary folder)")
     source_command.set_defaults(run=command_source)
 
     views_command = commands.add_parser("views", help="write views of every cell in a folder")
-    views_command.add_argument("folder")
-    views_command.add_argument("--template", default="t16")
-    views_command.add_argument("--lef", action="store_true")
-    views_command.add_argument("--lef-dir", default="lef")
+    views_command.add_argument("folder", help="folder of PREFIX*.mag cells")
+    views_command.add_argument("--template", default="t16", help=f"{template_help} (default t16)")
+    views_command.add_argument("--lef", action="store_true", help="write LIBRARY.lef and, for t16, the site LEF")
+    views_command.add_argument("-o", "--output", help="folder for the views (default: FOLDER itself)")
     views_command.set_defaults(run=command_views)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    progress.enable(sys.stderr)
     try:
         arguments.run(arguments)
-    except ERRORS as error:
+    except (*ERRORS, UsageError) as error:
         print(f"trenza: {error}", file=sys.stderr)
         return 1
+    finally:
+        progress.disable()
     return 0
 
 

@@ -54,6 +54,10 @@ class Layout:
     def pin_labels(self, text):
         return [label for label in self.labels if label.text == text and label.port is not None]
 
+    def write_mag(self, path, timestamp=0):
+        from trenza.mag import write_mag
+        return write_mag(self, path, timestamp)
+
     def retarget(self, template, fold=1, drive=None):
         from trenza.retarget import retarget
         return retarget(self, template, fold, drive)

@@ -75,25 +75,57 @@ def write_mag(layout, path, timestamp=0):
     return path
 
 
+def file_mode():
+    """The mode that open() gives a new file under the current umask."""
+    umask = os.umask(0o022)
+    os.umask(umask)
+    return 0o666 & ~umask
+
+
 def write_atomically(path, text):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    if path.is_dir():
+        raise MagError(f"{path}: is a folder, not a file to write")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    except (FileExistsError, NotADirectoryError):
+        raise MagError(f"{path.parent}: is a file, not a folder to write into") from None
+
+    # mkstemp makes its file 0600, so the mode is set to what open() would give.
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        os.chmod(temporary, file_mode())
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
 
 
+def write_if_changed(path, text):
+    """Rewrite a file only when its text differs, so that make sees no change where there is none."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    write_atomically(path, text)
+    return True
+
+
 def read_mag(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
+    except IsADirectoryError:
+        raise MagError(f"{path}: is a folder, not a .mag file") from None
     except OSError as error:
         raise MagError(f"{path}: cannot read ({error.strerror})") from None
+    if b"\0" in data:
+        raise MagError(f"{path}: a binary file, not Magic text")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise MagError(f"{path}: not UTF-8 text (byte {error.start})") from None
     lines = text.splitlines()
     if not lines or lines[0].strip() != "magic":
         raise MagError(f"{path}:1: expected the line 'magic'")

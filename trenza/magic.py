@@ -60,17 +60,28 @@ def write_gds(mag_path, gds_path, log_path=None):
 
 
 
-def run_script(script_path, log_path=None):
-    """Run a drawing script in Magic and fail on any Tcl error inside it."""
+def run_script(script_path, log_path=None, scratch=None):
+    """Run a drawing script in Magic, failing on any Tcl error inside it, and return the text of the .mag it saved.
+
+    The script saves into scratch (a temporary folder by default), never beside itself, so that the committed
+    .mag is touched only when the drawing changes."""
     script_path = Path(script_path).resolve()
     if not script_path.is_file():
         raise MagicError(f"{script_path}: no such script")
-    output = run("\n".join([
-        f"if {{[catch {{source {{{script_path}}}}} message]}} {{",
-        '    puts "TRENZA-SCRIPT-FAILED: $message"',
-        '    puts $::errorInfo',
-        "}",
-    ]), log_path)
-    if "TRENZA-SCRIPT-FAILED" in output:
-        raise MagicError(f"{script_path}: {output.split('TRENZA-SCRIPT-FAILED:', 1)[1][:2000]}")
-    return output
+    with tempfile.TemporaryDirectory(prefix="trenza-source-") as temporary:
+        folder = Path(scratch).resolve() if scratch else Path(temporary)
+        folder.mkdir(parents=True, exist_ok=True)
+        drawn = folder / f"{script_path.stem}.mag"
+        drawn.unlink(missing_ok=True)
+        output = run("\n".join([
+            f"namespace eval trz {{ variable output {{{folder}}} }}",
+            f"if {{[catch {{source {{{script_path}}}}} message]}} {{",
+            '    puts "TRENZA-SCRIPT-FAILED: $message"',
+            '    puts $::errorInfo',
+            "}",
+        ]), log_path)
+        if "TRENZA-SCRIPT-FAILED" in output:
+            raise MagicError(f"{script_path}: {output.split('TRENZA-SCRIPT-FAILED:', 1)[1][:2000]}")
+        if not drawn.is_file():
+            raise MagicError(f"{script_path}: saved no {drawn.name} in {folder}")
+        return drawn.read_text()

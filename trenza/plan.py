@@ -1,7 +1,7 @@
 import itertools
 from dataclasses import dataclass, field, replace
 
-from trenza import rules
+from trenza import progress, rules
 from trenza.draw import contact_centres
 from trenza.geometry import Rect, to_um
 from trenza.route import LI1, MET1, Router, RouteError
@@ -52,8 +52,10 @@ def target_name(name, template, drive):
 
 
 def plan_dcvsl(topology, template, fold=1, drive=None):
-    if fold < 1:
-        raise PlanError(f"{topology.name}: fold {fold}, expected 1 or more")
+    if not _whole(fold):
+        raise PlanError(f"{topology.name}: fold {fold!r}, expected a whole number of 1 or more")
+    if drive is not None and not _whole(drive):
+        raise PlanError(f"{topology.name}: drive {drive!r}, expected a whole number of 1 or more")
     built = Builder(topology, template, fold, drive)
     return built.plan()
 
@@ -64,7 +66,7 @@ class Builder:
         self.template = template
         self.fold = fold
         self.source_drive = source_drive(topology.name)
-        self.drive = drive or self.source_drive * fold
+        self.drive = self.source_drive * fold if drive is None else drive
         self.name = target_name(topology.name, template, self.drive)
         self.shapes = []
         self.contacts = []              # squares of diffusion and poly contacts, where no mcon may go
@@ -157,6 +159,27 @@ class Builder:
                 units[unit] = replace(device, name=unit, width=width, fingers=rows)
         return units
 
+    def size(self):
+        """Size every device for the drive and fold and refuse any that does not fit the bands, before the order
+        search and the router, which take minutes on a cell with many columns."""
+        self.devices = self.units()
+        heights = {(device.fingers, device.width) for device in self.devices.values()}
+        if len(heights) > 1:
+            sizes = ", ".join(f"{count} x {to_um(width):.3f} um" for count, width in sorted(heights))
+            self.refuse(f"the tree mixes finger sizes ({sizes}); each chain must be one size")
+
+        # The output stage holds each device in one column.
+        self.stage_sizes = {}
+        for output in self.outputs:
+            latch = self.latch[self.q if output == self.outputs[0] else self.q_n]
+            n_count, n_width = self.fingers(self.inverters[(output, "n")], self.template.bands["n"])
+            p_count, p_width = self.fingers(self.inverters[(output, "p")], self.template.bands["p"])
+            latch_count, latch_width = self.fingers(latch, self.template.bands["p"])
+            if latch_count != p_count:
+                self.refuse(f"the latch pfet has {latch_count} fingers and the output pfet {p_count}; "
+                            "the stage stacks them row by row")
+            self.stage_sizes[output] = (n_count, n_width, p_count, p_width, latch_width)
+
     def rows_up(self, count, width):
         bottom = self.template.bands["n"].bottom
         return [(bottom + index * (width + STACK_GAP), bottom + index * (width + STACK_GAP) + width)
@@ -213,7 +236,8 @@ class Builder:
     def plan(self):
         self.classify()
         template = self.template
-        self.devices = self.units()
+        self.size()
+        progress.say(f"{self.name}: ordering the trees of {len(self.devices)} devices")
         view = _TreeView(self.topology.name, self.topology.pairs, self.devices)
         try:
             order = arrange(view, sorted(self.devices))
@@ -258,17 +282,13 @@ class Builder:
 
         # fingers
         rows_of = {}
-        heights = set()
         for index, (slot, column) in enumerate(placed):
             if slot not in self.devices:
                 continue
             device = self.devices[slot]
             rows = self.rows_up(device.fingers, device.width)
             rows_of[slot] = rows
-            heights.add((device.fingers, device.width))
             self.finger("n", self.x(column - 1) - DIFF_REACH, self.x(column), self.x(column + 1) + DIFF_REACH, rows)
-        if len(heights) > 1:
-            self.refuse("the tree mixes finger sizes; each chain must be one size")
         self.tree_top = max(top for rows in rows_of.values() for _, top in rows)
 
         # contacts
@@ -313,7 +333,6 @@ class Builder:
         output = true_output if side < 0 else complement_output
         gate_net = self.q_n if side < 0 else self.q
         drain_net = self.q if side < 0 else self.q_n
-        latch = self.latch[drain_net]
 
         def column(offset):
             return 2 + offset if side < 0 else 2 * self.sites - 2 - offset
@@ -321,12 +340,7 @@ class Builder:
         def x(offset):
             return self.x(column(offset))
 
-        n_count, n_width = self.fingers(self.inverters[(output, "n")], template.bands["n"])
-        p_count, p_width = self.fingers(self.inverters[(output, "p")], template.bands["p"])
-        latch_count, latch_width = self.fingers(latch, template.bands["p"])
-        if latch_count != p_count:
-            self.refuse(f"the latch pfet has {latch_count} fingers and the output pfet {p_count}; "
-                        "the stage stacks them row by row")
+        n_count, n_width, p_count, p_width, latch_width = self.stage_sizes[output]
         n_rows = self.rows_up(n_count, n_width)
         p_rows = self.rows_down(p_count, p_width)
         latch_rows = sorted((top - latch_width, top) for _, top in p_rows)
@@ -411,7 +425,8 @@ class Builder:
         half = ORDER_LIMIT // 2
         attempts = [(order, True) for order in orders[:half]] + [(order, False) for order in orders[:half]]
         failures = []
-        for order, mirror in attempts:
+        for attempt, (order, mirror) in enumerate(attempts, start=1):
+            progress.say(f"{self.name}: routing {len(order)} nets, net order {attempt} of at most {len(attempts)}")
             try:
                 router = self._route(order, inputs, mirror)
             except RouteError as error:
@@ -450,19 +465,18 @@ class Builder:
         crossing = []
         if mirror:
             pieces = self.stage_pieces[self.q_n]
-            crossing = router.connect(self.q_n, [self._nodes(rect) for rect in pieces],
-                                      shapes=[rect for rect in pieces if rect.height > rules.LI_WIDTH])
+            crossing = router.connect(self.q_n, [self._nodes(rect) for rect in pieces])
         mirrored = [(layer, (2 * self.sites - column, row)) for layer, (column, row) in crossing]
         if mirrored and router.commit_if_clear(self.q, mirrored):
             joined[self.q] = {node for layer, node in mirrored if layer == LI1}
         joined[self.q_n] = {node for layer, node in crossing if layer == LI1}
 
-        for net in order:
+        for done, net in enumerate(order, start=1):
             groups = [self._nodes(rect) for rect in self.terminals[net]]
             if joined.get(net):
                 groups.append(joined[net])
-            router.connect(net, _merge_touching(groups),
-                           shapes=[rect for rect in self.terminals[net] if rect.height > rules.LI_WIDTH])
+            router.connect(net, _merge_touching(groups))
+            progress.say(f"{self.name}: routed {net}, {done} of {len(order)} nets")
         return router
 
     def _nodes(self, rect):
@@ -476,6 +490,10 @@ class Builder:
 
 
 # HELPERS
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 1
+
+
 def _outputs(topology):
     outputs = [port for port in topology.ports if topology.directions.get(port) == "output"]
     true = [port for port in outputs if not port.endswith("_N")]

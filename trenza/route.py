@@ -4,6 +4,7 @@ from collections import defaultdict
 
 from trenza import rules
 from trenza.geometry import Rect
+from trenza.notch import notches
 
 LI1, MET1 = "locali", "metal1"
 HALF_LI = rules.LI_WIDTH // 2
@@ -29,8 +30,12 @@ class Obstacles:
 
     def __init__(self):
         self.buckets = {LI1: defaultdict(list), MET1: defaultdict(list)}
+        self.pieces = {LI1: defaultdict(list), MET1: defaultdict(list)}
+        self.known = {}
 
     def add(self, layer, rect, net, strict=False):
+        self.known.clear()
+        self.pieces[layer][net].append(rect)
         for key in self._keys(rect.grown(SPACING[layer])):
             self.buckets[layer][key].append((rect, net, strict))
 
@@ -40,27 +45,55 @@ class Obstacles:
                 yield bx, by
 
     def clear(self, layer, rect, net, strict=False, behind=()):
-        """True when rect keeps its spacing to every shape of another net, and joins or clears its own.
+        """True when rect keeps its spacing to every shape of another net and leaves no notch in its own.
 
-        Magic's spacing rules are geometric, so a piece of the same net that comes close without joining is a notch
-        or a corner fault too, unless it joins a piece that rect joins. A via pad is strict: a piece of its own net
-        must join it or clear it, because a wire one column over leaves a notch beside the wider pad."""
-        spacing = SPACING[layer]
-        near = set()
+        behind holds wires of the path that are not drawn yet. A via pad is strict: a piece of its own net must
+        join it or clear it, because a wire one column over leaves a notch beside the wider pad."""
+        return self.faults(layer, rect, net, strict, behind) == []
+
+    def faults(self, layer, rect, net, strict=False, behind=()):
+        """None when rect comes too close to another net or passes a pad, else the notches it leaves in its own net.
+
+        Magic's spacing rules are geometric, so two pieces of one net that come close without touching leave a
+        notch even where a third piece joins them."""
+        limit = SPACING[layer] ** 2
+        own = []
         for key in self._keys(rect):
             for other, owner, pad in self.buckets[layer].get(key, ()):
                 dx = max(other.x1 - rect.x2, rect.x1 - other.x2, 0)
                 dy = max(other.y1 - rect.y2, rect.y1 - other.y2, 0)
-                if dx * dx + dy * dy >= spacing * spacing:
+                if dx * dx + dy * dy >= limit:
                     continue
-                if owner != net:
-                    return False
-                if (pad or strict) and not _joins(other, rect):
-                    return False
-                near.add(other)
-        joined = [other for other in near if _joins(other, rect)] + list(behind)
-        return all(other in joined or any(_joins(other, piece) for piece in joined) for other in near)
+                if owner != net or ((pad or strict) and not _joins(other, rect)):
+                    return None
+                own.append(other)
+        own += [other for other in behind if _squared_distance(other, rect) < limit]
+        joined = []
+        apart = []
+        for other in own:
+            (joined if _joins(other, rect) else apart).append(other)
+        if not apart:
+            return []
 
+        # A gap that one joined piece fills is no notch; anything else takes the full check.
+        gaps = [_gap(other, rect) for other in apart]
+        if all(gap is not None and any(piece.contains(gap) for piece in joined) for gap in gaps):
+            return []
+        key = (layer, rect, net, tuple(behind))
+        if key not in self.known:
+            self.known[key] = self._notches(layer, rect, net, behind)
+        return self.known[key]
+
+    def _notches(self, layer, rect, net, behind):
+        spacing = SPACING[layer]
+        window = rect.grown(spacing)
+        material = {rect}
+        for key in self._keys(window):
+            for other, owner, _ in self.buckets[layer].get(key, ()):
+                if owner == net and other.touches(window):
+                    material.add(other)
+        material.update(other for other in behind if other.touches(window))
+        return [fault for fault in notches(material, spacing) if fault.touches(rect)]
 
 
 class Router:
@@ -77,7 +110,7 @@ class Router:
         self.vias = []                  # (x, y, net)
         self.contacts = []              # licon squares, where Magic cannot stack an mcon
         self.via_squares = []           # mcons placed so far, for mcon.2
-        self.heading_into = []
+        self.wires = {}                 # (layer, node, node) -> Rect
         self.step_cost = step_cost or (lambda net, layer: STEP_COST[layer])
 
     def block(self, layer, rect, net):
@@ -85,9 +118,12 @@ class Router:
 
     # GEOMETRY OF A STEP
     def wire(self, layer, a, b):
-        half = HALF_LI if layer == LI1 else HALF_MET1
-        (x1, y1), (x2, y2) = (self.x_of(a[0]), self.y_of(a[1])), (self.x_of(b[0]), self.y_of(b[1]))
-        return Rect(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        key = (layer, a, b)
+        if key not in self.wires:
+            half = HALF_LI if layer == LI1 else HALF_MET1
+            (x1, y1), (x2, y2) = (self.x_of(a[0]), self.y_of(a[1])), (self.x_of(b[0]), self.y_of(b[1]))
+            self.wires[key] = Rect(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        return self.wires[key]
 
     def pad(self, node):
         x, y = self.x_of(node[0]), self.y_of(node[1])
@@ -97,19 +133,17 @@ class Router:
         return self.limits.contains(rect)
 
     # SEARCH
-    # A state is (layer, node, moves): moves holds the last three steps, each L, R, U, D or "via". Two vias need two
-    # straight steps between them (mcon.2), and a metal1 wire must not turn beside a via pad, where it would leave a
-    # notch. The last step also tells which wire lies behind the node, which counts as joined when a step is
-    # checked against its own net.
-    def connect(self, net, terminals, shapes=()):
-        """Join the li1 nodes of each terminal group of a net into one piece.
-
-        shapes are the net's terminal rectangles: a path heading into one may pass closer than the spacing before
-        it joins, which is no notch."""
+    # A state is (layer, node, moves, pending): moves holds the last three steps, each L, R, U, D or "via". Two vias
+    # need two straight steps between them (mcon.2), and a metal1 wire must not turn beside a via pad, where it would
+    # leave a notch. The last steps also tell which wires lie behind the node, which are not drawn yet when the next
+    # step is checked against its own net. A step that stops short of its own net, as one heading into a strap does,
+    # leaves a notch that only the next step can fill; pending marks it, and the next step must fill it.
+    def connect(self, net, terminals):
+        """Join the li1 nodes of each terminal group of a net into one piece."""
         groups = [set(group) for group in terminals if group]
         if len(groups) < 2:
             return []
-        self.heading_into = list(shapes)
+        first_shape = len(self.shapes)
         tree = {(LI1, node) for node in groups[0]}
         pending = groups[1:]
         routed = []
@@ -121,24 +155,44 @@ class Router:
             routed += path
             tree.update(path)
             pending = [group for group in pending if not any((LI1, node) in tree for node in group)]
+        self.assert_no_notch(net, self.shapes[first_shape:])
         return routed
+
+    def assert_no_notch(self, net, drawn):
+        """Refuse a notch of the net that touches a wire drawn by the router, which the search should not leave."""
+        for layer in (LI1, MET1):
+            wires = [rect for wire_layer, rect, _ in drawn if wire_layer == layer]
+            if not wires:
+                continue
+            faults = [fault for fault in notches(self.obstacles.pieces[layer][net], SPACING[layer])
+                      if any(fault.touches(wire) for wire in wires)]
+            if faults:
+                fault = faults[0]
+                raise RouteError(f"{net} leaves a {layer} notch at ({fault.x1}, {fault.y1}) to ({fault.x2}, {fault.y2})")
 
     def commit_if_clear(self, net, path):
         """Commit a path found elsewhere when every step of it keeps the rules; False leaves nothing drawn."""
         if any(node[0] not in self.columns or node[1] not in self.rows for _, node in path):
             return False
+        wires = {LI1: [], MET1: []}
+        for (layer, a), (next_layer, b) in zip(path, path[1:]):
+            if layer == next_layer:
+                wires[layer].append(self.wire(layer, a, b))
+            else:
+                wires[LI1].append(self.wire(LI1, a, a))
+                wires[MET1].append(self.pad(a))
         for (layer, a), (next_layer, b) in zip(path, path[1:]):
             if layer == next_layer:
                 rect = self.wire(layer, a, b)
-                if not (self.inside(rect) and self.obstacles.clear(layer, rect, net)):
+                if not (self.inside(rect) and self.obstacles.clear(layer, rect, net, behind=wires[layer])):
                     return False
             else:
                 square = self.wire(LI1, a, a)
                 if (any(square.overlaps(contact) for contact in self.contacts)
                         or any(_distance(square, other) < MCON_SPACING for other in self.via_squares)
                         or not self.inside(self.pad(a))
-                        or not self.obstacles.clear(LI1, square, net)
-                        or not self.obstacles.clear(MET1, self.pad(a), net, strict=True)):
+                        or not self.obstacles.clear(LI1, square, net, behind=wires[LI1])
+                        or not self.obstacles.clear(MET1, self.pad(a), net, strict=True, behind=wires[MET1])):
                     return False
         self._commit(net, path)
         return True
@@ -156,7 +210,7 @@ class Router:
             column, row = node
             return cheapest * (max(low_column - column, 0, column - high_column) + max(low_row - row, 0, row - high_row))
 
-        starts = [(layer, node, ()) for layer, node in sorted(sources)]
+        starts = [(layer, node, (), False) for layer, node in sorted(sources)]
         order = itertools.count()
         frontier = [(estimate(state[1]), next(order), 0, state) for state in starts]
         heapq.heapify(frontier)
@@ -170,8 +224,8 @@ class Router:
             expanded += 1
             if expanded > SEARCH_LIMIT:
                 raise RouteError(f"no route for {net} within {SEARCH_LIMIT} states")
-            layer, node = state[:2]
-            if layer == LI1 and node in goal and (layer, node) not in sources:
+            layer, node, _, pending = state
+            if layer == LI1 and node in goal and (layer, node) not in sources and not pending:
                 path = [state]
                 while path[-1] in parent:
                     path.append(parent[path[-1]])
@@ -185,12 +239,9 @@ class Router:
         return None
 
     def _steps(self, net, state):
-        layer, (column, row), moves = state
+        layer, (column, row), moves, pending = state
         last = moves[-1] if moves else None
-        behind = []
-        if last in DELTAS:
-            dx, dy = DELTAS[last]
-            behind = [self.wire(layer, (column - dx, row - dy), (column, row))]
+        behind = self._behind(layer, (column, row), moves)
         for heading, (dx, dy) in DELTAS.items():
             next_column, next_row = column + dx, row + dy
             if next_column not in self.columns or next_row not in self.rows:
@@ -198,11 +249,17 @@ class Router:
             if layer == MET1 and heading in "UD" and moves[-2:-1] == ("via",) and last in ("L", "R"):
                 continue
             rect = self.wire(layer, (column, row), (next_column, next_row))
-            if self.inside(rect) and self.obstacles.clear(layer, rect, net, behind=behind + self.heading_into):
-                yield (layer, (next_column, next_row), (moves + (heading,))[-3:]), self.step_cost(net, layer)
+            if not self.inside(rect):
+                continue
+            faults = self.obstacles.faults(layer, rect, net, behind=behind)
+            if faults is None:
+                continue
+            if pending and not self.obstacles.clear(layer, behind[0], net, behind=[rect] + behind[1:]):
+                continue
+            yield (layer, (next_column, next_row), (moves + (heading,))[-3:], bool(faults)), self.step_cost(net, layer)
 
         # vias
-        if "via" in moves[-2:]:
+        if pending or "via" in moves[-2:]:
             return
         if moves[:1] == ("via",) and len(moves) == 3 and moves[1] != moves[2]:
             return
@@ -216,7 +273,22 @@ class Router:
                 and self.obstacles.clear(LI1, square, net, behind=behind if layer == LI1 else [])
                 and self.obstacles.clear(MET1, pad, net, strict=True)):
             other = MET1 if layer == LI1 else LI1
-            yield (other, (column, row), (moves + ("via",))[-3:]), VIA_COST
+            yield (other, (column, row), (moves + ("via",))[-3:], False), VIA_COST
+
+    def _behind(self, layer, node, moves):
+        """The wires of the last two steps into node on its layer, newest first; two straight steps make one."""
+        if not moves or moves[-1] not in DELTAS:
+            return []
+        dx, dy = DELTAS[moves[-1]]
+        back = (node[0] - dx, node[1] - dy)
+        last = self.wire(layer, back, node)
+        if len(moves) < 2 or moves[-2] not in DELTAS:
+            return [last]
+        dx, dy = DELTAS[moves[-2]]
+        before = self.wire(layer, (back[0] - dx, back[1] - dy), back)
+        if moves[-2] == moves[-1]:
+            return [last.union(before)]
+        return [last, before]
 
     def _commit(self, net, path):
         for (layer, a), (next_layer, b) in zip(path, path[1:]):
@@ -240,6 +312,21 @@ def _joins(first, second):
     across = min(first.x2, second.x2) - max(first.x1, second.x1)
     along = min(first.y2, second.y2) - max(first.y1, second.y1)
     return across >= 0 and along >= 0 and (across > 0 or along > 0)
+
+
+def _gap(first, second):
+    """The space between two rectangles that do not touch, or None where it has no area."""
+    x1, x2 = sorted((max(first.x1, second.x1), min(first.x2, second.x2)))
+    y1, y2 = sorted((max(first.y1, second.y1), min(first.y2, second.y2)))
+    if x1 == x2 or y1 == y2:
+        return None
+    return Rect(x1, y1, x2, y2)
+
+
+def _squared_distance(first, second):
+    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
+    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
+    return dx * dx + dy * dy
 
 
 def _distance(first, second):

@@ -5,7 +5,9 @@ from pathlib import Path
 from trenza import rules
 from trenza.geometry import GridError, to_units
 
-TEMPLATE_FOLDER = Path(__file__).resolve().parent.parent / "templates"
+# An installed package carries the templates inside it; a source tree keeps them beside the package.
+PACKAGED_TEMPLATES = Path(__file__).resolve().parent / "templates"
+TEMPLATE_FOLDER = PACKAGED_TEMPLATES if PACKAGED_TEMPLATES.is_dir() else PACKAGED_TEMPLATES.parent.parent / "templates"
 
 # Expected keys and the kind of each value: "um" a length on the 5 nm grid,
 # "span" a [bottom, top] pair, "spans" a list of them, "um list" a list of lengths.

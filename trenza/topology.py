@@ -285,6 +285,11 @@ def topology(layout):
     return _Extraction(layout).run()
 
 
+def count_transistors(layout):
+    """Gate regions of every device layer, one a finger."""
+    return sum(len(_regions(layout.shapes.get(layer, []))) for layer in DEVICE_LAYERS)
+
+
 def _joined(first, second):
     """Overlap or a shared edge; rectangles meeting only at a corner are not connected."""
     if not first.touches(second):

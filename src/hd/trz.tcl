@@ -242,5 +242,10 @@ proc trz::finish {script} {
     magic::property LEFsymmetry "X Y"
     magic::property generated_by "src/hd/[file tail $script]"
     magic::cellname rename scratch_$name $name
-    magic::save [file join [file dirname $script] $name.mag]
+    # trenza source names a scratch folder, so that the committed .mag changes only with the drawing.
+    if {[info exists trz::output]} {
+        magic::save [file join $trz::output $name.mag]
+    } else {
+        magic::save [file join [file dirname $script] $name.mag]
+    }
 }

@@ -1,5 +1,12 @@
 # trenza
 
+On a fresh machine with the tools below, from the top of the repository:
+
+```
+make              # installs the package in build/venv, then builds both libraries under out/ and build/
+make test         # unit tests, make prove, the build, make check-pins, then signoff run on both configurations
+```
+
 trenza is a Python 3.11 tool and two SKY130 cell libraries. It retargets our dual-rail DCVSL compressor cells, which come from the optimized Momeni approximate 4-2 compressor, from 2.72 um rows to t16, a 16-track, 5.44 um high-drive template. The retargeter reads a Magic layout, recovers its devices, nets, input pairs and latch, orders the two pull-down trees so that every gate mirrors its partner's, refolds the devices, snaps the pins to the new track grid, drops the source's taps (t16 is tapless) and routes the cell again in li1 and metal1.
 
 The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts the kit's cells. The target library, trz16, holds the retargeted cells and the cells that have no source (inv_4 and the tap so far), which the same drawing engine draws from their CDL and a short placement plan. Every schematic in cells/ is written directly. The layout of record of a cell is the GDS that Magic writes from its .mag, with the template's full-width implant bands added, so that NSDM and PSDM run on across every abutment.
@@ -79,20 +86,18 @@ Gates sit on the x tracks and diffusion contacts on the site boundaries, so an i
 
 ## Use
 
-On a fresh machine, from the top of the repository:
+`make` creates build/venv with Python 3.11 and installs the package there with z3-solver, klayout, pytest and pytest-xdist, then rebuilds only what changed. `. build/venv/bin/activate` puts `trenza` on PATH, and `pip install .` in any Python 3.11 environment installs the package with its templates.
 
 ```
-make              # draws the sources and the t16 cells, writes their GDS of record and the LEF under build/
-make test         # unit tests, make prove, the build, make check-pins, then signoff run on both configurations
 make layouts      # only the layouts, their GDS and the LEF (the build of the layout faults)
 make prove        # z3: eq. (7) equals form (4) and eq. (8) equals form (5)
 make check-pins   # every pin of every built trz16 cell on the track grid, partners and gates mirrored
 make views        # copies the rebuilt LEF over the committed one in lef/
 ```
 
-.ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, builds a virtual environment under build/venv with the package, z3-solver, klayout and pytest, and runs `make test`. doc/ci_times.md holds the step times of the last measured CI run.
+.ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, runs `make venv` and then `make test`. doc/ci_times.md holds the step times of the last measured CI run.
 
-The command line:
+The command line (`trenza COMMAND --help` lists the options and their values):
 
 ```
 trenza retarget src/hd/trz_dcvs_ao221_1.mag --template templates/t16.toml --fold 2 -o out/t16
@@ -100,6 +105,15 @@ trenza draw trz16_inv_4 --template templates/t16.toml -o out/t16
 trenza gds out/t16/trz16_inv_4.mag --template templates/t16.toml -o build/gds/trz16_inv_4.gds
 trenza source src/hd/trz_dcvs_oa22_1.tcl
 trenza views out/t16 --lef
+```
+
+`trenza views` writes into its folder, or where `-o` says, and never into the committed lef/. `trenza retarget` and `trenza draw` print what they wrote (cell, size in sites and um2, transistors, pins), and the retargeter reports its stages and routes on stderr as it goes.
+
+The Python API follows the command line:
+
+```python
+from trenza import Template, read_mag
+read_mag(p).retarget(Template.load('t16'), fold=2).write_mag(q)
 ```
 
 `trenza check` and the Liberty and Verilog writers of `trenza views` are not built yet. The Verilog models in verilog/ are written directly; each gives the function in the true inputs and drives x on both outputs while any rail pair is equal.
