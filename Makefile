@@ -11,12 +11,18 @@ HD = templates/hd.toml
 T16_DRAWN = trz16_inv_4 trz16_tap_1
 T16_RETARGETED = trz16_dcvs_ao221_2 trz16_dcvs_oa22_2 trz16_dcvs_xnor2_2
 T16_CELLS = $(T16_DRAWN) $(T16_RETARGETED)
+T16_TIMED = trz16_inv_4 $(T16_RETARGETED)
 TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1 trz_dcvs_ao221_1
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
+CORNERS = tt_025C_1v80 ss_100C_1v60
+T16_LIBS = $(CORNERS:%=build/views/trz16__%.lib)
+TRZ_LIBS = $(CORNERS:%=build/views/trz__%.lib)
+T16_MODELS = $(T16_TIMED:%=build/views/%.v)
+TRZ_MODELS = $(TRZ_CELLS:%=build/views/%.v)
 
-.PHONY: all venv layouts sources views unit prove check-pins test clean
+.PHONY: all venv layouts sources models views unit prove bench check-pins test clean
 
-all: layouts
+all: layouts models
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)
@@ -60,9 +66,27 @@ build/gds/%.gds: out/t16/%.mag $(T16) $(SOURCES) $(VENV)
 build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=out/t16/%.mag) $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) views out/t16 --lef --template $(T16) -o build/lef
 
+# EXTRACTION AND CHARACTERISATION
+# signoff extract writes the netlist that its own checks simulate, so the Liberty is characterised on exactly that.
+models: $(T16_LIBS) $(TRZ_LIBS) $(T16_MODELS) $(TRZ_MODELS)
+
+build/extracted/trz16_%.spice: build/gds/trz16_%.gds signoff/trz16.toml
+	$(SIGNOFF) extract signoff/trz16.toml trz16_$*
+
+build/extracted/trz_%.spice: build/gds/trz_%.gds signoff/trz.toml
+	$(SIGNOFF) extract signoff/trz.toml trz_$*
+
+$(T16_LIBS) $(T16_MODELS) &: $(T16_TIMED:%=build/extracted/%.spice) signoff/trz16.limits.toml $(SOURCES) $(VENV)
+	$(TRENZA) views out/t16 --lib --verilog -o build/views
+
+$(TRZ_LIBS) $(TRZ_MODELS) &: $(TRZ_CELLS:%=build/extracted/%.spice) signoff/trz.limits.toml $(SOURCES) $(VENV)
+	$(TRENZA) views src/hd --lib --verilog --template $(HD) -o build/views
+
 # COMMITTED VIEWS
-views: build/lef/trz16.lef build/lef/trz.lef
+views: build/lef/trz16.lef build/lef/trz.lef models
 	cp build/lef/trz16.lef build/lef/trz16_site.lef build/lef/trz.lef lef/
+	cp $(T16_LIBS) $(TRZ_LIBS) lib/
+	cp $(T16_MODELS) $(TRZ_MODELS) verilog/
 
 # TESTS AND SIGN-OFF
 # Each step of the test job appends its name and wall time to build/steps.tsv for .ci/run.
@@ -75,6 +99,9 @@ unit: $(VENV)
 prove: $(VENV)
 	$(PYTHON) -m trenza.prove
 
+bench: $(T16_TIMED:%=build/extracted/%.spice) $(VENV)
+	$(PYTHON) -m trenza.bench --cell trz16_dcvs_oa22_2 --corner tt_025C_1v80
+
 # Reads what the build left in build/gds and rebuilds nothing, so a missing cell fails the check.
 check-pins: $(VENV)
 	$(PYTHON) -m trenza.checks.pins build/gds --template $(T16) --cells $(T16_CELLS)
@@ -84,9 +111,10 @@ test: $(VENV)
 	@$(call step,unit tests,$(PYTEST))
 	@$(call step,prove,$(PYTHON) -m trenza.prove)
 	@$(call step,layouts and LEF,$(MAKE) layouts)
+	@$(call step,characterisation,$(MAKE) models)
 	@$(call step,check-pins,$(MAKE) check-pins)
 	@$(call step,signoff run trz16,$(SIGNOFF) run signoff/trz16.toml)
 	@$(call step,signoff run trz,$(SIGNOFF) run signoff/trz.toml)
 
 clean:
-	rm -rf out build/source build/gds build/lef build/log build/signoff
+	rm -rf out build/source build/gds build/lef build/log build/signoff build/extracted build/characterise build/views

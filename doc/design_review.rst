@@ -36,12 +36,12 @@ The plan was reviewed before any design work against the brief and the plan alon
      - One ngspice process per arc loads the models 212 times and runs 20,776 transients, far over the CI budget.
      - serious
      - One process per cell and corner, one transient per pair and edge, the slowest side state found at one grid point.
-     - Not covered yet: characterisation times in doc/ci_times.md (brief:tool:views_lib).
+     - trenza/characterise.py: one ngspice process per cell and corner, the side states searched at one grid point, and doc/ci_times.md with the characterisation step of each clean-clone run.
    * - 6
      - signoff/trz.toml is of kind cells, so its liberty, logic and arcs checks and its routed block need Liberty for the source cells.
      - serious
      - lib/trz__tt_025C_1v80.lib and lib/trz__ss_100C_1v60.lib are views of the source library, characterised the same way.
-     - ``signoff run signoff/trz.toml`` judges the three drive-1 sources in drc, abutment with the kit's cells, lvs, pex, lef, original, logic and the margin rows. Its liberty, arcs and routed checks are not covered yet (trz:liberty, trz:arcs, trz:routed).
+     - ``signoff run signoff/trz.toml`` judges the three drive-1 sources in drc, abutment with the kit's cells, lvs, pex, lef, original, logic, liberty, arcs and the margin rows, with lib/trz__tt_025C_1v80.lib and lib/trz__ss_100C_1v60.lib. Its routed block is not covered yet (trz:routed).
    * - 7
      - A patched retargeter with no fault build keeps the clean build, and with ``make`` as the build the merged-diffusion cell crashes extraction before LVS is judged.
      - moderate

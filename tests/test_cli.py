@@ -47,9 +47,15 @@ def test_api_line_of_the_readme(tmp_path):
 # THE README'S COMMANDS
 def test_command_lines_of_the_readme(tmp_path):
     lines = [line for block in blocks() for line in block.splitlines() if line.startswith("trenza ")]
-    assert len(lines) >= 5
+    assert len(lines) >= 6
+
+    # Characterisation takes minutes and the extracted netlists, so make models runs that line, as written.
+    characterising = [line for line in lines if "--lib" in line]
+    recipes = (ROOT / "Makefile").read_text().replace("$(TRENZA) ", "trenza ")
+    assert characterising and all(f"\t{line}\n" in recipes for line in characterising)
+
     folder = project_copy(tmp_path / "project")
-    for line in lines:
+    for line in [line for line in lines if line not in characterising]:
         done = run(line.split(), folder)
         assert done.returncode == 0, f"{line}\n{done.stderr}"
     assert (folder / "out" / "t16" / "trz16_dcvs_ao221_2.mag").is_file()

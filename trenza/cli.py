@@ -4,6 +4,7 @@ from importlib import metadata
 from pathlib import Path
 
 from trenza import progress
+from trenza.characterise import CharacteriseError
 from trenza.draw import DrawError, draw
 from trenza.finish import FinishError, finish
 from trenza.mag import MagError, read_mag, write_if_changed, write_mag
@@ -14,10 +15,14 @@ from trenza.route import RouteError
 from trenza.symmetry import SymmetryError
 from trenza.template import Template, TemplateError
 from trenza.topology import TopologyError, count_transistors, read_cdl
+from trenza.spice import SpiceError
+from trenza.views.cells import write_liberty, write_verilog
 from trenza.views.lef import LefError, write_lef
+from trenza.views.liberty import LibertyError
+from trenza.views.verilog import VerilogError
 
 ERRORS = (DrawError, FinishError, MagError, MagicError, PlacementError, TemplateError, TopologyError, LefError,
-          PlanError, RouteError, SymmetryError)
+          PlanError, RouteError, SymmetryError, CharacteriseError, SpiceError, LibertyError, VerilogError)
 
 
 class UsageError(ValueError):
@@ -113,13 +118,22 @@ def command_source(arguments):
 
 def command_views(arguments):
     folder = input_folder(arguments.folder)
-    if not arguments.lef:
-        raise UsageError("choose a view to write (--lef)")
+    if not (arguments.lef or arguments.lib or arguments.verilog):
+        raise UsageError("choose the views to write (--lef, --lib, --verilog)")
     output = output_folder(arguments.output or folder)
     template = Template.load(arguments.template)
     library = template.prefix.rstrip("_")
-    names = write_lef(folder, template, output / f"{library}.lef", output / f"{template.site_name}_site.lef")
-    print(f"wrote LEF of {len(names)} cells to {output}")
+    if arguments.lef:
+        names = write_lef(folder, template, output / f"{library}.lef", output / f"{template.site_name}_site.lef")
+        print(f"wrote LEF of {len(names)} cells to {output}")
+    limits = Path(arguments.limits or f"signoff/{library}.limits.toml")
+    if arguments.lib:
+        written = write_liberty(folder, template, library, limits, Path(arguments.netlists), output,
+                                Path(arguments.work), arguments.workers)
+        print(f"wrote {', '.join(str(path) for path in written)}")
+    if arguments.verilog:
+        written = write_verilog(folder, template, library, limits, Path(arguments.lib_dir or output), output)
+        print(f"wrote Verilog of {len(written)} cells to {output}")
 
 
 # PARSER
@@ -172,7 +186,19 @@ def parser():
     views_command.add_argument("folder", help="folder of PREFIX*.mag cells")
     views_command.add_argument("--template", default="t16", help=f"{template_help} (default t16)")
     views_command.add_argument("--lef", action="store_true", help="write LIBRARY.lef and, for t16, the site LEF")
+    views_command.add_argument("--lib", action="store_true",
+                               help="characterise every cell at the corners of --limits and write LIBRARY__CORNER.lib")
+    views_command.add_argument("--verilog", action="store_true",
+                               help="write CELL.v with the delays of the typical corner's Liberty")
     views_command.add_argument("-o", "--output", help="folder for the views (default: FOLDER itself)")
+    views_command.add_argument("--limits", help="sign-off limits file whose corners are characterised "
+                               "(default signoff/LIBRARY.limits.toml)")
+    views_command.add_argument("--netlists", default="build/extracted",
+                               help="folder of CELL.spice written by signoff extract (default build/extracted)")
+    views_command.add_argument("--work", default="build/characterise",
+                               help="folder for the ngspice runs, one folder each (default build/characterise)")
+    views_command.add_argument("--workers", type=int, help="ngspice runs at once (default: every core)")
+    views_command.add_argument("--lib-dir", help="folder of the Liberty that --verilog reads (default: the output)")
     views_command.set_defaults(run=command_views)
     return top
 

@@ -1,4 +1,4 @@
-// Dual-rail AO221, drive 2; both outputs go to x while a rail pair is equal.
+// Dual-rail AO221 of the trz16 library, drive 2, written by trenza views --verilog with the delays of trz16__tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 
 module trz16_dcvs_ao221_2 (
@@ -24,9 +24,32 @@ module trz16_dcvs_ao221_2 (
 );
 
     wire legal = (A1 ^ A1_N) & (A2 ^ A2_N) & (B1 ^ B1_N) & (B2 ^ B2_N) & (C1 ^ C1_N);
-    wire function_value = A1 & A2 | B1 & B2 | C1;
+    wire function_value = (((A1 & A2) | (B1 & B2)) | C1);
 
     assign X   = legal ?  function_value : 1'bx;
     assign X_N = legal ? ~function_value : 1'bx;
+
+    specify
+        (A1 => X) = (0.168, 0.386);
+        (A1 => X_N) = (0.178, 0.304);
+        (A1_N => X) = (0.168, 0.386);
+        (A1_N => X_N) = (0.178, 0.304);
+        (A2 => X) = (0.164, 0.421);
+        (A2 => X_N) = (0.177, 0.300);
+        (A2_N => X) = (0.164, 0.421);
+        (A2_N => X_N) = (0.177, 0.300);
+        (B1 => X) = (0.167, 0.406);
+        (B1 => X_N) = (0.193, 0.378);
+        (B1_N => X) = (0.167, 0.406);
+        (B1_N => X_N) = (0.193, 0.378);
+        (B2 => X) = (0.164, 0.444);
+        (B2 => X_N) = (0.192, 0.377);
+        (B2_N => X) = (0.164, 0.444);
+        (B2_N => X_N) = (0.192, 0.377);
+        (C1 => X) = (0.137, 0.444);
+        (C1 => X_N) = (0.192, 0.383);
+        (C1_N => X) = (0.137, 0.444);
+        (C1_N => X_N) = (0.192, 0.383);
+    endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-// Dual-rail OA22, drive 2; both outputs go to x while a rail pair is equal.
+// Dual-rail OA22 of the trz16 library, drive 2, written by trenza views --verilog with the delays of trz16__tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 
 module trz16_dcvs_oa22_2 (
@@ -22,9 +22,28 @@ module trz16_dcvs_oa22_2 (
 );
 
     wire legal = (A1 ^ A1_N) & (A2 ^ A2_N) & (B1 ^ B1_N) & (B2 ^ B2_N);
-    wire function_value = (A1 | A2) & (B1 | B2);
+    wire function_value = ((A1 | A2) & (B1 | B2));
 
     assign X   = legal ?  function_value : 1'bx;
     assign X_N = legal ? ~function_value : 1'bx;
+
+    specify
+        (A1 => X) = (0.168, 0.281);
+        (A1 => X_N) = (0.178, 0.293);
+        (A1_N => X) = (0.168, 0.281);
+        (A1_N => X_N) = (0.178, 0.293);
+        (A2 => X) = (0.168, 0.276);
+        (A2 => X_N) = (0.173, 0.315);
+        (A2_N => X) = (0.168, 0.276);
+        (A2_N => X_N) = (0.173, 0.315);
+        (B1 => X) = (0.170, 0.323);
+        (B1 => X_N) = (0.177, 0.295);
+        (B1_N => X) = (0.170, 0.323);
+        (B1_N => X_N) = (0.177, 0.295);
+        (B2 => X) = (0.170, 0.318);
+        (B2 => X_N) = (0.172, 0.318);
+        (B2_N => X) = (0.170, 0.318);
+        (B2_N => X_N) = (0.172, 0.318);
+    endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-// Dual-rail XNOR2, drive 2; both outputs go to x while a rail pair is equal.
+// Dual-rail XNOR2 of the trz16 library, drive 2, written by trenza views --verilog with the delays of trz16__tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 
 module trz16_dcvs_xnor2_2 (
@@ -18,8 +18,20 @@ module trz16_dcvs_xnor2_2 (
 );
 
     wire legal = (A ^ A_N) & (B ^ B_N);
+    wire function_value = ((A & B) | (~A & ~B));
 
-    assign Y   = legal ? ~(A ^ B) : 1'bx;
-    assign Y_N = legal ?  (A ^ B) : 1'bx;
+    assign Y   = legal ?  function_value : 1'bx;
+    assign Y_N = legal ? ~function_value : 1'bx;
+
+    specify
+        (A => Y) = (0.151, 0.244);
+        (A => Y_N) = (0.153, 0.249);
+        (A_N => Y) = (0.151, 0.244);
+        (A_N => Y_N) = (0.153, 0.249);
+        (B => Y) = (0.171, 0.322);
+        (B => Y_N) = (0.173, 0.324);
+        (B_N => Y) = (0.171, 0.322);
+        (B_N => Y_N) = (0.173, 0.324);
+    endspecify
 
 endmodule

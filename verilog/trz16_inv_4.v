@@ -1,9 +1,9 @@
-// Inverter of the trz16 library, drive 4.
+// Inverter of the trz16 library, drive 4, written by trenza views --verilog with the delays of trz16__tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 
 module trz16_inv_4 (
-    output Y,
-    input  A
+    input  A,
+    output Y
 `ifdef USE_POWER_PINS
     ,
     inout  VPWR,
@@ -14,5 +14,9 @@ module trz16_inv_4 (
 );
 
     assign Y = ~A;
+
+    specify
+        (A => Y) = (0.077, 0.052);
+    endspecify
 
 endmodule

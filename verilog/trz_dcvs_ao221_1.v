@@ -1,4 +1,4 @@
-// Dual-rail AO221, drive 1; both outputs go to x while a rail pair is equal.
+// Dual-rail AO221 of the trz library, drive 1, written by trenza views --verilog with the delays of trz__tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 
 module trz_dcvs_ao221_1 (
@@ -24,9 +24,32 @@ module trz_dcvs_ao221_1 (
 );
 
     wire legal = (A1 ^ A1_N) & (A2 ^ A2_N) & (B1 ^ B1_N) & (B2 ^ B2_N) & (C1 ^ C1_N);
-    wire function_value = A1 & A2 | B1 & B2 | C1;
+    wire function_value = (((A1 & A2) | (B1 & B2)) | C1);
 
     assign X   = legal ?  function_value : 1'bx;
     assign X_N = legal ? ~function_value : 1'bx;
+
+    specify
+        (A1 => X) = (0.185, 0.398);
+        (A1 => X_N) = (0.195, 0.311);
+        (A1_N => X) = (0.185, 0.398);
+        (A1_N => X_N) = (0.195, 0.311);
+        (A2 => X) = (0.182, 0.435);
+        (A2 => X_N) = (0.194, 0.307);
+        (A2_N => X) = (0.182, 0.435);
+        (A2_N => X_N) = (0.194, 0.307);
+        (B1 => X) = (0.185, 0.412);
+        (B1 => X_N) = (0.207, 0.378);
+        (B1_N => X) = (0.185, 0.412);
+        (B1_N => X_N) = (0.207, 0.378);
+        (B2 => X) = (0.182, 0.450);
+        (B2 => X_N) = (0.208, 0.376);
+        (B2_N => X) = (0.182, 0.450);
+        (B2_N => X_N) = (0.208, 0.376);
+        (C1 => X) = (0.152, 0.452);
+        (C1 => X_N) = (0.208, 0.389);
+        (C1_N => X) = (0.152, 0.452);
+        (C1_N => X_N) = (0.208, 0.389);
+    endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-// Dual-rail OA22, drive 1; both outputs go to x while a rail pair is equal.
+// Dual-rail OA22 of the trz library, drive 1, written by trenza views --verilog with the delays of trz__tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 
 module trz_dcvs_oa22_1 (
@@ -22,9 +22,28 @@ module trz_dcvs_oa22_1 (
 );
 
     wire legal = (A1 ^ A1_N) & (A2 ^ A2_N) & (B1 ^ B1_N) & (B2 ^ B2_N);
-    wire function_value = (A1 | A2) & (B1 | B2);
+    wire function_value = ((A1 | A2) & (B1 | B2));
 
     assign X   = legal ?  function_value : 1'bx;
     assign X_N = legal ? ~function_value : 1'bx;
+
+    specify
+        (A1 => X) = (0.193, 0.317);
+        (A1 => X_N) = (0.202, 0.325);
+        (A1_N => X) = (0.193, 0.317);
+        (A1_N => X_N) = (0.202, 0.325);
+        (A2 => X) = (0.193, 0.312);
+        (A2 => X_N) = (0.197, 0.348);
+        (A2_N => X) = (0.193, 0.312);
+        (A2_N => X_N) = (0.197, 0.348);
+        (B1 => X) = (0.194, 0.354);
+        (B1 => X_N) = (0.201, 0.326);
+        (B1_N => X) = (0.194, 0.354);
+        (B1_N => X_N) = (0.201, 0.326);
+        (B2 => X) = (0.193, 0.349);
+        (B2 => X_N) = (0.196, 0.349);
+        (B2_N => X) = (0.193, 0.349);
+        (B2_N => X_N) = (0.196, 0.349);
+    endspecify
 
 endmodule

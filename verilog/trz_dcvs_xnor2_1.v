@@ -1,4 +1,4 @@
-// Dual-rail XNOR2, drive 1; both outputs go to x while a rail pair is equal.
+// Dual-rail XNOR2 of the trz library, drive 1, written by trenza views --verilog with the delays of trz__tt_025C_1v80.lib.
 `timescale 1ns / 1ps
 
 module trz_dcvs_xnor2_1 (
@@ -18,8 +18,20 @@ module trz_dcvs_xnor2_1 (
 );
 
     wire legal = (A ^ A_N) & (B ^ B_N);
+    wire function_value = ((A & B) | (~A & ~B));
 
-    assign Y   = legal ? ~(A ^ B) : 1'bx;
-    assign Y_N = legal ?  (A ^ B) : 1'bx;
+    assign Y   = legal ?  function_value : 1'bx;
+    assign Y_N = legal ? ~function_value : 1'bx;
+
+    specify
+        (A => Y) = (0.170, 0.267);
+        (A => Y_N) = (0.168, 0.262);
+        (A_N => Y) = (0.170, 0.267);
+        (A_N => Y_N) = (0.168, 0.262);
+        (B => Y) = (0.196, 0.350);
+        (B => Y_N) = (0.193, 0.348);
+        (B_N => Y) = (0.196, 0.350);
+        (B_N => Y_N) = (0.193, 0.348);
+    endspecify
 
 endmodule

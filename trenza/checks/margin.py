@@ -1,10 +1,11 @@
 import itertools
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from trenza import spice
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SKEWS = ("sf", "fs")
@@ -22,13 +23,7 @@ HOLD_OPEN_OHM = 1e15
 PATH_LIMIT = 200        # pull-down paths of one cell
 NESTING_LIMIT = 8
 
-SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 DONE = "margin deck finished"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR_LINE = re.compile(r"^\s*(?:error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|no such vector|"
-                        r"could not find a valid modelname|undefined parameter|unknown subckt|too (?:few|many) parameters", re.I)
-FAILED_MEASURE = re.compile(r"^\s*error: measure\s+(\w+)", re.I)
-VALUE_LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I)
 
 
 class MarginError(RuntimeError):
@@ -416,51 +411,19 @@ def build_deck(cells, header, netlist, title, transient=True):
 
 # NGSPICE
 def simulate(deck, folder, stem):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # ngspice reads its start-up file from SPICE_USERINIT_DIR. The bench writes its own there, so that it runs with one
-    # thread and the kit's compatibility mode both under signoff and in the tests.
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    path = folder / f"{stem}.sp"
-    path.write_text(deck.text())
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              env=environment, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise MarginError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(output)
-    if done.returncode != 0:
-        raise MarginError(f"ngspice exited with {done.returncode} on {path}")
-    return read_log(output, deck.wanted, deck.may_fail, folder / f"{stem}.log")
+        output = spice.run(deck.text(), folder, stem)
+        return spice.read_log(output, deck.wanted, deck.may_fail, Path(folder) / f"{stem}.log", DONE)
+    except spice.SpiceError as error:
+        raise MarginError(str(error)) from None
 
 
 def read_log(text, wanted, may_fail=(), source="log"):
     """Values of the named vectors and measures. A measure in may_fail is absent where it failed."""
-    failed = set()
-    for line in text.splitlines():
-        measure = FAILED_MEASURE.match(line)
-        if measure and measure[1].lower() in may_fail:
-            failed.add(measure[1].lower())
-        elif ERROR_LINE.search(line):
-            raise MarginError(f"{source}: ngspice reported '{line.strip()[:160]}'")
-    if DONE not in text:
-        raise MarginError(f"{source}: the deck did not run to its end")
-
-    values = {}
-    for line in text.splitlines():
-        found = VALUE_LINE.match(line)
-        if found and found[1].lower() in set(wanted) | set(may_fail):
-            if not re.fullmatch(NUMBER, found[2]):
-                raise MarginError(f"{source}: {found[1]} = {found[2]!r} is not a number")
-            values[found[1].lower()] = float(found[2])
-    missing = [name for name in wanted if name not in values]
-    missing += [name for name in may_fail if name not in values and name not in failed]
-    if missing:
-        raise MarginError(f"{source}: no value for {', '.join(missing[:5])}" + " and more" * (len(missing) > 5))
-    return values
+    try:
+        return spice.read_log(text, wanted, may_fail, source, DONE)
+    except spice.SpiceError as error:
+        raise MarginError(str(error)) from None
 
 
 def skew_header(text, process):

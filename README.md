@@ -24,7 +24,7 @@ The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts th
 | trz16_inv_4 | Y = !A | 1.84 x 5.44 | `trenza draw` |
 | trz16_tap_1 | substrate and well ties | 0.46 x 5.44 | `trenza draw` |
 
-Every cell above passes drc, abutment, lvs, pex and lef in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. Its ties to VPB and VNB are not judged in its own cell either, because lvs leaves a tap's well ties to the routed check, which compares each transistor's body. Until slice4 is routed they stay open in signoff/pending. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros, the Liberty views and the routed slice are not built yet, and signoff/pending lists each of them.
+Every cell above passes drc, abutment, lvs, pex and lef in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. Its ties to VPB and VNB are not judged in its own cell either, because lvs leaves a tap's well ties to the routed check, which compares each transistor's body. Until slice4 is routed they stay open in signoff/pending. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros and the routed slice are not built yet, and signoff/pending lists each of them.
 
 A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um at drive 1) drive X = !Q_N and X_N = !Q. The tree fingers of oa22 and xnor2 are 0.65 um. Every tree device of ao221 is two 0.5 um fingers, so that its three-high complementary path holds its node under the specification's contention limit with the slow-nfet models. Drive 2 doubles every device. The cells in cells/dcvs_*.cdl hold one device-level subcircuit and the wrappers trz_* and trz16_*, so that the source and every retargeted form of a drive match one schematic.
 
@@ -65,6 +65,19 @@ The balance bench (trenza/checks/balance.py) compares the extracted wiring capac
 
 The specification allows 10 %, so trz16_dcvs_ao221_2 misses rails_balanced, and signoff/pending holds the row. Its trees reach Q_N at four contact columns and Q at three.
 
+## Liberty and Verilog
+
+lib/ holds the Liberty of both libraries at the two locked corners, tt_025C_1v80 and ss_100C_1v60, and verilog/ a model of every cell with a transistor. `make models` writes both under build/ with `trenza views --lib` and `trenza views --verilog`, and `make views` copies them over the committed ones, which signoff's rebuilt check compares with a fresh build. Every figure comes from our own ngspice runs (trenza/characterise.py) on build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff's own checks simulate.
+
+- One ngspice process serves one cell at one corner, in its own folder under build/characterise, with one thread. A pool as wide as the machine runs them.
+- An input pair is driven as a DCVSL driver drives it, both rails ramping together and crossing at 50 %. One transient of a pair gives the tables of both rails and both outputs, and each rail has its own timing and internal_power groups with its own sense (A1 to X of oa22 is positive unate, A1_N to X negative unate). The inputs of xnor2 are non-unate, and their tables hold the slower of the two input edges.
+- The first run measures the leakage of every input state, checks each output against the cell's function there, and times every side state of each pair at one grid point (slew 122 ps, load index 3). The second run sweeps the grid in the slowest side state. One side state serves both outputs where it lies within 1 % of each output's slowest.
+- The grid is the kit's seven hd slews (10 ps to 1.5 ns, 20 to 80 %) by seven loads from 0.5 fF to 128 fF for each step of drive, in equal ratios. Delays are taken at 50 %, the kit's thresholds.
+- Internal energy is what the cell's supply delivers in a transition beyond leakage and the C V^2 of the loads that it charges. Both outputs of a DCVSL cell switch in every transition, so each takes half. Input capacitance is a pin's charge over its edges at the sharpest edge and lightest load, over the supply.
+- The Verilog model gives the function in the true inputs, drives x on both outputs while a rail pair is equal, and holds a specify block with every path's rise and fall delay from the middle entry of the tt tables.
+
+The Liberty is written and read with liberty-parser from PyPI, which formats Liberty groups and parses them back, so that the writer builds groups rather than text and the Verilog writer reads its delays with the same parser.
+
 ## The t16 template
 
 templates/t16.toml is the rule table that drawing reads; templates/hd.toml describes the source rows in the same form. `Template.load("t16")` refuses a missing or unknown key, a value off the 5 nm grid and a value that the kit's rules forbid.
@@ -86,13 +99,15 @@ Gates sit on the x tracks and diffusion contacts on the site boundaries, so an i
 
 ## Use
 
-`make` creates build/venv with Python 3.11 and installs the package there with z3-solver, klayout, pytest and pytest-xdist, then rebuilds only what changed. `. build/venv/bin/activate` puts `trenza` on PATH, and `pip install .` in any Python 3.11 environment installs the package with its templates.
+`make` creates build/venv with Python 3.11 and installs the package there with z3-solver, klayout, liberty-parser, pytest and pytest-xdist, then rebuilds only what changed. `. build/venv/bin/activate` puts `trenza` on PATH, and `pip install .` in any Python 3.11 environment installs the package with its templates.
 
 ```
 make layouts      # only the layouts, their GDS and the LEF (the build of the layout faults)
 make prove        # z3: eq. (7) equals form (4) and eq. (8) equals form (5)
 make check-pins   # every pin of every built trz16 cell on the track grid, partners and gates mirrored
-make views        # copies the rebuilt LEF over the committed one in lef/
+make models       # extraction, characterisation, Liberty and Verilog under build/
+make views        # copies the rebuilt LEF, Liberty and Verilog over the committed ones
+make bench        # the characterisation time of trz16_dcvs_oa22_2 at tt on one core
 ```
 
 .ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, runs `make venv` and then `make test`. doc/ci_times.md holds the step times of the last measured CI run.
@@ -105,7 +120,10 @@ trenza draw trz16_inv_4 --template templates/t16.toml -o out/t16
 trenza gds out/t16/trz16_inv_4.mag --template templates/t16.toml -o build/gds/trz16_inv_4.gds
 trenza source src/hd/trz_dcvs_oa22_1.tcl
 trenza views out/t16 --lef
+trenza views out/t16 --lib --verilog -o build/views
 ```
+
+The last line, which characterises, is the one that `make models` runs.
 
 `trenza views` writes into its folder, or where `-o` says, and never into the committed lef/. `trenza retarget` and `trenza draw` print what they wrote (cell, size in sites and um2, transistors, pins), and the retargeter reports its stages and routes on stderr as it goes.
 
@@ -116,7 +134,7 @@ from trenza import Template, read_mag
 read_mag(p).retarget(Template.load('t16'), fold=2).write_mag(q)
 ```
 
-`trenza check` and the Liberty and Verilog writers of `trenza views` are not built yet. The Verilog models in verilog/ are written directly; each gives the function in the true inputs and drives x on both outputs while any rail pair is equal.
+`trenza check` is not built yet.
 
 ## Sign-off
 
