@@ -66,10 +66,12 @@ def test_command_lines_of_the_readme(tmp_path):
 def test_make_targets_of_the_readme():
     targets = sorted({line.split()[1] if len(line.split()) > 1 and not line.split()[1].startswith("#") else "all"
                       for block in blocks() for line in block.splitlines() if line.startswith("make")})
-    assert {"all", "test", "layouts", "prove", "check-pins", "views"} <= set(targets)
-    for target in targets:
-        done = run(["make", "-n", target], ROOT)
-        assert done.returncode == 0, f"make -n {target}\n{done.stderr}"
+    assert {"all", "test", "layouts", "prove", "check-pins", "views", "models", "bench"} <= set(targets)
+
+    # make -n still runs recipe lines that hold $(MAKE), so the rules are read from make's database instead.
+    done = run(["make", "-pRrq", "-f", "Makefile", ":"], ROOT)
+    rules = set(re.findall(r"(?m)^([\w./-]+):", done.stdout))
+    assert not set(targets) - rules, done.stderr
 
 
 # VIEWS
