@@ -20,7 +20,7 @@ TRZ_LIBS = $(CORNERS:%=build/views/trz__%.lib)
 T16_MODELS = $(T16_TIMED:%=build/views/%.v)
 TRZ_MODELS = $(TRZ_CELLS:%=build/views/%.v)
 
-.PHONY: all venv layouts sources models views unit prove bench check-pins test clean
+.PHONY: all venv layouts sources models views block unit prove bench check-pins check-block test clean
 
 all: layouts models
 
@@ -88,6 +88,36 @@ views: build/lef/trz16.lef build/lef/trz.lef models
 	cp $(T16_LIBS) $(TRZ_LIBS) lib/
 	cp $(T16_MODELS) $(TRZ_MODELS) verilog/
 
+# PLACED AND ROUTED SLICE
+# OpenROAD-flow-scripts runs on platform/trz16 in build/block, from a clean folder each time, so that the block
+# always holds the cells as now drawn. The flow and the kit are read where they are installed.
+BLOCK_RESULTS = build/block/results/trz16/slice4/base
+BLOCK_FLOW = $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(shell nproc)
+BLOCK_INPUTS = block/slice4.v block/slice4.sdc block/config.mk block/keep.tcl block/no_repair.tcl $(wildcard platform/trz16/*) \
+	lef/trz16.lef lef/trz16_site.lef $(CORNERS:%=lib/trz16__%.lib) $(T16_CELLS:%=build/gds/%.gds)
+
+block: $(BLOCK_RESULTS)/6_final.gds build/block/timing.rpt
+
+block/slice4.v: block/slice4.toml trenza/block.py $(VENV)
+	$(PYTHON) -m trenza.block block/slice4.toml -o $@
+
+$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.spef &: $(BLOCK_INPUTS)
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set; it names OpenROAD-flow-scripts' flow folder"; exit 1; }
+	rm -rf build/block/results build/block/logs build/block/objects build/block/reports
+	@mkdir -p build/block
+	@start=$$(date +%s); $(BLOCK_FLOW) finish > build/block/flow.log 2>&1; status=$$?; \
+		echo "flow: $$(( $$(date +%s) - start )) s, exit status $$status, log build/block/flow.log"; \
+		tail -n 20 build/block/flow.log; exit $$status
+
+# Reads the netlist that the flow left in build/block and rebuilds nothing, so a missing routed netlist fails.
+check-block: $(VENV)
+	$(PYTHON) -m trenza.checks.block $(BLOCK_RESULTS)/6_final.v --structural block/slice4.v --plan block/slice4.toml \
+		--lef lef/trz16.lef --models verilog --run build/check-block
+
+build/block/timing.rpt: $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.spef block/timing.tcl
+	REPORT=$@ ODB=$(BLOCK_RESULTS)/6_final.odb SPEF=$(BLOCK_RESULTS)/6_final.spef openroad -exit -no_init block/timing.tcl \
+		> $@.log 2>&1 || { tail -n 20 $@.log; exit 1; }
+
 # TESTS AND SIGN-OFF
 # Each step of the test job appends its name and wall time to build/steps.tsv for .ci/run.
 STEPS = build/steps.tsv
@@ -113,8 +143,11 @@ test: $(VENV)
 	@$(call step,layouts and LEF,$(MAKE) layouts)
 	@$(call step,characterisation,$(MAKE) models)
 	@$(call step,check-pins,$(MAKE) check-pins)
+	@$(call step,slice4 flow,$(MAKE) block)
+	@$(call step,check-block,$(MAKE) check-block)
 	@$(call step,signoff run trz16,$(SIGNOFF) run signoff/trz16.toml)
 	@$(call step,signoff run trz,$(SIGNOFF) run signoff/trz.toml)
 
 clean:
-	rm -rf out build/source build/gds build/lef build/log build/signoff build/extracted build/characterise build/views
+	rm -rf out build/source build/gds build/lef build/log build/signoff build/extracted build/characterise build/views \
+		build/block build/check-block

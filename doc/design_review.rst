@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, and row 13 from a sizing run of the margin bench. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, and row 14 from the first place and route of slice4. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - ``retarget trz_dcvs_ao221_1.mag --fold 2`` gives each reversed copy of a series chain its own internal nodes, so the cell is two parallel stacks. netgen merges parallel devices only, so it fails LVS against the drive-2 CDL.
      - serious
      - Every copy of an internal node of a series stack is contacted and strapped in li1 to its twins.
-     - tests/test_retarget.py: trz16_dcvs_oa22_2 and trz16_dcvs_ao221_2 made both ways (``--fold 2`` and ``--fold 1 --drive 2``) match one CDL in ``signoff extract``. The fold stacks copies in one column, and each column's strap joins every copy of its node.
+     - ``--fold 2`` of both cells is the library build, which signoff's lvs judges, and tests/test_retarget.py matches ``--fold 1 --drive 2`` of oa22 with the same CDL in ``signoff extract``. ``--fold 1 --drive 2`` of ao221 is a listed miss there, because no net order routes it since every pin keeps an mcon landing (row 14). The fold stacks copies in one column, and each column's strap joins every copy of its node.
    * - 2
      - trz16_tap_1 under the logic cells' implant bands: NSDM over its substrate tap and PSDM over its well tap break n/psdm.8.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - The resizer of the flow may swap pins whose exchange leaves the Liberty function unchanged (A1_N with B1_N of oa22), change drives, remove buf_8 or add port buffers, and routed LVS compares against the changed netlist.
      - serious
      - Every instance dont_touch, SKIP_PIN_SWAP=1, DONT_BUFFER_PORTS=1, no buffer removal, and Verilog models that drive x while a pair is equal.
-     - Not covered yet: make check-block and the Icarus run of the routed netlist (brief:test:check_block, brief:block:slice4).
+     - block/config.mk sets every instance and signal net dont_touch and turns pin swap, buffering, resizing and buffer removal off. ``make check-block`` compares every instance pin's net in the routed slice4 with block/slice4.v and runs the routed netlist in Icarus over every input of every column.
    * - 5
      - One ngspice process per arc loads the models 212 times and runs 20,776 transients, far over the CI budget.
      - serious
@@ -77,3 +77,8 @@ The plan was reviewed before any design work against the brief and the plan alon
      - serious
      - Every tree device of ao221 is 1.0 um for each step of drive, as two 0.5 um fingers, so that the true and complementary trees stay the same size and their gates can mirror. The fs section of the kit's combined library is the one with the slow nfet, so the bench runs both skews and keeps the worse.
      - The margin rows of trz_dcvs_ao221_1 and trz16_dcvs_ao221_2 in both configurations. Every tree device of ao221 is two 0.5 um fingers for each step of drive.
+   * - 14
+     - slice4 through OpenROAD: detailed routing finds no access point (DRT-0073) on ten input pins of ao221, oa22 and xnor2, because an mcon on the pin's li1 with its metal1 pad cannot keep 0.14 um from the cell's own metal1. The first place and route of the block found it, and no cell check could.
+     - serious
+     - The cell router reserves a landing at every pin centre (a 0.29 um metal1 pad and its spacing, and the cut's mcon spacing), which no metal1 of any net may enter.
+     - ``make check-pins`` reports a pin with no mcon place in the built GDS, with tests just inside and just past each spacing, and the pins that the block router could not reach as a case. ``signoff run signoff/trz16.toml`` check routed on slice4.

@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from conftest import ROOT
-from trenza.checks.pins import main
+from conftest import CASES, ROOT
+from trenza import rules
+from trenza.checks.pins import landing_pads, main
 from trenza.finish import finish
 from trenza.mag import read_mag, write_mag
 
@@ -14,9 +15,10 @@ OUTLINE = ((0, 0, WIDTH, 5.44),)
 
 
 def write_cell(folder, pins=(), gates=(), name="trz16_test_2", outline=OUTLINE, labels=True, label_layer=(67, 5),
-               pin_shapes=True, pin_shift=0):
-    """A small cell: pins as (name, x, y), gates as (kind, x, bottom, width) and the outline as boxes
-    (x1, y1, x2, y2), in um. The li1 pin shapes are moved right by pin_shift um from their labels."""
+               pin_shapes=True, pin_shift=0, shapes=(), texts=()):
+    """A small cell: pins as (name, x, y), gates as (kind, x, bottom, width), the outline as boxes
+    (x1, y1, x2, y2) and further shapes as (layer, x1, y1, x2, y2), in um. Each pin has a 0.17 um square of li1
+    and of li1 pin under it, moved right by pin_shift um from its label. texts are (layer, label, x, y)."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -38,7 +40,12 @@ def write_cell(folder, pins=(), gates=(), name="trz16_test_2", outline=OUTLINE, 
     for label, x, y in pins:
         if pin_shapes:
             box((67, 16), x + pin_shift - 0.085, y - 0.085, x + pin_shift + 0.085, y + 0.085)
+            box((67, 20), x + pin_shift - 0.085, y - 0.085, x + pin_shift + 0.085, y + 0.085)
         text(label_layer, label, x, y)
+    for layer, *corners in shapes:
+        box(layer, *corners)
+    for layer, label, x, y in texts:
+        text(layer, label, x, y)
     for kind, x, bottom, width in gates:
         top_edge = bottom + width
         box((65, 20), x - 0.3, bottom, x + 0.3, top_edge)
@@ -279,4 +286,143 @@ def test_built_cells_pass(layouts, template, tmp_path, capsys):
     status = main([str(tmp_path / "gds"), "--cells", "trz16_inv_4", "trz16_dcvs_xnor2_2"])
     output = capsys.readouterr().out
     assert status == 0, output
-    assert "trz16_dcvs_xnor2_2: 6 signal pins; 3 pin pairs and 24 gates mirror-checked" in output
+    assert "trz16_dcvs_xnor2_2: 6 signal pins, mcon places checked; 3 pin pairs and 24 gates mirror-checked" in output
+
+
+# MCON PLACE
+LI1, MCON, MET1, MET1_LABEL = (67, 20), (67, 44), (68, 20), (68, 5)
+PIN = ("A", X[3], Y[7])
+OPPOSITE = {"left": "right", "right": "left", "above": "below", "below": "above"}
+
+
+def beside(side, gap, width=0.14, length=1.0, layer=MET1):
+    """A box whose near edge lies gap um from the pin's centre on one side."""
+    x, y = PIN[1:]
+    if side == "right":
+        return (layer, x + gap, y - length / 2, x + gap + width, y + length / 2)
+    if side == "left":
+        return (layer, x - gap - width, y - length / 2, x - gap, y + length / 2)
+    if side == "above":
+        return (layer, x - length / 2, y + gap, x + length / 2, y + gap + width)
+    return (layer, x - length / 2, y - gap - width, x + length / 2, y - gap)
+
+
+def middle(shape):
+    _, x1, y1, x2, y2 = shape
+    return (x1 + x2) / 2, (y1 + y2) / 2
+
+
+def breaks_a_rule(half_x, half_y):
+    enclosures = sorted((half_x - rules.MCON // 2, half_y - rules.MCON // 2))
+    return (enclosures[0] < rules.MET1_ENCLOSES_MCON or enclosures[1] < rules.MET1_ENCLOSES_MCON_END
+            or 4 * half_x * half_y < rules.MET1_AREA)
+
+
+def test_landing_pads_are_the_least():
+    assert [(2 * half_x / 200, 2 * half_y / 200) for half_x, half_y in landing_pads()] == [
+        (0.29, 0.29), (0.23, 0.37), (0.37, 0.23)]
+    for half_x, half_y in landing_pads():
+        assert not breaks_a_rule(half_x, half_y)
+        assert breaks_a_rule(half_x - 1, half_y) and breaks_a_rule(half_x, half_y - 1)
+
+
+def test_pin_with_room(tmp_path, capsys):
+    status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=[beside("right", 0.5), beside("below", 0.5)]))
+    assert status == 0, output
+    assert "trz16_test_2: 1 signal pins, mcon places checked" in output
+
+
+# A narrow pad, 0.23 um across the wire, clears it at 0.115 + 0.14 um from the centre.
+@pytest.mark.parametrize("side", ["left", "right", "above", "below"])
+@pytest.mark.parametrize("gap, passes", [(0.255, True), (0.25, False)])
+def test_other_net_beside_the_pin(tmp_path, capsys, side, gap, passes):
+    status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=[beside(side, gap)]))
+    assert (status == 0) == passes, output
+    assert ("trz16_test_2 A has no mcon place on its li1" in output) != passes
+    if not passes:
+        assert "0.105 um from the 0.290 x 0.290 um pad, under the spacing of 0.140 um" in output
+
+
+# With metal1 on two sides only the square pad fits, clearing both at 0.145 + 0.14 um.
+@pytest.mark.parametrize("sides", [("right", "above"), ("left", "below"), ("above", "left"), ("below", "right")])
+@pytest.mark.parametrize("gap, passes", [(0.285, True), (0.28, False)])
+def test_other_net_on_two_sides(tmp_path, capsys, sides, gap, passes):
+    status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=[beside(side, gap) for side in sides]))
+    assert (status == 0) == passes, output
+    assert ("has no mcon place" in output) != passes
+
+
+@pytest.mark.parametrize("side", ["left", "right", "above", "below"])
+@pytest.mark.parametrize("reach, passes", [(0.005, True), (0, False)])
+def test_cut_moves_along_the_pin(tmp_path, capsys, side, reach, passes):
+    # The li1 reaches reach um further on the side away from the metal1, and the cut may move there.
+    pad = beside(OPPOSITE[side], -0.085, width=0.17 + reach, length=0.17, layer=LI1)
+    status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=[pad, beside(side, 0.25)]))
+    assert (status == 0) == passes, output
+
+
+@pytest.mark.parametrize("near, far", [("right", "left"), ("left", "right"), ("above", "below"), ("below", "above")])
+def test_nearest_metal1_named(tmp_path, capsys, near, far):
+    shapes = [beside(near, 0.2), beside(far, 0.24)]
+    texts = [(MET1_LABEL, "NEAR", *middle(shapes[0])), (MET1_LABEL, "FAR", *middle(shapes[1]))]
+    status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=shapes, texts=texts))
+    assert status != 0
+    assert "(at its centre, metal1 of NEAR 0.055 um from the 0.290 x 0.290 um pad" in output
+
+
+@pytest.mark.parametrize("gap, passes", [(0.255, True), (0.25, False)])
+def test_own_metal1_is_an_obstruction(tmp_path, capsys, gap, passes):
+    # The LEF gives the pin's own metal1 as an obstruction, so it must clear the pad as another net's does.
+    x, y = PIN[1:]
+    shapes = [
+        (LI1, x - 0.085, y - 1.0, x + 0.085, y + 0.085),
+        (MCON, x - 0.085, y - 0.985, x + 0.085, y - 0.815),
+        (MET1, x - 0.145, y - 1.045, x + gap + 0.14, y - 0.755),
+        (MET1, x + gap, y - 1.045, x + gap + 0.14, y + 0.3),
+    ]
+    status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=shapes))
+    assert (status == 0) == passes, output
+    if not passes:
+        assert "(at its centre, metal1 of its own net A 0.105 um from the 0.290 x 0.290 um pad" in output
+
+
+@pytest.mark.parametrize("side", ["left", "right", "above", "below"])
+@pytest.mark.parametrize("gap, passes", [(0.19, True), (0.185, False)])
+def test_mcon_beside_the_cut(tmp_path, capsys, side, gap, passes):
+    mcon = beside(side, 0.085 + gap, width=0.17, length=0.17, layer=MCON)
+    status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=[mcon]))
+    assert (status == 0) == passes, output
+    if not passes:
+        assert "(at its centre, an mcon 0.185 um from the cut, under the mcon spacing of 0.190 um)" in output
+
+
+def test_pin_without_li1(tmp_path, capsys):
+    x, y = PIN[1:]
+    folder = write_cell(tmp_path, [PIN], pin_shapes=False, shapes=[((67, 16), x - 0.085, y - 0.085, x + 0.085, y + 0.085)])
+    status, output = run(capsys, folder)
+    assert status != 0
+    assert "trz16_test_2 A has no mcon place: no li1 (67/20) under its label" in output
+
+
+def test_slanted_metal1_cannot_be_checked(tmp_path, capsys):
+    import klayout.db as db
+
+    folder = write_cell(tmp_path, [PIN])
+    layout = db.Layout()
+    layout.read(str(folder / "trz16_test_2.gds"))
+    points = [db.Point(0, 0), db.Point(400, 0), db.Point(0, 400)]
+    layout.top_cell().shapes(layout.layer(*MET1)).insert(db.Polygon(points))
+    layout.write(str(folder / "trz16_test_2.gds"))
+    status, output = run(capsys, folder)
+    assert status != 0
+    assert "cannot check" in output and "is not Manhattan" in output
+
+
+@pytest.mark.parametrize("cell, pins", [("trz16_dcvs_oa22_2", ["A1_N", "B1_N"]), ("trz16_dcvs_xnor2_2", ["A"])])
+def test_pins_that_the_block_router_could_not_reach(template, tmp_path, capsys, cell, pins):
+    # Retargeted before the router kept each pin's landing clear; OpenROAD's pin access failed on these pins (DRT-0073).
+    gds = finish(CASES / "unreachable_pins" / f"{cell}.mag", tmp_path / f"{cell}.gds", template)
+    status = main([str(gds)])
+    output = capsys.readouterr().out
+    assert status != 0
+    assert [line.split()[1] for line in output.splitlines() if "has no mcon place" in line] == pins

@@ -8,7 +8,8 @@ from trenza.geometry import Rect
 from trenza.mag import read_mag
 from trenza.notch import NotchError, notches
 from trenza.plan import plan_dcvsl
-from trenza.route import LI1, MET1, SPACING, RouteError, Router
+from trenza import rules
+from trenza.route import HALF_LANDING, LI1, MET1, SPACING, Obstacles, RouteError, Router
 from trenza.topology import topology
 
 LI_SPACING = SPACING[LI1]
@@ -159,3 +160,108 @@ def test_ao221_unfolded_has_no_notch(template):
     assert (LI1, "Q") in nets
     faults = {key: notches(rects, SPACING[key[0]]) for key, rects in nets.items()}
     assert {key: found for key, found in faults.items() if found} == {}
+
+
+# PIN LANDINGS
+def landing_router():
+    router = Router(range(1, 12), range(1, 12), lambda column: 46 * column, lambda row: 34 + 68 * row,
+                    Rect(0, 0, 600, 900))
+    router.block(MET1, Rect(0, -48, 600, 48), "VGND")
+    return router
+
+
+def test_landing_meets_the_area_alone():
+    assert (2 * HALF_LANDING) ** 2 >= rules.MET1_AREA
+    assert (2 * HALF_LANDING - 1) ** 2 < rules.MET1_AREA
+
+
+@pytest.mark.parametrize("gap, clear", [(28, True), (27, False)])
+@pytest.mark.parametrize("side", ["left", "right", "above", "below"])
+@pytest.mark.parametrize("net", ["A", "B"])
+def test_reserved_area_keeps_metal1_away(gap, clear, side, net):
+    obstacles = Obstacles()
+    obstacles.reserve(MET1, Rect(100, 100, 158, 158))
+    rect = {"right": Rect(158 + gap, 100, 186 + gap, 158), "left": Rect(72 - gap, 100, 100 - gap, 158),
+            "above": Rect(100, 158 + gap, 158, 186 + gap), "below": Rect(100, 72 - gap, 158, 100 - gap)}[side]
+    assert obstacles.clear(MET1, rect, net) == clear
+    assert obstacles.crowded(MET1, rect) != clear
+    assert obstacles.pieces[MET1] == {}
+
+
+@pytest.mark.parametrize("offset, clear", [(20, True), (19, False)])
+def test_reserved_area_corner_is_round(offset, clear):
+    # 20 by 20 is 28.3 units from the corner, 19 by 19 is 26.9
+    obstacles = Obstacles()
+    obstacles.reserve(MET1, Rect(100, 100, 158, 158))
+    assert obstacles.clear(MET1, Rect(158 + offset, 158 + offset, 200, 200), "A") == clear
+
+
+@pytest.mark.parametrize("net", ["A", "B"])
+@pytest.mark.parametrize("start, end, clear", [
+    ((3, 6), (7, 6), False),
+    ((3, 7), (7, 7), True),
+    ((6, 3), (6, 7), False),
+    ((7, 3), (7, 7), True),
+])
+def test_landing_keeps_every_net_off(net, start, end, clear):
+    # A landing at node (5, 5); the wire on the next row passes 0.125 um from its pad, the next column 0.015 um.
+    router = landing_router()
+    router.reserve_landing("A", 230, 374)
+    assert router.obstacles.clear(MET1, router.wire(MET1, start, end), net) == clear
+    assert router.shapes == [] and router.vias == []
+
+
+@pytest.mark.parametrize("y, passes", [(105, True), (104, False)])
+def test_landing_beside_a_rail(y, passes):
+    router = landing_router()
+    if passes:
+        router.reserve_landing("A", 230, y)
+    else:
+        with pytest.raises(RouteError, match=r"landing of pin A at \(230, 104\) comes within metal1 spacing"):
+            router.reserve_landing("A", 230, y)
+
+
+@pytest.mark.parametrize("dx, passes", [(86, True), (-86, True), (85, False), (-85, False)])
+def test_two_landings(dx, passes):
+    router = landing_router()
+    router.reserve_landing("A", 230, 374)
+    if passes:
+        router.reserve_landing("B", 230 + dx, 374)
+    else:
+        with pytest.raises(RouteError, match="landing of pin B"):
+            router.reserve_landing("B", 230 + dx, 374)
+
+
+@pytest.mark.parametrize("gap, passes", [(38, True), (37, False)])
+def test_landing_beside_an_mcon(gap, passes):
+    router = landing_router()
+    router.via_squares.append(Rect(247 + gap, 357, 281 + gap, 391))
+    if passes:
+        router.reserve_landing("A", 230, 374)
+    else:
+        with pytest.raises(RouteError, match="within mcon spacing"):
+            router.reserve_landing("A", 230, 374)
+
+
+def test_landing_outside_the_cell():
+    with pytest.raises(RouteError, match="leaves the cell"):
+        landing_router().reserve_landing("A", 20, 374)
+
+
+@pytest.mark.parametrize("source", ["trz_dcvs_oa22_1", "trz_dcvs_xnor2_1"])
+def test_retargeted_pins_keep_their_landings(template, source):
+    plan = plan_dcvsl(topology(read_mag(ROOT / "src" / "hd" / f"{source}.mag")), template, fold=2)
+    for name, x, y, _ in plan.pins:
+        pad = Rect.around(x, y, HALF_LANDING)
+        cut = Rect.around(x, y, rules.MCON // 2)
+        for layer, rect, net in plan.shapes:
+            if layer == MET1:
+                assert distance(pad, rect) >= rules.MET1_SPACING, (name, net, rect)
+            if layer == "viali":
+                assert distance(cut, rect) >= rules.MCON_SPACING, (name, net, rect)
+
+
+def distance(first, second):
+    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
+    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
+    return (dx * dx + dy * dy) ** 0.5

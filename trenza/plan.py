@@ -4,7 +4,7 @@ from dataclasses import dataclass, field, replace
 from trenza import progress, rules
 from trenza.draw import contact_centres
 from trenza.geometry import Rect, to_um
-from trenza.route import LI1, MET1, Router, RouteError
+from trenza.route import HALF_LANDING, LI1, MET1, Router, RouteError
 from trenza.symmetry import BREAK, SymmetryError, arrange, latch_of
 
 HALF_CONTACT = rules.LICON // 2
@@ -395,7 +395,10 @@ class Builder:
     def free_pins(self, true, complement, centre):
         """Pins of a pair whose gates do not mirror, on a free row above the trees, routed to their nets."""
         occupied = [rect for layer, rect, net in self.shapes if layer == LI1]
-        for row in range(self.template.track_count - 2, 0, -1):
+        reach = self.template.rail_width // 2 + rules.MET1_SPACING + HALF_LANDING
+        rows = [row for row in range(self.template.track_count - 2, 0, -1)
+                if reach <= self.y(row) <= self.template.height - reach]
+        for row in rows:
             for column in range(centre - 1 if centre % 2 == 0 else centre - 2, 8, -2):
                 squares = [Rect.around(self.x(column), self.y(row), HALF_CONTACT),
                            Rect.around(self.x(2 * centre - column), self.y(row), HALF_CONTACT)]
@@ -422,8 +425,9 @@ class Builder:
         orders = [nets, latch + others + routed_inputs]
         for permutation in itertools.islice(itertools.permutations(routed_inputs), 24):
             orders += [list(permutation) + inner, inner + list(permutation), latch + list(permutation) + others]
+        # Each net order is tried with the mirrored crossing of the latch nodes and then without it.
         half = ORDER_LIMIT // 2
-        attempts = [(order, True) for order in orders[:half]] + [(order, False) for order in orders[:half]]
+        attempts = [(order, mirror) for order in orders[:half] for mirror in (True, False)]
         failures = []
         for attempt, (order, mirror) in enumerate(attempts, start=1):
             progress.say(f"{self.name}: routing {len(order)} nets, net order {attempt} of at most {len(attempts)}")
@@ -458,6 +462,8 @@ class Builder:
         for y in (0, template.height):
             router.block(MET1, Rect(0, y - rail, self.width, y + rail), "VGND" if y == 0 else "VPWR")
         router.contacts = list(self.contacts)
+        for name, x, y, _ in self.pins:
+            router.reserve_landing(name, x, y)
 
         # The latch nodes cross the cell between the two stages; Q takes the mirror image of Q_N's crossing where
         # it is free, so that the two carry the same wire.

@@ -9,9 +9,14 @@ from trenza.notch import notches
 LI1, MET1 = "locali", "metal1"
 HALF_LI = rules.LI_WIDTH // 2
 HALF_MET1 = 14                  # 0.14 um wires
-MCON_PAD = (29, 23)             # metal1 around an mcon, half sizes (met1.4, met1.5)
+HALF_MCON = rules.MCON // 2
+MCON_PAD = (HALF_MCON + rules.MET1_ENCLOSES_MCON_END, HALF_MCON + rules.MET1_ENCLOSES_MCON)
 SPACING = {LI1: rules.LI_SPACING, MET1: rules.MET1_SPACING}
-MCON_SPACING = 38               # mcon.2, 0.19 um
+MCON_SPACING = rules.MCON_SPACING
+
+# The block router lands on a pin with an mcon at its centre. Its metal1 pad must meet met1.6 alone, so the pin
+# keeps room for a 0.29 um square pad.
+HALF_LANDING = HALF_MCON + rules.MET1_ENCLOSES_MCON_END
 DELTAS = {"L": (-1, 0), "R": (1, 0), "U": (0, 1), "D": (0, -1)}
 BUCKET = 100
 
@@ -43,6 +48,18 @@ class Obstacles:
         for bx in range(rect.x1 // BUCKET, rect.x2 // BUCKET + 1):
             for by in range(rect.y1 // BUCKET, rect.y2 // BUCKET + 1):
                 yield bx, by
+
+    def reserve(self, layer, rect):
+        """Keep the shapes of every net a spacing away from rect, which is not drawn."""
+        self.known.clear()
+        for key in self._keys(rect.grown(SPACING[layer])):
+            self.buckets[layer][key].append((rect, None, True))
+
+    def crowded(self, layer, rect):
+        """True when a shape or a reserved area of any net lies within the layer's spacing of rect."""
+        limit = SPACING[layer] ** 2
+        return any(_squared_distance(other, rect) < limit
+                   for key in self._keys(rect) for other, _, _ in self.buckets[layer].get(key, ()))
 
     def clear(self, layer, rect, net, strict=False, behind=()):
         """True when rect keeps its spacing to every shape of another net and leaves no notch in its own.
@@ -109,12 +126,30 @@ class Router:
         self.shapes = []                # (layer, rect, net) drawn by the router
         self.vias = []                  # (x, y, net)
         self.contacts = []              # licon squares, where Magic cannot stack an mcon
-        self.via_squares = []           # mcons placed so far, for mcon.2
+        self.via_squares = []           # mcons placed so far and the pins' landing cuts, for mcon.2
+        self.via_room = {}              # node: (mcons looked at, whether an mcon still fits there)
         self.wires = {}                 # (layer, node, node) -> Rect
         self.step_cost = step_cost or (lambda net, layer: STEP_COST[layer])
 
     def block(self, layer, rect, net):
         self.obstacles.add(layer, rect, net)
+
+    def reserve_landing(self, name, x, y):
+        """Keep every net's metal1 and mcons, the pin's own among them, clear of the landing at a pin.
+
+        The cell's LEF gives every signal net's metal1 as an obstruction, so the block router keeps its spacing
+        from the pin's own metal1 as well."""
+        pad = Rect.around(x, y, HALF_LANDING)
+        cut = Rect.around(x, y, HALF_MCON)
+        if not self.inside(pad):
+            raise RouteError(f"the landing of pin {name} at ({x}, {y}) leaves the cell")
+        if self.obstacles.crowded(MET1, pad):
+            raise RouteError(f"the landing of pin {name} at ({x}, {y}) comes within metal1 spacing of a drawn shape "
+                             "or another landing")
+        if any(_distance(cut, other) < MCON_SPACING for other in self.via_squares):
+            raise RouteError(f"the landing of pin {name} at ({x}, {y}) comes within mcon spacing of another mcon")
+        self.obstacles.reserve(MET1, pad)
+        self.via_squares.append(cut)
 
     # GEOMETRY OF A STEP
     def wire(self, layer, a, b):
@@ -188,8 +223,7 @@ class Router:
                     return False
             else:
                 square = self.wire(LI1, a, a)
-                if (any(square.overlaps(contact) for contact in self.contacts)
-                        or any(_distance(square, other) < MCON_SPACING for other in self.via_squares)
+                if (not self._via_room(a, square)
                         or not self.inside(self.pad(a))
                         or not self.obstacles.clear(LI1, square, net, behind=wires[LI1])
                         or not self.obstacles.clear(MET1, self.pad(a), net, strict=True, behind=wires[MET1])):
@@ -267,13 +301,23 @@ class Router:
             return
         square = self.wire(LI1, (column, row), (column, row))
         pad = self.pad((column, row))
-        if (not any(square.overlaps(contact) for contact in self.contacts)
-                and all(_distance(square, other) >= MCON_SPACING for other in self.via_squares)
+        if (self._via_room((column, row), square)
                 and self.inside(pad)
                 and self.obstacles.clear(LI1, square, net, behind=behind if layer == LI1 else [])
                 and self.obstacles.clear(MET1, pad, net, strict=True)):
             other = MET1 if layer == LI1 else LI1
             yield (other, (column, row), (moves + ("via",))[-3:], False), VIA_COST
+
+    def _via_room(self, node, square):
+        """Whether an mcon at node stays off the contacts and mcon.2 from every mcon so far. Contacts do not change
+        and mcons are only added, so a node is looked at again only against the mcons added since."""
+        seen, room = self.via_room.get(node, (0, None))
+        if room is None:
+            room = not any(square.overlaps(contact) for contact in self.contacts)
+        if room:
+            room = all(_distance(square, other) >= MCON_SPACING for other in self.via_squares[seen:])
+        self.via_room[node] = (len(self.via_squares), room)
+        return room
 
     def _behind(self, layer, node, moves):
         """The wires of the last two steps into node on its layer, newest first; two straight steps make one."""

@@ -36,9 +36,12 @@ LI_WIDTH = 34                   # li.1
 LI_SPACING = 34                 # li.3
 LI_ENCLOSES_LICON_END = 16      # li.5
 MCON = 34                       # ct.1
+MCON_SPACING = 38               # mcon.2
 MET1_WIDTH = 28                 # met1.1
 MET1_SPACING = 28               # met1.2
+MET1_ENCLOSES_MCON = 6          # met1.4
 MET1_ENCLOSES_MCON_END = 12     # met1.5
+MET1_AREA = 3320                # met1.6, 0.083 um2 in square grid units
 
 # IMPLANTS
 IMPLANT_WIDTH = 76              # nsd.1, psd.1

@@ -5,13 +5,20 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
+from trenza import rules
+from trenza.geometry import Rect
 from trenza.template import Template, TemplateError
 
 # GDS LAYERS
 BOUNDARY = (235, 4)         # prBoundary, Magic's FIXED_BBOX
 CELL_AREA = (81, 4)         # areaid.standardc, drawn over the same box
+LI1 = (67, 20)
 LI1_LABEL = (67, 5)
 LI1_PIN = (67, 16)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+LICON = (66, 44)
 POLY = (66, 20)
 DIFFUSION = (65, 20)
 NSDM = (93, 44)
@@ -22,6 +29,21 @@ RAILS = ("VGND", "VPWR")
 WELLS = ("VNB", "VPB")
 PARTNER = "_N"
 WIDTH_TOLERANCE = 1         # 5 nm units
+
+
+def landing_pads():
+    """Half sizes of the least metal1 pads around an mcon, in 5 nm units: a square, and a narrow pad either way.
+
+    Each keeps met1.4 on every side, met1.5 on two opposite sides and the least area of met1.6 alone."""
+    half = rules.MCON // 2
+    square = half + rules.MET1_ENCLOSES_MCON_END
+    while (2 * square) ** 2 < rules.MET1_AREA:
+        square += 1
+    narrow = half + rules.MET1_ENCLOSES_MCON
+    long = half + rules.MET1_ENCLOSES_MCON_END
+    while 4 * narrow * long < rules.MET1_AREA:
+        long += 1
+    return [(square, square), (narrow, long), (long, narrow)]
 
 
 class PinCheckError(RuntimeError):
@@ -48,6 +70,10 @@ class Cell:
     wells: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     problems: list = field(default_factory=list)
+    pin_li1: dict = field(default_factory=dict)     # pin -> boxes of the li1 under its label
+    pin_nets: dict = field(default_factory=dict)    # pin -> net id
+    met1: list = field(default_factory=list)        # (box, net id, net name)
+    mcons: list = field(default_factory=list)       # boxes
 
     def um(self, value):
         return f"{value * self.dbu:.3f}"
@@ -154,7 +180,62 @@ def read_cell(path, template):
         cell.gates.append(Gate(kind, width, centre.x, centre.y))
     if cell.gates and not cell.pins:
         cell.problems.append(f"{cell.name} has {len(cell.gates)} transistor gates but no signal pins")
+
+    read_connectivity(cell, layout, top)
     return cell
+
+
+def _boxes(region):
+    """Boxes that tile a Manhattan region without overlap, as Rects in database units."""
+    found = []
+    for polygon in region.merged().decompose_trapezoids_to_region().each():
+        if not polygon.is_box():
+            raise PinCheckError(f"a shape at {polygon.bbox()} is not Manhattan")
+        box = polygon.bbox()
+        found.append(Rect(box.left, box.bottom, box.right, box.top))
+    return found
+
+
+def read_connectivity(cell, layout, top):
+    """The li1 under each pin label and the net of every metal1 shape, through mcons, contacts, poly and
+    diffusion."""
+    import klayout.db as db
+
+    cell.mcons = _boxes(db.Region(top.shapes(layout.layer(*MCON))))
+    pieces = db.Region(top.shapes(layout.layer(*LI1))).merged()
+    for name, position in cell.pins.items():
+        under = [polygon for polygon in pieces.each() if polygon.inside(position)]
+        cell.pin_li1[name] = _boxes(db.Region(under)) if under else []
+
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    li1 = netlist.make_layer(layout.layer(*LI1), "li1")
+    mcon = netlist.make_layer(layout.layer(*MCON), "mcon")
+    met1 = netlist.make_layer(layout.layer(*MET1), "met1")
+    licon = netlist.make_layer(layout.layer(*LICON), "licon")
+    poly = netlist.make_layer(layout.layer(*POLY), "poly")
+    diffusion = netlist.make_layer(layout.layer(*DIFFUSION), "diffusion")
+    li1_labels = netlist.make_text_layer(layout.layer(*LI1_LABEL), "li1_labels")
+    met1_labels = netlist.make_text_layer(layout.layer(*MET1_LABEL), "met1_labels")
+    terminals = diffusion - poly
+    netlist.register(terminals, "terminals")
+    for layer in (li1, mcon, met1, licon, poly, terminals):
+        netlist.connect(layer)
+    for lower, upper in ((li1, mcon), (mcon, met1), (licon, li1), (licon, poly), (licon, terminals),
+                         (li1, li1_labels), (met1, met1_labels)):
+        netlist.connect(lower, upper)
+    netlist.extract_netlist()
+
+    circuit = netlist.netlist().circuit_by_name(top.name)
+    for net in (circuit.each_net() if circuit else ()):
+        name = net.name or net.expanded_name()
+        for box in _boxes(netlist.shapes_of_net(net, met1, True)):
+            cell.met1.append((box, net.cluster_id, name))
+    drawn = db.Region(top.shapes(layout.layer(*MET1))).merged().area()
+    if sum(box.area for box, _, _ in cell.met1) != drawn:
+        raise PinCheckError(f"{cell.path}: extraction gave a net to only part of the metal1 of {top.name}")
+    for name, position in cell.pins.items():
+        net = netlist.probe_net(li1, db.DPoint(position.x * layout.dbu, position.y * layout.dbu))
+        cell.pin_nets[name] = net.cluster_id if net else None
 
 
 # TRACK GRID
@@ -247,11 +328,93 @@ def _match(candidates):
     return set(owner.values())
 
 
+# PIN ACCESS
+# The block router lands on an li1 pin with an mcon cut wholly on the pin's li1 and a metal1 pad around it. The LEF
+# gives the metal1 of every signal net as an obstruction, so the pad keeps its spacing from the pin's own metal1
+# too, and a cut on the pin's own mcon is no place either.
+def _distance(first, second):
+    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
+    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
+    return math.hypot(dx, dy)
+
+
+def _covered(square, pieces):
+    area = 0
+    for piece in pieces:
+        if piece.overlaps(square):
+            part = piece.intersection(square)
+            area += part.area
+    return area == square.area
+
+
+def _landing_fault(cell, name, x, y, near_met1, near_mcons):
+    """None when an mcon at (x, y) on the pin has a legal pad, else why not."""
+    scale = cell.scale
+    half = rules.MCON // 2 * scale
+    cut = Rect.around(x, y, half)
+    if not _covered(cut, cell.pin_li1[name]):
+        return "the cut does not fit on its li1"
+    for other in near_mcons:
+        gap = _distance(cut, other)
+        if gap < rules.MCON_SPACING * scale:
+            return (f"an mcon {cell.um(gap)} um from the cut, under the mcon spacing of "
+                    f"{cell.um(rules.MCON_SPACING * scale)} um")
+    spacing = rules.MET1_SPACING * scale
+    reasons = []
+    for half_x, half_y in landing_pads():
+        pad = Rect.around(x, y, half_x * scale, half_y * scale)
+        blocking = [(_distance(pad, box), net, net_name) for box, net, net_name in near_met1
+                    if _distance(pad, box) < spacing]
+        if not blocking:
+            return None
+        gap, net, net_name = min(blocking, key=lambda entry: (entry[0], entry[2]))
+        owner = f"its own net {net_name}" if net == cell.pin_nets.get(name) else net_name
+        reasons.append(f"metal1 of {owner} {cell.um(gap)} um from the {cell.um(pad.width)} x {cell.um(pad.height)} "
+                       f"um pad, under the spacing of {cell.um(spacing)} um")
+    return reasons[0]
+
+
+def _on_grid(low, step):
+    return -(-low // step) * step
+
+
+def unreachable_pins(cell):
+    """Pins with no mcon place: the label first, then every 5 nm grid point of the pin's li1, nearest first."""
+    offenders = []
+    scale = cell.scale
+    half = rules.MCON // 2 * scale
+    reach = (max(max(pad) for pad in landing_pads()) + rules.MET1_SPACING) * scale
+    for name, position in sorted(cell.pins.items()):
+        pieces = cell.pin_li1.get(name)
+        if not pieces:
+            offenders.append(f"{cell.name} {name} has no mcon place: no li1 (67/20) under its label")
+            continue
+        x1 = min(piece.x1 for piece in pieces)
+        y1 = min(piece.y1 for piece in pieces)
+        x2 = max(piece.x2 for piece in pieces)
+        y2 = max(piece.y2 for piece in pieces)
+        window = Rect(x1, y1, x2, y2).grown(reach)
+        near_met1 = [entry for entry in cell.met1 if entry[0].overlaps(window)]
+        near_mcons = [box for box in cell.mcons if box.overlaps(window)]
+        centre_fault = _landing_fault(cell, name, position.x, position.y, near_met1, near_mcons)
+        if centre_fault is None:
+            continue
+        xs = range(_on_grid(x1 + half, scale), x2 - half + 1, scale)
+        ys = range(_on_grid(y1 + half, scale), y2 - half + 1, scale)
+        points = sorted(((x, y) for x in xs for y in ys),
+                        key=lambda point: ((point[0] - position.x) ** 2 + (point[1] - position.y) ** 2, point))
+        if any(_landing_fault(cell, name, x, y, near_met1, near_mcons) is None for x, y in points):
+            continue
+        offenders.append(f"{cell.name} {name} has no mcon place on its li1 (at its centre, {centre_fault})")
+    return offenders
+
+
 # CELL REPORT
 def check_cell(cell, template):
     offenders = list(cell.problems)
     offenders += off_grid(cell, template)
-    notes = [f"{len(cell.pins)} signal pins"]
+    offenders += unreachable_pins(cell)
+    notes = [f"{len(cell.pins)} signal pins, mcon places checked"]
     if cell.pairs or any(name.endswith(PARTNER) for name in cell.pins):
         offenders += unmirrored_pins(cell, template)
         offenders += unmirrored_gates(cell, template)
@@ -282,7 +445,7 @@ def check(paths, template):
 # COMMAND
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m trenza.checks.pins",
-                                     description="pin grid and mirror check of built GDS layouts")
+                                     description="pin grid, mirror and mcon place check of built GDS layouts")
     parser.add_argument("paths", nargs="+", help="GDS files, or folders whose PREFIX*.gds are all checked")
     parser.add_argument("--template", default="t16")
     parser.add_argument("--cells", nargs="*", default=[], help="cells that must be among those checked")

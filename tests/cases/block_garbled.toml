@@ -1,0 +1,4 @@
+design = "slice4"
+
+[cells
+inverter = "trz16_inv_4"

@@ -1,0 +1,177 @@
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import CASES, ROOT
+from trenza.block import load_plan
+from trenza.checks.block import BlockCheckError, Report, judge, main, read_models, simulate, vector_count
+
+STRUCTURAL = ROOT / "block" / "slice4.v"
+PLAN = ROOT / "block" / "slice4.toml"
+TAPS = "  trz16_tap_1 TAP_TAPCELL_ROW_0_0 ();\n  trz16_tap_1 TAP_TAPCELL_ROW_1_1 ();\nendmodule"
+
+
+def netlist(tmp_path, *edits):
+    """slice4.v with each (old, new) edit applied to every occurrence."""
+    text = STRUCTURAL.read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "routed.v"
+    path.write_text(text)
+    return path
+
+
+def run(capsys, tmp_path, routed, **options):
+    arguments = {"structural": STRUCTURAL, "plan": PLAN, "lef": ROOT / "lef" / "trz16.lef",
+                 "models": ROOT / "verilog", "run": tmp_path / "run", **options}
+    status = main([str(routed)] + [f"--{name}={value}" for name, value in arguments.items()])
+    captured = capsys.readouterr()
+    return status, captured.out + captured.err
+
+
+def sections(output):
+    pins, _, function = output.partition("\nfunction:")
+    return pins, function.rpartition("\ncheck-block:")[0]
+
+
+# PASSING NETLISTS
+def test_structural_against_itself_passes(tmp_path, capsys):
+    status, output = run(capsys, tmp_path, STRUCTURAL)
+    assert status == 0, output
+    assert "26 instances matched by name, 125 pin bits and 24 port bits compared" in output
+    assert "65536 vectors" in output
+    assert output.count("every state right") == 4
+    assert output.rstrip().endswith("check-block: PASS")
+
+
+def test_flow_additions_pass_and_are_listed(tmp_path, capsys):
+    """Taps added, open pins left out and an internal net renamed to an escaped name, as the flow may write them."""
+    routed = netlist(tmp_path, ("endmodule", TAPS), (", .X_N())", ")"), ("c0_carry_n", "\\net12 "))
+    status, output = run(capsys, tmp_path, routed)
+    assert status == 0, output
+    assert "added by the flow: 2 trz16_tap_1: TAP_TAPCELL_ROW_0_0 TAP_TAPCELL_ROW_1_1" in output
+    assert "1 of them renamed" in output
+    assert f"empty stub module for trz16_tap_1, which has no model, written to {tmp_path / 'run' / 'stubs.v'}" in output
+    assert (tmp_path / "run" / "stubs.v").is_file()
+
+
+# PIN NETS
+@pytest.mark.parametrize("edit, message", [
+    ((".C1(c0_carry_n), .C1_N(c0_carry)", ".C1(c0_carry), .C1_N(c0_carry)"),
+     "c0_ao221_sum.C1 is on net c0_carry, which is structural net c0_carry, not c0_carry_n"),
+    ((".B2_N(c1_x4_n), .C1(c1_carry_n)", ".B2_N(c2_x4_n), .C1(c1_carry_n)"),
+     "c1_ao221_sum.B2_N is on net c2_x4_n, which is structural net c2_x4_n, not c1_x4_n"),
+    ((".Y(c3_x2_n));", ".Y(c3_alone));"), "c3_inv2.Y is on net c3_alone, structural net c3_x2_n"),
+    ((".C1_N(c0_carry), .X(c0_sum)", ".C1_N(), .X(c0_sum)"), "c0_ao221_sum.C1_N is open, structural net c0_carry"),
+    ((".X(c2_carry), .X_N())", ".X(c2_carry), .X_N(c2_spare))"),
+     "c2_oa22_carry.X_N is on net c2_spare, open in the structural netlist"),
+])
+def test_moved_pin_fails_naming_it(tmp_path, capsys, edit, message):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, edit))
+    assert status == 1
+    pins, _ = sections(output)
+    assert pins.count("FAIL") == 1, pins
+    assert f"FAIL {message}" in pins
+
+
+@pytest.mark.parametrize("line, message", [
+    ("  trz16_inv_4 c0_inv5 (.A(c0_x1), .Y(c0_extra));", "instance c0_inv5 (trz16_inv_4) is not in the structural"),
+    ("  trz16_fill_9 FILLER_0_0 ();", "instance FILLER_0_0 (trz16_fill_9) is not in the structural"),
+    ("  trz16_tap_1 TAP_TAPCELL_ROW_0_0 (.VPWR(c0_x1));", "instance TAP_TAPCELL_ROW_0_0 (trz16_tap_1) is added by the "
+                                                         "flow and connects VPWR"),
+])
+def test_added_instance_fails(tmp_path, capsys, line, message):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, ("endmodule", f"{line}\nendmodule")))
+    assert status == 1
+    assert f"FAIL {message}" in output
+
+
+def test_missing_instance_fails(tmp_path, capsys):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, ("  trz16_inv_4 c1_inv2 (.A(c1_x2), .Y(c1_x2_n));\n", "")))
+    assert status == 1
+    assert "FAIL instance c1_inv2 (trz16_inv_4) is missing" in output
+
+
+def test_renamed_instance_fails(tmp_path, capsys):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, (" c3_inv4 (", " c3_inv5 (")))
+    assert status == 1
+    assert "FAIL instance c3_inv4 (trz16_inv_4) is missing" in output
+    assert "FAIL instance c3_inv5 (trz16_inv_4) is not in the structural netlist" in output
+
+
+# FUNCTION
+@pytest.mark.parametrize("edits, column", [
+    ((("trz16_dcvs_ao221_2 c1_ao221_sum", "trz16_dcvs_oa22_2 c1_ao221_sum"),
+      (", .C1(c1_carry_n), .C1_N(c1_carry)", "")), "c1"),
+    (((".C1(c3_carry_n), .C1_N(c3_carry)", ".C1(c3_carry), .C1_N(c3_carry_n)"),), "c3"),
+], ids=["ao221 as oa22", "C1 rails swapped"])
+def test_swapped_cell_fails_the_simulation(tmp_path, capsys, edits, column):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, *edits))
+    assert status == 1
+    _, function = sections(output)
+    assert f"FAIL {column} sum is " in function
+    assert "FAIL" not in function.replace(f"FAIL {column} sum is ", "")
+
+
+def test_x_output_fails(tmp_path, capsys):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, (".C1_N(c0_carry), .X(c0_sum)", ".C1_N(), .X(c0_sum)")))
+    assert status == 1
+    _, function = sections(output)
+    assert "FAIL c0 sum is x, expected 1, at x1 x2 x3 x4 = 0 0 0 0 (4096 vectors)" in function
+
+
+def test_short_hold_fails(tmp_path):
+    """Sampled 0.05 ns after each vector the outputs are still moving, and the judge must say so."""
+    plan = load_plan(PLAN)
+    models = sorted((ROOT / "verilog").glob("trz16_*.v"))
+    rows = simulate(STRUCTURAL, plan, models, None, 0.05, tmp_path)
+    report = Report()
+    judge(plan, rows, report)
+    assert report.faults
+    assert any("unsettled" in line or "is x" in line for line in report.lines)
+
+
+@pytest.mark.parametrize("columns, passes", [(4, True), (5, False)])
+def test_vector_limit(columns, passes):
+    plan = SimpleNamespace(columns=[None] * columns)
+    if passes:
+        assert vector_count(plan) == 16 ** columns
+    else:
+        with pytest.raises(BlockCheckError, match="5 columns need 1048576 vectors"):
+            vector_count(plan)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.3), (0.3, 0.1)])
+def test_largest_delay(tmp_path, rise, fall):
+    (tmp_path / "cell_1.v").write_text(f"module cell_1 (input A, output Y);\n  specify\n    (A => Y) = ({rise}, {fall});\n"
+                                       "    (A => Y) = (0.2, 0.2);\n  endspecify\nendmodule\n")
+    assert read_models(tmp_path, {"cell_1", "other_1"}) == {"cell_1": (tmp_path / "cell_1.v", 0.3)}
+
+
+# MISSING AND GARBLED INPUT
+def test_missing_netlist_fails(tmp_path, capsys):
+    status, output = run(capsys, tmp_path, tmp_path / "6_final.v")
+    assert status == 1
+    assert f"FAIL {tmp_path / '6_final.v'}: no such netlist" in output
+    assert "FAIL not run, the routed netlist is not readable" in output
+
+
+@pytest.mark.parametrize("case", ["garbled", "truncated", "empty"])
+def test_garbled_netlist_fails(tmp_path, capsys, case):
+    text = {"garbled": (CASES / "slice4_garbled.v").read_text(), "truncated": STRUCTURAL.read_text()[:2000],
+            "empty": ""}[case]
+    routed = tmp_path / "routed.v"
+    routed.write_text(text)
+    status, output = run(capsys, tmp_path, routed)
+    assert status == 1
+    reason = "no module slice4" if case == "empty" else f"not readable Verilog ({routed}:"
+    assert f"FAIL {routed}: {reason}" in output
+    assert "ERROR: syntax error" in output or case == "empty"
+
+
+@pytest.mark.parametrize("option", ["structural", "plan", "lef"])
+def test_missing_reference_cannot_run(tmp_path, capsys, option):
+    status, output = run(capsys, tmp_path, STRUCTURAL, **{option: tmp_path / "missing"})
+    assert status == 1
+    assert "check-block: cannot run:" in output

@@ -24,7 +24,7 @@ The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts th
 | trz16_inv_4 | Y = !A | 1.84 x 5.44 | `trenza draw` |
 | trz16_tap_1 | substrate and well ties | 0.46 x 5.44 | `trenza draw` |
 
-Every cell above passes drc, abutment, lvs, pex and lef in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. Its ties to VPB and VNB are not judged in its own cell either, because lvs leaves a tap's well ties to the routed check, which compares each transistor's body. Until slice4 is routed they stay open in signoff/pending. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros and the routed slice are not built yet, and signoff/pending lists each of them.
+Every cell above passes drc, abutment, lvs, pex, lef, liberty and arcs in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. lvs leaves a tap's ties to VPB and VNB to the routed check, which compares each transistor's body in slice4, where trz16_tap_1 is every row's only tie and also its filler. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros and the plan's other slice4 columns are not built yet, and signoff/pending lists each of them.
 
 A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um at drive 1) drive X = !Q_N and X_N = !Q. The tree fingers of oa22 and xnor2 are 0.65 um. Every tree device of ao221 is two 0.5 um fingers, so that its three-high complementary path holds its node under the specification's contention limit with the slow-nfet models. Drive 2 doubles every device. The cells in cells/dcvs_*.cdl hold one device-level subcircuit and the wrappers trz_* and trz16_*, so that the source and every retargeted form of a drive match one schematic.
 
@@ -37,18 +37,19 @@ A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pu
 - The tree order is the mirror-symmetric sequence of contacts and fingers with the most input pairs placed opposite their partners, then the fewest diffusion breaks. The output inverter and its latch pfet stand at each side, mirror images of each other.
 - Gate contacts alternate between two rows on adjacent gates. A pin sits on its gate contact where the partner's gate is at the mirror place, and on a free mirrored pair of track points otherwise.
 - A maze router (A* on the li1 tracks and a metal1 grid) joins every net of more than one piece. It keeps li1, metal1 and mcon spacing, refuses notches and corners within a net, and stacks no mcon on a contact. Q_N crosses the cell first, and Q takes the mirror image of that crossing where it is free.
+- Every pin keeps a landing for the block router: a 0.29 um metal1 pad at the pin centre and 0.14 um around it, which no metal1 of any net may enter. The LEF puts the cell's own metal1 under OBS, so the block router counts a pin's own net as an obstruction too.
 
 The fold keeps the source's finger widths, so `--fold 2` from drive 1 and `--fold 1 --drive 2` give different layouts of the same schematic. Both match it in `signoff extract`.
 
 ## Measured figures
 
-From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the CI run of commit 9fd3c0f on 2026-12-19, on the extracted netlists. The margin bench (trenza/checks/margin.py) finds the weakest single pull-down path of each cell, measures its static level against the fully-on load pfet, and flips the loaded latch from the opposite state. The fs section of the kit's combined library has the slow nfet, so it is the worse skew.
+From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the CI run that doc/ci_times.md records, on the extracted netlists. The margin bench (trenza/checks/margin.py) finds the weakest single pull-down path of each cell, measures its static level against the fully-on load pfet, and flips the loaded latch from the opposite state. The fs section of the kit's combined library has the slow nfet, so it is the worse skew.
 
 | cell | corner | weakest path | contention (%) | fs contention (%) | flip (ns) |
 |---|---|---|---|---|---|
-| trz16_dcvs_ao221_2 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.381 |
-| trz16_dcvs_oa22_2 | ss | B1_N B2_N | 15.63 | 26.24 | 0.236 |
-| trz16_dcvs_xnor2_2 | ss | A B | 15.63 | 26.24 | 0.259 |
+| trz16_dcvs_ao221_2 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.387 |
+| trz16_dcvs_oa22_2 | ss | B1_N B2_N | 15.63 | 26.24 | 0.252 |
+| trz16_dcvs_xnor2_2 | ss | A B | 15.63 | 26.24 | 0.252 |
 | trz_dcvs_ao221_1 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.361 |
 | trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.254 |
 | trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.275 |
@@ -59,11 +60,15 @@ The balance bench (trenza/checks/balance.py) compares the extracted wiring capac
 
 | cell | Q (fF) | Q_N (fF) | difference (%) | X, X_N difference (%) |
 |---|---|---|---|---|
-| trz16_dcvs_ao221_2 | 3.960 | 5.472 | 27.63 | 0.64 |
-| trz16_dcvs_oa22_2 | 2.135 | 2.320 | 7.98 | 1.77 |
-| trz16_dcvs_xnor2_2 | 2.575 | 2.559 | 0.63 | 1.34 |
+| trz16_dcvs_ao221_2 | 3.924 | 5.480 | 28.39 | 0.11 |
+| trz16_dcvs_oa22_2 | 2.577 | 2.823 | 8.73 | 4.36 |
+| trz16_dcvs_xnor2_2 | 2.660 | 2.618 | 1.57 | 1.48 |
 
-The specification allows 10 %, so trz16_dcvs_ao221_2 misses rails_balanced, and signoff/pending holds the row. Its trees reach Q_N at four contact columns and Q at three.
+The specification allows 10 %, so trz16_dcvs_ao221_2 misses rails_balanced, and signoff/pending holds the row. Its trees reach Q_N at four contact columns and Q at three, and since the pins keep their landings, no net order routes Q as the mirror image of Q_N's crossing.
+
+## slice4
+
+slice4 is four 4:2 compressor columns of trz16 cells, placed and routed by OpenROAD-flow-scripts on platform/trz16 (`make block`) and judged by signoff's routed check. doc/slice4.md holds its plan, flow settings and figures. Three columns take the optimized form, and one the original form's Sum through two xnor2 and an oa22 used as an OR, so that every row cell is used. `make check-block` holds every instance pin of the routed netlist on the structural netlist's net and runs the routed netlist in Icarus over all 65,536 input states of the four columns against trenza/equations.py.
 
 ## Liberty and Verilog
 
@@ -104,7 +109,9 @@ Gates sit on the x tracks and diffusion contacts on the site boundaries, so an i
 ```
 make layouts      # only the layouts, their GDS and the LEF (the build of the layout faults)
 make prove        # z3: eq. (7) equals form (4) and eq. (8) equals form (5)
-make check-pins   # every pin of every built trz16 cell on the track grid, partners and gates mirrored
+make check-pins   # every pin of every built trz16 cell on the track grid with room for an mcon, partners and gates mirrored
+make block        # places and routes slice4 with OpenROAD-flow-scripts in build/block (doc/slice4.md)
+make check-block  # every pin of the routed slice4 on its net, and an Icarus run of every column
 make models       # extraction, characterisation, Liberty and Verilog under build/
 make views        # copies the rebuilt LEF, Liberty and Verilog over the committed ones
 make bench        # the characterisation time of trz16_dcvs_oa22_2 at tt on one core
@@ -160,7 +167,7 @@ The faults are patches under tests/faults/ that signoff applies to a copy of the
 | ngspice 45 | the margin bench, the second simulations of the tests, and inside signoff |
 | z3-solver | make prove |
 | Icarus Verilog | the unit test of the Verilog models |
-| OpenROAD and OpenSTA | the routed slice, to come |
+| OpenROAD-flow-scripts, OpenROAD and OpenSTA | placement, routing and timing of slice4 (`make block`) |
 
 Every package that the brief names is served here, so nothing stands in for one.
 
@@ -169,7 +176,7 @@ Every package that the brief names is served here, so nothing stands in for one.
 | folder | holds |
 |---|---|
 | trenza/ | the package: template, geometry, .mag reader and writer, topology, planner, router, drawing engine, GDS finishing, views, equations, proof |
-| trenza/checks/ | the margin and balance benches and make check-pins |
+| trenza/checks/ | the margin and balance benches, make check-pins and make check-block |
 | templates/ | template rule tables (t16, and hd for the source rows) |
 | src/hd/ | Magic Tcl sources of the trz cells, and the .mag each writes |
 | cells/ | CDL schematics, written directly |
@@ -177,4 +184,6 @@ Every package that the brief names is served here, so nothing stands in for one.
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | unit tests; our own inputs in tests/cases/, inputs from elsewhere in tests/fixtures/, fault patches in tests/faults/ |
-| doc/ | design review table and CI times |
+| platform/trz16/ | the OpenROAD-flow-scripts platform of trz16 rows |
+| block/ | slice4's column plan, its generated netlist and its flow configuration |
+| doc/ | design review table, slice4 and CI times |

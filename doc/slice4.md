@@ -1,0 +1,65 @@
+# slice4 on trz16 rows
+
+slice4 is four 4:2 compressor columns built from the trz16 row cells, placed and routed by OpenROAD-flow-scripts on our own platform, platform/trz16. Columns c0, c1 and c3 use the optimized form, eqs. (7) and (8). Column c2 takes the original form's Sum, form (5), so that the block uses trz16_dcvs_xnor2_2 too. The column plan is block/slice4.toml, and `python -m trenza.block block/slice4.toml -o block/slice4.v` writes the structural netlist from it.
+
+## Columns
+
+| column | form | Carry | Sum |
+|---|---|---|---|
+| c0, c1, c3 | optimized | trz16_dcvs_oa22_2 with A1, A2, B1, B2 = X1, X2, X3, X4 | trz16_dcvs_ao221_2 with the same inputs and C1 = Carry_N, C1_N = Carry |
+| c2 | original | the same oa22, since form (4) equals eq. (7) | two trz16_dcvs_xnor2_2 on (X1, X2) and (X3, X4), and an oa22 with A1 = B1 and A2 = B2 as their OR |
+
+Each partial product enters single-rail, and a trz16_inv_4 makes its complementary rail. An optimized column holds 6 instances and the original one 8, 26 in all. The complementary output rails that nothing reads stay open: X_N of every Sum cell and X_N of the Carry in c2.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| ck_x1 to ck_x4 | input | the four partial products of column k |
+| ck_sum | output | Sum of column k, true rail |
+| ck_carry | output | Carry of column k, true rail |
+| VDD, VSS | supply | met5 straps of the power grid |
+
+## Flow
+
+`make block` runs the flow from a clean build/block and then times the routed block with block/timing.tcl. The platform reads the kit's sky130hd technology LEF, RC values and OpenRCX rules under $FLOW_HOME and the kit's KLayout layer map and technology under $PDK_ROOT, and adds our site, cells, Liberty and GDS.
+
+| item | setting |
+|---|---|
+| site and rows | trz16, 0.46 x 5.44 um |
+| tracks | li1 on the template's pin grid, met1 to met5 at the technology LEF's pitches |
+| power | met1 followpins on the 0.48 um rails, met4 straps 1.6 um wide every 60 sites, met5 straps 1.6 um wide every 5 rows |
+| taps | trz16_tap_1 from `tapcell -distance 14`, and at both ends of every row |
+| fill | trz16_tap_1 |
+| netlist | block/slice4.v through SYNTH_NETLIST_FILES, every instance and signal net dont_touch |
+| optimisation | no buffering, resizing, pin swap, buffer removal, cloning or clock tree |
+| constraints | a virtual clock of 2.0 ns, inputs at 0.122 ns slew, 16 fF on each output |
+
+The 16 fF is the tt input load of a column's X1 (inv_4 A, oa22 A1 and ao221 A1). The floorplan, resize and clock tree steps call repair_timing, repair_design and clock_tree_synthesis with no switch to skip them, and all three refuse a library that has no buffer, so block/no_repair.tcl replaces them with a note. global_connect skips dont_touch instances, so block/keep.tcl joins the supply pins before it freezes the instances.
+
+## Figures
+
+From `make block` in the CI run that doc/ci_times.md records. The flow took 32 s from floorplan to the final GDS. The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/timing.rpt.
+
+| figure | value |
+|---|---|
+| die | 46.30 x 46.30 um |
+| core | 1594.0 um2, 7 rows of 91 sites |
+| logic | 26 instances, 715.7 um2 |
+| utilisation | 44.9 % |
+| taps and fill | 351 trz16_tap_1, 878.3 um2 |
+| wire length | 849 um routed (met1 296 um, met2 457 um, met3 95 um) |
+| worst path at tt | c1_x4 to c1_sum, 0.767 ns |
+| worst path at ss | c1_x4 to c1_sum, 1.262 ns |
+
+The worst path at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.463 ns in the oa22 and 0.741 ns in the ao221. signoff's routed check passes the block in DRC (Magic and KLayout) and LVS, and `make check-block` passes it.
+
+## Pin access
+
+The first run stopped in pin access with DRT-0073 on ten input pins (ao221 A1, A1_N, B1, B1_N, B2, C1, C1_N, oa22 A1_N, B1_N, xnor2 A). An mcon wholly on such a pin's li1, with a metal1 pad of 0.03 and 0.06 um enclosure and 0.083 um2 area, could not keep 0.14 um from the cell's own metal1. The LEF puts the cell's internal metal1 under OBS, so the router cannot tell a pin's own net from another, and every metal1 shape counts.
+
+The cell router now reserves a landing at every pin centre: a 0.29 um square metal1 pad and 0.14 um around it, which no metal1 of any net may enter, and 0.19 um from the cut for other mcons. `make check-pins` reports any pin of a built cell that has no place for such an mcon, and the GDS of the first run is kept as a test case in tests/cases/unreachable_pins.
+
+## Fill
+
+trz16_fill_1 is not drawn yet, so trz16_tap_1 fills the gaps. Each cell's nwell reaches 0.19 um past its sides, so a gap under 1.65 um leaves less than the 1.27 um that nwell.2a asks. The placed slice4, streamed out and checked with the kit's KLayout deck (FEOL, BEOL and off-grid), gave six nwell.2a errors without fill and none with 328 taps as fill. The tap is one site wide and abuts every row cell in every flip in signoff's abutment check.
