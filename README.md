@@ -4,7 +4,8 @@ On a fresh machine with the tools below, from the top of the repository:
 
 ```
 make              # installs the package in build/venv, then builds both libraries under out/ and build/
-make test         # unit tests, make prove, the build, make check-pins, then signoff run on both configurations
+make test         # unit tests, make prove, the build and characterisation, make check-pins, slice4 through the flow,
+                  # make check-block, then signoff run on both configurations
 ```
 
 trenza is a Python 3.11 tool and two SKY130 cell libraries. It retargets our dual-rail DCVSL compressor cells, which come from the optimized Momeni approximate 4-2 compressor, from 2.72 um rows to t16, a 16-track, 5.44 um high-drive template. The retargeter reads a Magic layout, recovers its devices, nets, input pairs and latch, orders the two pull-down trees so that every gate mirrors its partner's, refolds the devices, snaps the pins to the new track grid, drops the source's taps (t16 is tapless) and routes the cell again in li1 and metal1.
@@ -39,7 +40,7 @@ A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pu
 - A maze router (A* on the li1 tracks and a metal1 grid) joins every net of more than one piece. It keeps li1, metal1 and mcon spacing, refuses notches and corners within a net, and stacks no mcon on a contact. Q_N crosses the cell first, and Q takes the mirror image of that crossing where it is free.
 - Every pin keeps a landing for the block router: a 0.29 um metal1 pad at the pin centre and 0.14 um around it, which no metal1 of any net may enter. The LEF puts the cell's own metal1 under OBS, so the block router counts a pin's own net as an obstruction too.
 
-The fold keeps the source's finger widths, so `--fold 2` from drive 1 and `--fold 1 --drive 2` give different layouts of the same schematic. Both match it in `signoff extract`.
+The fold keeps the source's finger widths, so `--fold 2` from drive 1 and `--fold 1 --drive 2` give different layouts of the same schematic. Both layouts of oa22 match it in `signoff extract`. No net order routes ao221 with `--fold 1 --drive 2` since every pin keeps its landing, and that case is a listed miss in tests/test_retarget.py.
 
 ## Measured figures
 
@@ -132,7 +133,7 @@ trenza views out/t16 --lib --verilog -o build/views
 
 The last line, which characterises, is the one that `make models` runs.
 
-`trenza views` writes into its folder, or where `-o` says, and never into the committed lef/. `trenza retarget` and `trenza draw` print what they wrote (cell, size in sites and um2, transistors, pins), and the retargeter reports its stages and routes on stderr as it goes.
+`trenza views` writes into its folder, or where `-o` says. Only `make views` copies views over the committed lef/, lib/ and verilog/. `trenza retarget` and `trenza draw` print what they wrote (cell, size in sites and um2, transistors, pins), and the retargeter reports its stages and routes on stderr as it goes.
 
 The Python API follows the command line:
 
