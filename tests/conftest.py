@@ -13,6 +13,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 CELLS = ("trz16_inv_4", "trz16_tap_1")
 SOURCES = {"trz_dcvs_ao221_1": "dcvs_ao221_1", "trz_dcvs_oa22_1": "dcvs_oa22_1", "trz_dcvs_xnor2_1": "dcvs_xnor2_1"}
 
+# The ao221 retargets take most of the unit tests' time, so they are collected first, where the workers start, and
+# the listed miss among them, which tries every net order, comes first of all.
+def pytest_collection_modifyitems(items):
+    items.sort(key=lambda item: (item.get_closest_marker("slow") is None, item.get_closest_marker("xfail") is None))
+
+
 @pytest.fixture(scope="session")
 def template():
     return Template.load("t16")

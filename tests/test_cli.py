@@ -45,6 +45,7 @@ def test_api_line_of_the_readme(tmp_path):
 
 
 # THE README'S COMMANDS
+@pytest.mark.slow
 def test_command_lines_of_the_readme(tmp_path):
     lines = [line for block in blocks() for line in block.splitlines() if line.startswith("trenza ")]
     assert len(lines) >= 6

@@ -56,7 +56,8 @@ def retarget_and_match(tmp_path, source, fold=2, drive=None, schematic=None):
 UNFOLDED_MISS = pytest.mark.xfail(strict=True, raises=PlanError, reason="no net order routes ao221 --fold 1 --drive 2")
 
 
-@pytest.mark.parametrize("cell", [pytest.param("trz_dcvs_ao221_1", marks=UNFOLDED_MISS), "trz_dcvs_oa22_1"])
+@pytest.mark.parametrize("cell", [pytest.param("trz_dcvs_ao221_1", marks=[UNFOLDED_MISS, pytest.mark.slow]),
+                                  "trz_dcvs_oa22_1"])
 def test_drive_2_unfolded_matches(tmp_path, cell):
     source = ROOT / "src" / "hd" / f"{cell}.mag"
     layout, code, output = retarget_and_match(tmp_path, source, fold=1, drive=2)
@@ -67,7 +68,8 @@ def test_drive_2_unfolded_matches(tmp_path, cell):
 
 # MAGIC'S OWN COPIES
 @pytest.mark.parametrize("variant", ["moved", "sideways", "both", "upside"])
-@pytest.mark.parametrize("cell", sorted(SOURCES))
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.slow) if "ao221" in cell else cell
+                                  for cell in sorted(SOURCES)])
 def test_magic_copy_matches(drawn, tmp_path, cell, variant):
     layout, code, output = retarget_and_match(tmp_path, drawn / variant / f"{cell}.mag")
     assert code == 0, output
