@@ -39,7 +39,7 @@ The 16 fF is the tt input load of a column's X1 (inv_4 A, oa22 A1 and ao221 A1).
 
 ## Figures
 
-From `make block` in the CI run that doc/ci_times.md records. The flow took 35 s from floorplan to the final GDS. The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/timing.rpt.
+From `make block` in the CI run that doc/ci_times.md records. The flow took 25 s from floorplan to the final GDS. The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/timing.rpt.
 
 | figure | value |
 |---|---|
