@@ -1,12 +1,8 @@
-import json
-from pathlib import Path
-
 from liberty.types import Attribute, EscapedString, Group
 
 from trenza.functions import cell_function
 
-SUPPLY_PINS = (("VPWR", "primary_power", "vdd"), ("VGND", "primary_ground", 0.0),
-               ("VPB", "nwell", "vdd"), ("VNB", "pwell", 0.0))
+SUPPLY_PINS = (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell"))
 
 
 class LibertyError(ValueError):
@@ -30,21 +26,6 @@ def attributes(pairs):
 
 
 # RESULTS
-def load_result(path):
-    path = Path(path)
-    try:
-        result = json.loads(path.read_text())
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise LibertyError(f"{path}: not a characterisation result ({error})") from None
-    missing = {"cell", "corner", "vdd", "temp", "drive", "slews_ns", "loads_pf", "arcs", "capacitance_pf",
-               "leakage_nw"} - set(result)
-    if missing:
-        raise LibertyError(f"{path}: no {', '.join(sorted(missing))}")
-    return result
-
-
 def sense(arcs):
     """positive_unate, negative_unate or non_unate, from the edges that the arcs of one input and output pair."""
     ways = {arc["rising"] == arc["output_rises"] for arc in arcs}
@@ -177,7 +158,7 @@ def cell_group(result, area):
 
 def supply_pins():
     groups = []
-    for name, kind, _ in SUPPLY_PINS:
+    for name, kind in SUPPLY_PINS:
         pairs = [("pg_type", kind), ("voltage_name", quoted(name))]
         if kind.endswith("well"):
             pairs.insert(1, ("physical_connection", "device_layer"))
