@@ -196,7 +196,7 @@ def test_written_files_take_the_usual_mode(tmp_path):
 def test_summary_of_what_was_written(tmp_path, capsys):
     assert retarget(tmp_path, XNOR2, "--fold", "2") == 0
     assert re.search(r"wrote \S+trz16_dcvs_xnor2_2\.mag: trz16_dcvs_xnor2_2, \d+ sites \(\d+\.\d\d x 5\.44 um, "
-                     r"\d+\.\d\d um2\), 24 transistors, 6 pins", capsys.readouterr().out)
+                     r"\d+\.\d\d um2\), 12 transistors, 6 pins", capsys.readouterr().out)
 
 
 # PACKAGE
@@ -218,6 +218,6 @@ def test_retarget_reports_its_stages(tmp_path, capsys):
     assert retarget(tmp_path, XNOR2, "--fold", "2") == 0
     said = capsys.readouterr().err
     for stage in ("reading devices, nets and pairs", "ordering the trees of", "routing 6 nets, net order 1 of at most",
-                  "routed Q_N, 6 of 6 nets", "drawing 18 sites"):
+                  "routed Q_N, 6 of 6 nets", "drawing 12 sites"):
         assert stage in said, said
     assert all(re.match(r"\[\s*\d+\.\d s\] ", line) for line in said.splitlines())

@@ -286,7 +286,7 @@ def test_built_cells_pass(layouts, template, tmp_path, capsys):
     status = main([str(tmp_path / "gds"), "--cells", "trz16_inv_4", "trz16_dcvs_xnor2_2"])
     output = capsys.readouterr().out
     assert status == 0, output
-    assert "trz16_dcvs_xnor2_2: 6 signal pins, mcon places checked; 3 pin pairs and 24 gates mirror-checked" in output
+    assert "trz16_dcvs_xnor2_2: 6 signal pins, mcon places checked; 3 pin pairs and 12 gates mirror-checked" in output
 
 
 # MCON PLACE

@@ -22,21 +22,43 @@ def retarget(cell, template, fold=1, drive=None):
 
 
 # SIZES THAT DO NOT FIT
+# A device wider than its band folds into more columns, so only a finger under the least width is refused. The
+# ao221 tree fingers of 0.5 um come to 0.417 um at fold 6 and drive 5; its 0.42 um latch fingers stay at the
+# least width at drive 1 and come to 0.360 um at fold 7 and drive 6.
 @pytest.mark.parametrize("cell, fold, drive, message", [
-    ("trz_dcvs_oa22_1", 7, None, r"MN9: 7 fingers of 0\.650 um stack to 6\.170 um, more than the n band of 2\.000 um"),
-    ("trz_dcvs_oa22_1", 3, None, r"3 fingers of 0\.650 um stack to 2\.490 um, more than the n band of 2\.000 um"),
     ("trz_dcvs_oa22_1", 2, 1, r"finger of 0\.325 um is under the least nfet finger of 0\.420 um"),
-    ("trz_dcvs_oa22_1", 1, 4, r"finger of 2\.600 um is wider than the n band of 2\.000 um"),
-    ("trz_dcvs_xnor2_1", 1, 3, r"finger of 3\.000 um is wider than the p band of 2\.340 um"),
+    ("trz_dcvs_ao221_1", 6, 5, r"MN\d+: finger of 0\.417 um is under the least nfet finger of 0\.420 um"),
+    ("trz_dcvs_ao221_1", 7, 6, r"MP\d+: finger of 0\.360 um is under the least pfet finger of 0\.420 um"),
 ])
 def test_size_refused_before_search(no_search, template, cell, fold, drive, message):
     with pytest.raises(PlanError, match=message):
         retarget(cell, template, fold, drive)
 
 
-def test_fitting_size_reaches_the_search(no_search, template):
+@pytest.mark.parametrize("cell, fold, drive", [
+    ("trz_dcvs_oa22_1", 2, None),
+    ("trz_dcvs_ao221_1", 1, 1),
+    ("trz_dcvs_oa22_1", 1, 4),
+    ("trz_dcvs_xnor2_1", 1, 3),
+    ("trz_dcvs_oa22_1", 7, None),
+])
+def test_fitting_size_reaches_the_search(no_search, template, cell, fold, drive):
     with pytest.raises(AssertionError, match="searched or routed"):
-        retarget("trz_dcvs_oa22_1", template, fold=2)
+        retarget(cell, template, fold, drive)
+
+
+def test_wide_devices_fold_side_by_side(template):
+    """Drive 4 of ao221: each 4.0 um tree device takes two full-height columns, each 2.6 um output nfet two
+    columns of 1.3 um under its 4.0 um pfet, and each latch pfet two columns of 0.84 um."""
+    source = read_mag(ROOT / "src" / "hd" / "trz_dcvs_ao221_1.mag")
+    from trenza.topology import topology
+    builder = plan.Builder(topology(source), template, 1, 4)
+    builder.classify()
+    builder.size()
+    assert len(builder.devices) == 20
+    assert {device.width for device in builder.devices.values()} == {400}
+    assert set(builder.stage_sizes.values()) == {(2, 260, 400)}
+    assert (builder.latch_columns, builder.latch_height) == (2, 168)
 
 
 # DRIVE AND FOLD

@@ -51,13 +51,7 @@ def retarget_and_match(tmp_path, source, fold=2, drive=None, schematic=None):
 # COMMITTED SOURCES
 # `--fold 2` of every committed source is the library build, which signoff's lvs judges, so only the other way of
 # making drive 2 is retargeted here.
-# A listed miss: since every pin keeps an mcon landing clear of all metal1, no net order routes ao221 made with
-# --fold 1 --drive 2 (Q_N cannot reach its tree contacts); --fold 2, the library's build, still routes.
-UNFOLDED_MISS = pytest.mark.xfail(strict=True, raises=PlanError, reason="no net order routes ao221 --fold 1 --drive 2")
-
-
-@pytest.mark.parametrize("cell", [pytest.param("trz_dcvs_ao221_1", marks=[UNFOLDED_MISS, pytest.mark.slow]),
-                                  "trz_dcvs_oa22_1"])
+@pytest.mark.parametrize("cell", [pytest.param("trz_dcvs_ao221_1", marks=pytest.mark.slow), "trz_dcvs_oa22_1"])
 def test_drive_2_unfolded_matches(tmp_path, cell):
     source = ROOT / "src" / "hd" / f"{cell}.mag"
     layout, code, output = retarget_and_match(tmp_path, source, fold=1, drive=2)
@@ -117,8 +111,8 @@ def test_taps_of_the_source_are_dropped(drawn, tmp_path):
 
 # REFUSALS
 def test_fold_that_does_not_fit(tmp_path):
-    with pytest.raises(PlanError, match=r"3 fingers of 0\.650 um stack to 2\.490 um, more than the n band of 2\.000 um"):
-        read_mag(ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag").retarget(Template.load("t16"), fold=3)
+    with pytest.raises(PlanError, match=r"finger of 0\.325 um is under the least nfet finger of 0\.420 um"):
+        read_mag(ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag").retarget(Template.load("t16"), fold=2, drive=1)
 
 
 @pytest.mark.parametrize("source, message", [

@@ -1,23 +1,29 @@
-import itertools
 from dataclasses import dataclass, field, replace
 
 from trenza import progress, rules
 from trenza.draw import contact_centres
-from trenza.geometry import Rect, to_um
-from trenza.route import HALF_LANDING, LI1, MET1, Router, RouteError
+from trenza.geometry import Rect, merge, to_um
+from trenza.route import HALF_LANDING, HALF_MCON, HALF_MET1, LI1, MCON_PAD, MET1, Router, RouteError
 from trenza.symmetry import BREAK, SymmetryError, arrange, latch_of
 
 HALF_CONTACT = rules.LICON // 2
 HALF_GATE = rules.POLY_WIDTH // 2
 DIFF_REACH = HALF_CONTACT + rules.DIFF_ENCLOSES_LICON          # from a contact centre to the diffusion edge
-STACK_GAP = rules.DIFF_SPACING                                  # between stacked fingers of one column
 PAD_HALF = (HALF_CONTACT + rules.POLY_ENCLOSES_LICON, HALF_CONTACT + rules.POLY_ENCLOSES_LICON_END)
 LI_PAD_HALF = (HALF_CONTACT + rules.LI_ENCLOSES_LICON_END, HALF_CONTACT)
 CENTRE_PAD_SHIFT = 4            # 0.02 um apart from the centre, where two pads share a row
-LATCH_OFFSET = 3                # 0.015 um; see stage()
-STAGE_ROW = 7                   # gate contact row of the output stage
+STAGE_ROW = 7                   # gate contact row of the output stages
+LATCH_ROW = 11                  # gate contact row of the latch pfets
 GATE_CONTACT_CLEARANCE = rules.POLY_LICON_TO_DIFF
+FIRST_ORDER_LIMIT = 2           # net orders tried with the free pins above the gate contacts
 ORDER_LIMIT = 12                # net orders the router tries before the planner gives up
+PIN_ROOM = rules.LI_SPACING     # from a free pin to other li1
+STUB_LIMIT = 12                 # grid steps of a matched stub
+STUB_COUNT = 3                  # matched stubs on one latch node
+DIRECTIONS = ((1, 0), (-1, 0), (0, 1), (0, -1))
+
+# Area (aF/um2) and fringe (aF/um) capacitance to the substrate, from the kit's Magic extraction rules
+WIRING_CAPACITANCE = {"locali": (36.99, 40.70), "metal1": (25.78, 40.57)}
 
 
 class PlanError(ValueError):
@@ -71,7 +77,6 @@ class Builder:
         self.shapes = []
         self.contacts = []              # squares of diffusion and poly contacts, where no mcon may go
         self.terminals = {}             # net -> list of li1 rects to join
-        self.stage_pieces = {}          # latch node -> its gate pad and latch drain in the two stages
         self.pins = []
 
     # COORDINATES
@@ -106,6 +111,7 @@ class Builder:
                     self.refuse(f"expected one {kind}fet of the inverter that drives {output}, found {len(found)}")
                 inverters[(output, kind)] = found[0]
         self.q_n = inverters[(true_output, "n")].gate
+        self.inputs = {rail for pair in topology.pairs for rail in pair}
         self.q = second_node if self.q_n == first_node else first_node
         self.outputs = outputs
         self.inverters = inverters
@@ -119,76 +125,71 @@ class Builder:
             if "VPWR" in (device.drain, device.source):
                 self.refuse(f"{name} touches VPWR, so it belongs to no pull-down tree")
 
-    def fingers(self, device, band, columns=1):
-        """Finger count and width of a device on the target, stacked in at most columns columns."""
+    def strips(self, device, height, least_columns=1):
+        """Columns and strip height of a device on the target. The fingers of one column are one strip as tall as
+        their summed width, and a device taller than height folds side by side into more columns."""
         total = device.width * device.fingers * self.drive
         count = device.fingers * self.fold
-        if total % (self.source_drive * count):
-            self.refuse(f"{device.name}: {to_um(total / self.source_drive):.3f} um in {count} fingers is off the 5 nm grid")
-        width = total // (self.source_drive * count)
+        if total % self.source_drive:
+            self.refuse(f"{device.name}: {to_um(total / self.source_drive):.3f} um is off the 5 nm grid")
+        total //= self.source_drive
         least = self.template.least_finger[device.kind]
-        if width < least:
-            self.refuse(f"{device.name}: finger of {to_um(width):.3f} um is under the least {device.kind}fet "
+        if total < least * count:
+            self.refuse(f"{device.name}: finger of {to_um(total / count):.3f} um is under the least {device.kind}fet "
                         f"finger of {to_um(least):.3f} um")
-        if width > band.height:
-            self.refuse(f"{device.name}: finger of {to_um(width):.3f} um is wider than the {device.kind} band of "
-                        f"{to_um(band.height):.3f} um")
-        rows = -(-count // columns)
-        height = rows * width + (rows - 1) * STACK_GAP
-        if height > band.height:
-            self.refuse(f"{device.name}: {count} fingers of {to_um(width):.3f} um stack to {to_um(height):.3f} um, "
-                        f"more than the {device.kind} band of {to_um(band.height):.3f} um")
-        return count, width
+        columns = max(-(-total // height), least_columns)
+        while total % columns:
+            columns += 1
+        return columns, total // columns
 
     def units(self):
-        """The tree's devices as columns of stacked fingers: a device whose fingers do not stack in the band takes
-        more columns, each a parallel copy, so that the mirror search places them like parallel devices."""
-        band = self.template.bands["n"]
+        """The tree's devices as strips, one a column; the columns of a folded device are parallel copies, so that
+        the mirror search places them like parallel devices."""
         units = {}
         for name in self.tree:
             device = self.topology.devices[name]
-            count, width = self.fingers(device, band, columns=device.fingers * self.fold)
-            most = (band.height + STACK_GAP) // (width + STACK_GAP)
-            columns = -(-count // most)
-            while count % columns:
-                columns += 1
-            self.fingers(device, band, columns=columns)
-            rows = count // columns
+            columns, height = self.strips(device, self.template.bands["n"].height)
             for index in range(columns):
                 unit = f"{name}.{index}" if columns > 1 else name
-                units[unit] = replace(device, name=unit, width=width, fingers=rows)
+                units[unit] = replace(device, name=unit, width=height, fingers=1)
         return units
 
     def size(self):
-        """Size every device for the drive and fold and refuse any that does not fit the bands, before the order
-        search and the router, which take minutes on a cell with many columns."""
+        """Size every device for the drive and refuse what does not fit, before the order search and the router."""
         self.devices = self.units()
-        heights = {(device.fingers, device.width) for device in self.devices.values()}
+        heights = {device.width for device in self.devices.values()}
         if len(heights) > 1:
-            sizes = ", ".join(f"{count} x {to_um(width):.3f} um" for count, width in sorted(heights))
-            self.refuse(f"the tree mixes finger sizes ({sizes}); each chain must be one size")
+            sizes = ", ".join(f"{to_um(height):.3f} um" for height in sorted(heights))
+            self.refuse(f"the tree mixes strip heights ({sizes}); each chain must be one height")
+        self.tree_height = heights.pop()
 
-        # The output stage holds each device in one column.
+        # The output nfet and pfet share their gates, so they take equal column counts.
+        bands = self.template.bands
         self.stage_sizes = {}
         for output in self.outputs:
-            latch = self.latch[self.q if output == self.outputs[0] else self.q_n]
-            n_count, n_width = self.fingers(self.inverters[(output, "n")], self.template.bands["n"])
-            p_count, p_width = self.fingers(self.inverters[(output, "p")], self.template.bands["p"])
-            latch_count, latch_width = self.fingers(latch, self.template.bands["p"])
-            if latch_count != p_count:
-                self.refuse(f"the latch pfet has {latch_count} fingers and the output pfet {p_count}; "
-                            "the stage stacks them row by row")
-            self.stage_sizes[output] = (n_count, n_width, p_count, p_width, latch_width)
+            nfet, pfet = self.inverters[(output, "n")], self.inverters[(output, "p")]
+            columns = max(self.strips(nfet, bands["n"].height)[0], self.strips(pfet, bands["p"].height)[0])
+            n_columns, n_height = self.strips(nfet, bands["n"].height, columns)
+            p_columns, p_height = self.strips(pfet, bands["p"].height, columns)
+            if n_columns != p_columns:
+                self.refuse(f"the output nfet of {output} takes {n_columns} columns and its pfet {p_columns}; "
+                            "they share their gates")
+            self.stage_sizes[output] = (n_columns, n_height, p_height)
+        if len(set(self.stage_sizes.values())) > 1:
+            self.refuse("the two output stages differ in size")
 
-    def rows_up(self, count, width):
-        bottom = self.template.bands["n"].bottom
-        return [(bottom + index * (width + STACK_GAP), bottom + index * (width + STACK_GAP) + width)
-                for index in range(count)]
+        # Latch pfets stand over the trees, clear of their gate contact row.
+        room = bands["p"].top - (self.y(LATCH_ROW) + HALF_CONTACT + rules.POLY_LICON_TO_DIFF)
+        sizes = {self.strips(device, room) for device in self.latch.values()}
+        if len(sizes) > 1:
+            self.refuse("the two latch pfets differ in size")
+        self.latch_columns, self.latch_height = sizes.pop()
 
-    def rows_down(self, count, width, top=None):
-        top = self.template.bands["p"].top if top is None else top
-        return sorted((top - index * (width + STACK_GAP) - width, top - index * (width + STACK_GAP))
-                      for index in range(count))
+    def band_rows(self, kind, height):
+        """The strip of one column: n strips stand on the bottom of the n band, p strips hang from the top of the
+        p band."""
+        band = self.template.bands[kind]
+        return [(band.bottom, band.bottom + height)] if kind == "n" else [(band.top - height, band.top)]
 
     # SHAPES
     def finger(self, kind, left, gate, right, rows):
@@ -197,8 +198,9 @@ class Builder:
             self.add(diff_layer, Rect(left, bottom, right, top))
             self.add(fet_layer, Rect(gate - HALF_GATE, bottom, gate + HALF_GATE, top))
 
-    def contact_column(self, kind, x, rows, net, single=False):
-        """Contacts of one column; single puts one contact at the top of each finger, so that vias fit between."""
+    def contact_column(self, kind, x, rows, net, single=False, terminal=True):
+        """Contacts of one column; single puts one contact at the top of each strip, which leaves the strip's lower
+        part to li1 wires across it."""
         layer = "ndiffc" if kind == "n" else "pdiffc"
         centres = []
         for bottom, top in rows:
@@ -213,49 +215,60 @@ class Builder:
             self.add(layer, square, net)
             self.contacts.append(square)
         low = min(centres) - HALF_CONTACT - rules.LI_ENCLOSES_LICON_END
-        if single:
-            low = min(low, rows[0][0])
         high = max(centres) + HALF_CONTACT + rules.LI_ENCLOSES_LICON_END
         if net == "VGND":
             low = 0
         if net == "VPWR":
             high = self.template.height
         strap = self.add(LI1, Rect(x - HALF_CONTACT, low, x + HALF_CONTACT, high), net)
-        self.terminals.setdefault(net, []).append(strap)
+        if terminal:
+            self.terminals.setdefault(net, []).append(strap)
         return strap
 
-    def gate_contact(self, x, y, net):
+    def gate_contact(self, x, y, net, terminal=True):
         self.add("polycont", Rect.around(x, y, HALF_CONTACT), net)
         self.contacts.append(Rect.around(x, y, HALF_CONTACT))
         self.add("poly", Rect.around(x, y, *PAD_HALF), net)
         pad = self.add(LI1, Rect.around(x, y, *LI_PAD_HALF), net)
-        self.terminals.setdefault(net, []).append(pad)
+        if terminal:
+            self.terminals.setdefault(net, []).append(pad)
         return pad
 
     # LAYOUT
     def plan(self):
         self.classify()
-        template = self.template
         self.size()
         progress.say(f"{self.name}: ordering the trees of {len(self.devices)} devices")
-        view = _TreeView(self.topology.name, self.topology.pairs, self.devices)
-        try:
-            order = arrange(view, sorted(self.devices))
-        except SymmetryError as error:
-            raise PlanError(str(error)) from None
+        order, shared = self.arrangement()
         self.order = order
 
-        # columns: stage (3 contacts), tree, stage
-        tree_contacts = sum(1 for slot in order.slots if slot is BREAK or slot not in self.devices)
-        self.sites = tree_contacts + 7
-        self.width = self.sites * template.site_width
+        # columns: stage, tree, stage; a shared VGND contact joins a stage to the tree
+        stage_span = 2 * self.stage_sizes[self.outputs[0]][0]
+        gap = 0 if shared else 4
+        tree_span = sum(4 if slot is BREAK else 2 if slot in self.devices else 0 for slot in order.slots)
+        first_column = 2 + stage_span + gap
+        self.stage_end = 2 + stage_span
+        self.sites = (first_column + tree_span + gap + stage_span + 2) // 2
+        self.width = self.sites * self.template.site_width
         centre = self.sites            # half-site column of the centre line
 
+        self.trees(order, first_column)
         self.stage(side=-1)
         self.stage(side=1)
-        self.trees(order, first_column=8)
-        self.input_pins(order, centre)
-        self.route()
+        self.latches()
+        # Free pins first keep above the tree's gate contacts; where that does not route, they may go between them.
+        shapes, pins = len(self.shapes), len(self.pins)
+        terminals = {net: list(rects) for net, rects in self.terminals.items()}
+        for between in (False, True):
+            try:
+                self.input_pins(order, centre, between)
+                self.route(ORDER_LIMIT if between else FIRST_ORDER_LIMIT)
+                break
+            except PlanError:
+                if between:
+                    raise
+                del self.shapes[shapes:], self.pins[pins:]
+                self.terminals = {net: list(rects) for net, rects in terminals.items()}
 
         plan = Plan(self.name, "logic", self.sites, self.shapes, self.pins)
         for layer, rect, net in self.shapes:
@@ -263,9 +276,48 @@ class Builder:
                 plan.nets.setdefault(net, []).append(rect)
         return plan
 
+    def arrangement(self):
+        """The tree order, and whether its ends share the stages' VGND contacts. Sharing needs a stage that ends
+        on VGND and a tree as tall as the output nfet, and saves a diffusion break on each side."""
+        # Where every device folds into the same number of columns, one copy is ordered and repeated, with a break
+        # between copies whose ends differ; the search over all copies at once takes minutes at drive 4.
+        def copy(name):
+            return name.rpartition(".")[2] if "." in name else ""
+
+        copies = {copy(name) for name in self.devices}
+        single = {name: device for name, device in self.devices.items() if copy(name) == min(copies)}
+        if len(single) * len(copies) != len(self.devices):
+            single, copies = self.devices, {""}
+        view = _TreeView(self.topology.name, self.topology.pairs, single)
+        try:
+            loose = arrange(view, sorted(single))
+            n_columns, n_height, _ = self.stage_sizes[self.outputs[0]]
+            joined = None
+            if n_columns % 2 and n_height == self.tree_height:
+                joined = arrange(view, sorted(single), edge="VGND")
+        except SymmetryError as error:
+            raise PlanError(str(error)) from None
+        order, shared = (joined, True) if joined is not None and joined.breaks < loose.breaks + 2 else (loose, False)
+        if len(copies) > 1:
+            slots = []
+            for copy in sorted(copies):
+                renamed = [f"{slot.rpartition('.')[0]}.{copy}" if slot in single else slot for slot in order.slots]
+                if slots and slots[-1] == renamed[0]:
+                    renamed = renamed[1:]
+                elif slots:
+                    slots.append(BREAK)
+                slots += renamed
+            order = replace(order, slots=slots)
+
+        # Q_N's contacts go to the left half, beside the stage whose gate is Q_N.
+        middle = (len(order.slots) - 1) / 2
+        lean = sum(index - middle for index, slot in enumerate(order.slots) if slot == self.q_n)
+        lean -= sum(index - middle for index, slot in enumerate(order.slots) if slot == self.q)
+        if lean > 0:
+            order = replace(order, slots=order.slots[::-1])
+        return order, shared
+
     def trees(self, order, first_column):
-        template = self.template
-        band = template.bands["n"]
         column = first_column
         placed = []                       # (slot, column)
         for slot in order.slots:
@@ -278,61 +330,54 @@ class Builder:
             else:
                 placed.append((slot, column))
         self.tree_columns = placed
-        self.last_tree_column = max(column for _, column in placed)
+        self.tree_span = (first_column, column)
+        rows = self.band_rows("n", self.tree_height)
+        self.tree_top = rows[0][1]
 
-        # fingers
-        rows_of = {}
-        for index, (slot, column) in enumerate(placed):
-            if slot not in self.devices:
-                continue
-            device = self.devices[slot]
-            rows = self.rows_up(device.fingers, device.width)
-            rows_of[slot] = rows
-            self.finger("n", self.x(column - 1) - DIFF_REACH, self.x(column), self.x(column + 1) + DIFF_REACH, rows)
-        self.tree_top = max(top for rows in rows_of.values() for _, top in rows)
+        # strips
+        for slot, column in placed:
+            if slot in self.devices:
+                self.finger("n", self.x(column - 1) - DIFF_REACH, self.x(column), self.x(column + 1) + DIFF_REACH, rows)
 
         # contacts
-        for index, (slot, column) in enumerate(placed):
-            if slot in self.devices:
-                continue
-            neighbours = [rows_of[other] for other, other_column in placed
-                          if other in self.devices and abs(other_column - column) == 1]
-            rows = [(max(spans[0] for spans in group), min(spans[1] for spans in group))
-                    for group in zip(*neighbours)]
-            self.contact_column("n", self.x(column), rows, slot, single=slot != "VGND")
+        for slot, column in placed:
+            if slot not in self.devices:
+                self.contact_column("n", self.x(column), rows, slot, single=slot != "VGND")
 
-        # gates and their contacts
-        low_row = next(row for row in range(template.track_count)
-                       if self.y(row) - HALF_CONTACT - GATE_CONTACT_CLEARANCE >= self.tree_top)
+        # Gate contacts alternate between two rows, the outermost gates on the lower one, where the stage's own
+        # gate contact beside them is on the upper.
+        low_row = next(row for row in range(self.template.track_count)
+                       if self.y(row) - HALF_CONTACT - rules.POLY_LICON_TO_DIFF >= self.tree_top)
         centre = self.sites
+        gates = [column for slot, column in placed if slot in self.devices]
+        phase = (abs(gates[0] - centre) // 2) % 2
+        self.tree_gate_rows = (low_row, low_row + 2)
         self.gate_rows = {}
         for slot, column in placed:
             if slot not in self.devices:
                 continue
             device = self.devices[slot]
             distance = abs(column - centre)
-            row = low_row + 2 * ((distance // 2) % 2)
+            row = low_row + 2 * ((distance // 2 + phase) % 2)
             x = self.x(column)
             shift = 0
             if distance == 1:
                 shift = CENTRE_PAD_SHIFT if column > centre else -CENTRE_PAD_SHIFT
             y = self.y(row)
-            bottom = rows_of[slot][0][0] - rules.POLY_ENDCAP
+            bottom = rows[0][0] - rules.POLY_ENDCAP
             self.add("poly", Rect(x - HALF_GATE, bottom, x + HALF_GATE, y), device.gate)
             self.gate_contact(x + shift, y, device.gate)
             self.gate_rows[slot] = (column, row)
 
     def stage(self, side):
-        """Output inverter and latch pfet on one side, mirrored on the other.
+        """Output inverter on one side, mirrored on the other: the nfet and the pfet above it share their gates.
 
-        From the cell side inwards: output contact, output gate, supply contact, latch gate, latch drain. The latch
-        gate sits 0.015 um off its track, away from the output pfet, so that it clears that pfet's diffusion by
-        poly.4 while the diffusion keeps its poly.7 overhang; its contact sits 0.235 um from the output pfet."""
-        template = self.template
-        true_output, complement_output = self.outputs
-        output = true_output if side < 0 else complement_output
+        From the cell side inwards the contacts take the output and the supply in turn. The gates are joined by a
+        poly bar on the stage row with its contact on the first supply column, where the supply straps stop short
+        of the row; a contact on the gate itself would sit between two full-height straps."""
+        output = self.outputs[0] if side < 0 else self.outputs[1]
         gate_net = self.q_n if side < 0 else self.q
-        drain_net = self.q if side < 0 else self.q_n
+        columns, n_height, p_height = self.stage_sizes[output]
 
         def column(offset):
             return 2 + offset if side < 0 else 2 * self.sites - 2 - offset
@@ -340,38 +385,40 @@ class Builder:
         def x(offset):
             return self.x(column(offset))
 
-        n_count, n_width, p_count, p_width, latch_width = self.stage_sizes[output]
-        n_rows = self.rows_up(n_count, n_width)
-        p_rows = self.rows_down(p_count, p_width)
-        latch_rows = sorted((top - latch_width, top) for _, top in p_rows)
-
-        output_gate = x(1)
-        latch_gate = x(3) - side * LATCH_OFFSET
-        overhang = HALF_GATE + rules.DIFF_EXTENDS_GATE
+        n_rows = self.band_rows("n", n_height)
+        p_rows = self.band_rows("p", p_height)
+        stage_y = self.y(STAGE_ROW)
+        if not (n_rows[0][1] + GATE_CONTACT_CLEARANCE <= stage_y - HALF_CONTACT
+                and stage_y + HALF_CONTACT + GATE_CONTACT_CLEARANCE <= p_rows[0][0]):
+            self.refuse(f"the output stage of {output} leaves no room for its gate contact at "
+                        f"{to_um(stage_y):.3f} um")
 
         # devices
-        self.finger("n", min(x(0), x(2)) - DIFF_REACH, output_gate, max(x(0), x(2)) + DIFF_REACH, n_rows)
-        p_outer, p_inner = x(0) + side * DIFF_REACH, output_gate - side * overhang
-        self.finger("p", min(p_outer, p_inner), output_gate, max(p_outer, p_inner), p_rows)
-        self.finger("p", min(x(2), x(4)) - DIFF_REACH, latch_gate, max(x(2), x(4)) + DIFF_REACH, latch_rows)
-
-        # gates
-        stage_y = self.y(STAGE_ROW)
-        self.add("poly", Rect(output_gate - HALF_GATE, n_rows[0][0] - rules.POLY_ENDCAP,
-                              output_gate + HALF_GATE, p_rows[-1][1] + rules.POLY_ENDCAP), gate_net)
-        self.add("poly", Rect(latch_gate - HALF_GATE, stage_y - PAD_HALF[1],
-                              latch_gate + HALF_GATE, latch_rows[-1][1] + rules.POLY_ENDCAP), gate_net)
-        self.add("poly", Rect(min(output_gate, latch_gate), stage_y - PAD_HALF[1],
-                              max(output_gate, latch_gate), stage_y + PAD_HALF[1]), gate_net)
-        self.stage_pieces.setdefault(gate_net, []).append(self.gate_contact(latch_gate, stage_y, gate_net))
+        for index in range(columns):
+            gate = x(2 * index + 1)
+            left, right = sorted((x(2 * index), x(2 * index + 2)))
+            self.finger("n", left - DIFF_REACH, gate, right + DIFF_REACH, n_rows)
+            self.finger("p", left - DIFF_REACH, gate, right + DIFF_REACH, p_rows)
+            self.add("poly", Rect(gate - HALF_GATE, n_rows[0][0] - rules.POLY_ENDCAP,
+                                  gate + HALF_GATE, p_rows[0][1] + rules.POLY_ENDCAP), gate_net)
 
         # contacts
-        output_strap_n = self.contact_column("n", x(0), n_rows, output)
-        output_strap_p = self.contact_column("p", x(0), p_rows, output)
-        self.terminals[output] = [self.add(LI1, output_strap_n.union(output_strap_p), output)]
-        self.contact_column("n", x(2), n_rows, "VGND")
-        self.contact_column("p", x(2), latch_rows, "VPWR")
-        self.stage_pieces.setdefault(drain_net, []).append(self.contact_column("p", x(4), latch_rows, drain_net))
+        straps = []
+        for offset in range(0, 2 * columns + 1, 2):
+            if (offset // 2) % 2 == 0:
+                n_strap = self.contact_column("n", x(offset), n_rows, output)
+                p_strap = self.contact_column("p", x(offset), p_rows, output)
+                straps.append(self.add(LI1, n_strap.union(p_strap), output))
+            else:
+                self.contact_column("n", x(offset), n_rows, "VGND")
+                self.contact_column("p", x(offset), p_rows, "VPWR")
+        self.terminals[output] = straps
+
+        # gate bar and its contact
+        low, high = sorted((x(1), x(2 * columns - 1)))
+        low, high = min(low, x(2)), max(high, x(2))
+        self.add("poly", Rect(low - HALF_GATE, stage_y - PAD_HALF[1], high + HALF_GATE, stage_y + PAD_HALF[1]), gate_net)
+        self.gate_contact(x(2), stage_y, gate_net)
 
         # output pin one track outside the strap
         pin_x = self.x(column(-1))
@@ -380,77 +427,227 @@ class Builder:
         direction = self.topology.directions.get(output, "output")
         self.pins.append((output, pin_x, stage_y, direction))
 
-    def input_pins(self, order, centre):
-        mirrored = {pair for pair in order.swapped}
-        for true, complement in self.topology.pairs:
-            if (true, complement) in mirrored:
-                true_slot = min((slot for slot in self.gate_rows if self.devices[slot].gate == true),
-                                key=lambda slot: self.gate_rows[slot][0])
-                column, row = self.gate_rows[true_slot]
-                self.pins.append((true, self.x(column), self.y(row), "input"))
-                self.pins.append((complement, self.x(2 * centre - column), self.y(row), "input"))
-                continue
-            self.free_pins(true, complement, centre)
+    def latches(self):
+        """The cross-coupled pfets over the trees, mirrored about the centre line with VPWR between them.
 
-    def free_pins(self, true, complement, centre):
-        """Pins of a pair whose gates do not mirror, on a free row above the trees, routed to their nets."""
+        The pfet that pulls Q_N up stands on the left, beside the f tree. With an odd site count the centre line
+        falls on a gate column, so each pfet has a VPWR contact of its own and the diffusion between them is
+        joined. The two gates are contacted on one row and the cross-coupling is drawn here, Q in li1 under the
+        Q_N gate contact and Q_N in metal1 above it, because the router would take one crossing and block the
+        other."""
+        centre = self.sites
+        inner = 0 if centre % 2 == 0 else 1           # half-columns from the centre to the first VPWR contact
+        rows = self.band_rows("p", self.latch_height)
+        latch_y = self.y(LATCH_ROW)
+        if inner:
+            self.add("pdiff", Rect(self.x(centre - inner), rows[0][0], self.x(centre + inner), rows[0][1]))
+        drains = {}
+        self.joined = {self.q: [], self.q_n: []}
+        for side, drain_net, gate_net in ((-1, self.q_n, self.q), (1, self.q, self.q_n)):
+            def column(offset):
+                return centre + side * (inner + offset)
+
+            gates = []
+            for index in range(self.latch_columns):
+                gate = self.x(column(2 * index + 1))
+                left, right = sorted((self.x(column(2 * index)), self.x(column(2 * index + 2))))
+                self.finger("p", left - DIFF_REACH, gate, right + DIFF_REACH, rows)
+                self.add("poly", Rect(gate - HALF_GATE, latch_y, gate + HALF_GATE, rows[0][1] + rules.POLY_ENDCAP),
+                         gate_net)
+                gates.append(gate)
+            for offset in range(0, 2 * self.latch_columns + 1, 2):
+                if (offset // 2) % 2 == 0:
+                    self.contact_column("p", self.x(column(offset)), rows, "VPWR", single=True)
+                else:
+                    strap = self.contact_column("p", self.x(column(offset)), rows, drain_net, terminal=offset != 2)
+                    drains.setdefault(drain_net, strap)
+                    if offset == 2:
+                        self.joined[drain_net].append(strap)
+
+            # At an even site count the two inner contacts sit 0.02 um outward, so that they clear each other.
+            shift = side * CENTRE_PAD_SHIFT if not inner else 0
+            self.add("poly", Rect(min(gates) - HALF_GATE, latch_y - PAD_HALF[1], max(gates) + HALF_GATE,
+                                  latch_y + PAD_HALF[1]), gate_net)
+            self.gate_contact(gates[0] + shift, latch_y, gate_net, terminal=False)
+
+        # CROSS-COUPLING
+        gate, drain = inner + 1, inner + 2
+        below, above = LATCH_ROW - 1, LATCH_ROW + 1
+
+        def node(column, row):
+            return Rect.around(self.x(column), self.y(row), HALF_CONTACT)
+
+        def up_to(rect, strap):
+            return Rect(rect.x1, rect.y1, rect.x2, max(rect.y2, strap.y1 + HALF_CONTACT))
+
+        # Q: down from its gate contact, along the row below, up beside Q_N's contact and into its drain
+        turn = centre + drain + 2
+        for rect in (node(centre - gate, below).union(node(centre - gate, LATCH_ROW)),
+                     node(centre - gate, below).union(node(turn, below)),
+                     node(turn, below).union(node(turn, above)),
+                     node(centre + drain, above).union(node(turn, above)),
+                     up_to(node(centre + drain, above), drains[self.q])):
+            self.joined[self.q].append(self.add(LI1, rect, self.q))
+
+        # Q_N: a via beside its gate contact, metal1 over the centre, a via on its drain
+        for column, row in ((centre + drain, LATCH_ROW), (centre - drain, above)):
+            self.joined[self.q_n].append(self.add(LI1, node(column, row), self.q_n))
+            self.add("viali", node(column, row), self.q_n)
+            self.add(MET1, Rect.around(self.x(column), self.y(row), *MCON_PAD), self.q_n)
+        self.joined[self.q_n].append(self.add(LI1, up_to(node(centre - drain, above), drains[self.q_n]), self.q_n))
+        self.add(MET1, Rect(self.x(centre + drain) - HALF_MET1, self.y(LATCH_ROW), self.x(centre + drain) + HALF_MET1,
+                            self.y(above) + HALF_MET1), self.q_n)
+        self.add(MET1, Rect(self.x(centre - drain) - HALF_MET1, self.y(above) - HALF_MET1,
+                            self.x(centre + drain) + HALF_MET1, self.y(above) + HALF_MET1), self.q_n)
+
+    def input_pins(self, order, centre, between):
+        self.free_pin_squares = []
+        for true, complement in self.topology.pairs:
+            if (true, complement) not in order.swapped:
+                self.free_pins(true, complement, centre, between)
+                continue
+            columns = {net: {column: row for slot, (column, row) in self.gate_rows.items()
+                             if self.devices[slot].gate == net} for net in (true, complement)}
+            column = min(column for column in columns[true] if 2 * centre - column in columns[complement])
+            row = columns[true][column]
+            self.pins.append((true, self.x(column), self.y(row), "input"))
+            self.pins.append((complement, self.x(2 * centre - column), self.y(row), "input"))
+
+    def free_pins(self, true, complement, centre, between):
+        """Pins of a pair whose gates do not mirror, on the free mirrored places nearest their gates, routed to
+        their nets. A place keeps room for a wire between it and any other li1."""
         occupied = [rect for layer, rect, net in self.shapes if layer == LI1]
         reach = self.template.rail_width // 2 + rules.MET1_SPACING + HALF_LANDING
-        rows = [row for row in range(self.template.track_count - 2, 0, -1)
+        lowest = min(self.tree_gate_rows) if between else max(self.tree_gate_rows) + 1
+        rows = [row for row in range(lowest, self.template.track_count - 1)
                 if reach <= self.y(row) <= self.template.height - reach]
+        gates = {net: [self.gate_rows[slot] for slot in self.gate_rows if self.devices[slot].gate == net]
+                 for net in (true, complement)}
+
+        def detour(net, column, row):
+            return min(abs(column - gate_column) + abs(row - gate_row) for gate_column, gate_row in gates[net])
+
+        # The pins may stand one track off the mirror image.
+        places = []
         for row in rows:
-            for column in range(centre - 1 if centre % 2 == 0 else centre - 2, 8, -2):
-                squares = [Rect.around(self.x(column), self.y(row), HALF_CONTACT),
-                           Rect.around(self.x(2 * centre - column), self.y(row), HALF_CONTACT)]
-                if all(_spaced(square, occupied, rules.LI_SPACING + 2 * rules.LI_WIDTH) for square in squares):
-                    for net, square, x in zip((true, complement), squares,
-                                              (self.x(column), self.x(2 * centre - column))):
-                        self.add(LI1, square, net)
-                        self.terminals.setdefault(net, []).append(square)
-                        self.pins.append((net, x, self.y(row), "input"))
-                    return
+            for column in range(self.stage_end + 1, 2 * centre - self.stage_end, 2):
+                for mirror in (2 * centre - column, 2 * centre - column - 2, 2 * centre - column + 2):
+                    if column != mirror and self.stage_end < mirror < 2 * centre - self.stage_end:
+                        places.append((detour(true, column, row) + detour(complement, mirror, row), row, column, mirror))
+        # Each pin keeps room for the landing of the block router, as reserve_landing asks later.
+        metal = [rect for layer, rect, net in self.shapes if layer == MET1]
+        metal += [Rect.around(x, y, HALF_LANDING) for _, x, y, _ in self.pins]
+        cuts = [rect for layer, rect, net in self.shapes if layer == "viali"]
+        cuts += [Rect.around(x, y, HALF_MCON) for _, x, y, _ in self.pins]
+
+        def landing_free(square):
+            x, y = (square.x1 + square.x2) // 2, (square.y1 + square.y2) // 2
+            return (_spaced(Rect.around(x, y, HALF_LANDING), metal, rules.MET1_SPACING)
+                    and _spaced(Rect.around(x, y, HALF_MCON), cuts, rules.MCON_SPACING))
+
+        # A pin must have a way out in li1, three steps long, since metal1 keeps away from its landing.
+        def free_step(first, second):
+            (x1, y1), (x2, y2) = (self.x(first[0]), self.y(first[1])), (self.x(second[0]), self.y(second[1]))
+            wire = Rect(min(x1, x2) - HALF_CONTACT, min(y1, y2) - HALF_CONTACT,
+                        max(x1, x2) + HALF_CONTACT, max(y1, y2) + HALF_CONTACT)
+            return (keep <= wire.x1 and wire.x2 <= self.width - keep and second[1] in rows
+                    and _spaced(wire, occupied, rules.LI_SPACING))
+
+        def escapes(column, row):
+            reached = {(column, row)}
+            edge = [(column, row)]
+            for _ in range(3):
+                edge = [step for node in edge for step in ((node[0] + 1, node[1]), (node[0] - 1, node[1]),
+                                                           (node[0], node[1] + 1), (node[0], node[1] - 1))
+                        if step not in reached and free_step(node, step)]
+                reached.update(edge)
+            return bool(edge)
+
+        keep = self.template.keepout["li1"]
+        for _, row, column, mirror in sorted(places):
+            squares = [Rect.around(self.x(column), self.y(row), HALF_CONTACT),
+                       Rect.around(self.x(mirror), self.y(row), HALF_CONTACT)]
+            if (all(_spaced(square, occupied, PIN_ROOM) and landing_free(square)
+                    and _spaced(square, self.free_pin_squares, rules.LI_SPACING + 2 * rules.LI_WIDTH)
+                    for square in squares)
+                    and escapes(column, row) and escapes(mirror, row)):
+                self.free_pin_squares += squares
+                for net, square, x in zip((true, complement), squares, (self.x(column), self.x(mirror))):
+                    self.add(LI1, square, net)
+                    self.terminals.setdefault(net, []).append(square)
+                    self.pins.append((net, x, self.y(row), "input"))
+                return
         self.refuse(f"no free mirrored place for the pins {true} and {complement}")
 
     # ROUTES
-    def route(self):
-        """Route every net that has more than one piece, trying net orders, first with the mirrored crossing of the
-        latch nodes and then without it, before giving up."""
-        nets = sorted((net for net, rects in self.terminals.items() if len(rects) > 1 and net not in ("VGND", "VPWR")),
-                      key=lambda net: (net in (self.q, self.q_n), _span(self.terminals[net]), net))
-        inputs = {rail for pair in self.topology.pairs for rail in pair}
-        routed_inputs = [net for net in nets if net in inputs]
-        inner = [net for net in nets if net not in inputs]
-        latch = [net for net in nets if net in (self.q, self.q_n)]
-        others = [net for net in inner if net not in latch]
-        orders = [nets, latch + others + routed_inputs]
-        for permutation in itertools.islice(itertools.permutations(routed_inputs), 24):
-            orders += [list(permutation) + inner, inner + list(permutation), latch + list(permutation) + others]
-        # Each net order is tried with the mirrored crossing of the latch nodes and then without it.
-        half = ORDER_LIMIT // 2
-        attempts = [(order, mirror) for order in orders[:half] for mirror in (True, False)]
+    def route(self, limit=ORDER_LIMIT):
+        """Route every net that has more than one piece. The inputs go first, then the internal nodes, then the latch
+        nodes; a net that finds no route moves to the front of the order for the next try."""
+        pieces = {net: len(rects) + bool(self.joined.get(net)) for net, rects in self.terminals.items()}
+        nets = sorted((net for net, count in pieces.items() if count > 1 and net not in ("VGND", "VPWR")),
+                      key=lambda net: (net not in self.inputs, net in (self.q, self.q_n), _span(self.terminals[net]), net))
+        order = nets
+        first = []                      # nets that failed, in the order they now go first
+        tried = set()
         failures = []
-        for attempt, (order, mirror) in enumerate(attempts, start=1):
-            progress.say(f"{self.name}: routing {len(order)} nets, net order {attempt} of at most {len(attempts)}")
+        for attempt in range(1, limit + 1):
+            tried.add(tuple(order))
+            progress.say(f"{self.name}: routing {len(order)} nets, net order {attempt} of at most {limit}")
             try:
-                router = self._route(order, inputs, mirror)
+                router = self._route(order)
             except RouteError as error:
                 failures.append(str(error))
+                order = _promoted(nets, first, error.net, tried)
+                if order is None:
+                    break
                 continue
             for layer, rect, net in router.shapes:
                 self.add(layer, rect, net)
             for x, y, net in router.vias:
                 self.add("viali", Rect.around(x, y, HALF_CONTACT), net)
+            self.match_latch_nodes(router)
             return
-        self.refuse(f"no net order routes the cell ({failures[0]})")
+        self.refuse(f"no net order routes the cell ({failures[-1]})")
 
-    def _route(self, order, inputs, mirror=True):
+    def match_latch_nodes(self, router):
+        """Matched stubs on the lighter latch node: straight li1 stubs from its li1 nodes, each the one whose wiring
+        capacitance, estimated from the kit's area and fringe values, comes nearest to what is still missing."""
+        for _ in range(STUB_COUNT):
+            wiring = {net: _wiring_attofarads([(layer, rect) for layer, rect, owner in self.shapes if owner == net])
+                      for net in (self.q, self.q_n)}
+            lighter, heavier = sorted(wiring, key=wiring.get)
+            deficit = wiring[heavier] - wiring[lighter]
+            own = [(layer, rect) for layer, rect, owner in self.shapes if owner == lighter]
+            starts = set().union(*(self._nodes(rect) for layer, rect in own if layer == LI1))
+            best = None
+            for start in sorted(starts):
+                for dx, dy in DIRECTIONS:
+                    for length in range(1, STUB_LIMIT + 1):
+                        end = (start[0] + dx * length, start[1] + dy * length)
+                        if end[0] not in router.columns or end[1] not in router.rows:
+                            break
+                        rect = router.wire(LI1, start, end)
+                        if not router.inside(rect) or router.obstacles.faults(LI1, rect, lighter) != []:
+                            break
+                        miss = abs(deficit - (_wiring_attofarads(own + [(LI1, rect)]) - wiring[lighter]))
+                        if best is None or miss < best[0]:
+                            best = (miss, rect)
+            if best is None or best[0] >= deficit:
+                return
+            self.add(LI1, best[1], lighter)
+            router.block(LI1, best[1], lighter)
+
+    def _route(self, order):
         template = self.template
         keep = template.keepout["li1"]
 
         # Inputs keep to li1, so that the pins stay reachable from above.
+        # The latch nodes run the length of the cell, so they take metal1 and leave li1 to the short nets.
         def step_cost(net, layer):
-            if net in inputs:
+            if net in self.inputs:
                 return 2 if layer == LI1 else 3
+            if net in (self.q, self.q_n):
+                return 4 if layer == LI1 else 2
             return 2
 
         router = Router(range(1, 2 * self.sites), range(1, template.track_count - 1), self.x, self.y,
@@ -458,6 +655,10 @@ class Builder:
         for layer, rect, net in self.shapes:
             if layer in (LI1, "ndiffc", "pdiffc", "polycont"):
                 router.block(LI1, rect, net)
+            elif layer == MET1:
+                router.obstacles.add(MET1, rect, net, strict=True)
+            elif layer == "viali":
+                router.via_squares.append(rect)
         rail = template.rail_width // 2
         for y in (0, template.height):
             router.block(MET1, Rect(0, y - rail, self.width, y + rail), "VGND" if y == 0 else "VPWR")
@@ -465,22 +666,10 @@ class Builder:
         for name, x, y, _ in self.pins:
             router.reserve_landing(name, x, y)
 
-        # The latch nodes cross the cell between the two stages; Q takes the mirror image of Q_N's crossing where
-        # it is free, so that the two carry the same wire.
-        joined = {}
-        crossing = []
-        if mirror:
-            pieces = self.stage_pieces[self.q_n]
-            crossing = router.connect(self.q_n, [self._nodes(rect) for rect in pieces])
-        mirrored = [(layer, (2 * self.sites - column, row)) for layer, (column, row) in crossing]
-        if mirrored and router.commit_if_clear(self.q, mirrored):
-            joined[self.q] = {node for layer, node in mirrored if layer == LI1}
-        joined[self.q_n] = {node for layer, node in crossing if layer == LI1}
-
         for done, net in enumerate(order, start=1):
             groups = [self._nodes(rect) for rect in self.terminals[net]]
-            if joined.get(net):
-                groups.append(joined[net])
+            if self.joined.get(net):
+                groups.append(set().union(*(self._nodes(rect) for rect in self.joined[net])))
             router.connect(net, _merge_touching(groups))
             progress.say(f"{self.name}: routed {net}, {done} of {len(order)} nets")
         return router
@@ -511,6 +700,40 @@ def _outputs(topology):
 def _spaced(square, others, spacing):
     return all(max(other.x1 - square.x2, square.x1 - other.x2, other.y1 - square.y2, square.y1 - other.y2) >= spacing
                for other in others)
+
+
+def _promoted(nets, first, net, tried):
+    """The next net order after net found no route. A net that fails for the first time goes to the front of the
+    nets that failed before; one that fails again moves one place earlier among them. None when the order was
+    tried already or the failure names no net."""
+    if net not in nets:
+        return None
+    if net not in first:
+        first.insert(0, net)
+    else:
+        index = first.index(net)
+        if index == 0:
+            return None
+        first[index - 1], first[index] = first[index], first[index - 1]
+    order = first + [other for other in nets if other not in first]
+    return None if tuple(order) in tried else order
+
+
+def _wiring_attofarads(shapes):
+    """Area and fringe capacitance to the substrate of li1 and metal1 shapes, with the kit's extraction values."""
+    total = 0.0
+    for layer, (area_cap, fringe_cap) in WIRING_CAPACITANCE.items():
+        pieces = merge([rect for shape_layer, rect in shapes if shape_layer == layer])
+        area = sum(piece.width * piece.height for piece in pieces)
+        perimeter = sum(2 * (piece.width + piece.height) for piece in pieces)
+        for index, first in enumerate(pieces):
+            for second in pieces[index + 1:]:
+                if first.x2 == second.x1 or second.x2 == first.x1:
+                    perimeter -= 2 * max(0, min(first.y2, second.y2) - max(first.y1, second.y1))
+                if first.y2 == second.y1 or second.y2 == first.y1:
+                    perimeter -= 2 * max(0, min(first.x2, second.x2) - max(first.x1, second.x1))
+        total += to_um(to_um(area)) * area_cap + to_um(perimeter) * fringe_cap
+    return total
 
 
 def _span(rects):

@@ -27,7 +27,9 @@ SEARCH_LIMIT = 60000            # states expanded for one connection
 
 
 class RouteError(RuntimeError):
-    pass
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 class Obstacles:
@@ -37,9 +39,11 @@ class Obstacles:
         self.buckets = {LI1: defaultdict(list), MET1: defaultdict(list)}
         self.pieces = {LI1: defaultdict(list), MET1: defaultdict(list)}
         self.known = {}
+        self.near = {}                  # (layer, rect, net, strict) -> None when blocked, else nearby own pieces
 
     def add(self, layer, rect, net, strict=False):
         self.known.clear()
+        self.near.clear()
         self.pieces[layer][net].append(rect)
         for key in self._keys(rect.grown(SPACING[layer])):
             self.buckets[layer][key].append((rect, net, strict))
@@ -52,6 +56,7 @@ class Obstacles:
     def reserve(self, layer, rect):
         """Keep the shapes of every net a spacing away from rect, which is not drawn."""
         self.known.clear()
+        self.near.clear()
         for key in self._keys(rect.grown(SPACING[layer])):
             self.buckets[layer][key].append((rect, None, True))
 
@@ -74,17 +79,10 @@ class Obstacles:
         Magic's spacing rules are geometric, so two pieces of one net that come close without touching leave a
         notch even where a third piece joins them."""
         limit = SPACING[layer] ** 2
-        own = []
-        for key in self._keys(rect):
-            for other, owner, pad in self.buckets[layer].get(key, ()):
-                dx = max(other.x1 - rect.x2, rect.x1 - other.x2, 0)
-                dy = max(other.y1 - rect.y2, rect.y1 - other.y2, 0)
-                if dx * dx + dy * dy >= limit:
-                    continue
-                if owner != net or ((pad or strict) and not _joins(other, rect)):
-                    return None
-                own.append(other)
-        own += [other for other in behind if _squared_distance(other, rect) < limit]
+        near = self._near(layer, rect, net, strict)
+        if near is None:
+            return None
+        own = list(near) + [other for other in behind if _squared_distance(other, rect) < limit]
         joined = []
         apart = []
         for other in own:
@@ -100,6 +98,31 @@ class Obstacles:
         if key not in self.known:
             self.known[key] = self._notches(layer, rect, net, behind)
         return self.known[key]
+
+    def _near(self, layer, rect, net, strict):
+        """The drawn pieces of net within spacing of rect, or None where another net's shape or a pad of its own
+        that rect does not join is that close. The search asks this of one wire many times, so it is kept until
+        the next shape is drawn."""
+        key = (layer, rect, net, strict)
+        if key in self.near:
+            return self.near[key]
+        limit = SPACING[layer] ** 2
+        own = []
+        found = own
+        for bucket in self._keys(rect):
+            for other, owner, pad in self.buckets[layer].get(bucket, ()):
+                dx = max(other.x1 - rect.x2, rect.x1 - other.x2, 0)
+                dy = max(other.y1 - rect.y2, rect.y1 - other.y2, 0)
+                if dx * dx + dy * dy >= limit:
+                    continue
+                if owner != net or ((pad or strict) and not _joins(other, rect)):
+                    found = None
+                    break
+                own.append(other)
+            if found is None:
+                break
+        self.near[key] = found if found is None else tuple(dict.fromkeys(own))
+        return self.near[key]
 
     def _notches(self, layer, rect, net, behind):
         spacing = SPACING[layer]
@@ -185,7 +208,8 @@ class Router:
         while pending:
             path = self._search(net, tree, pending)
             if path is None:
-                raise RouteError(f"no route for {net} between {sorted(tree)[:3]} and {[sorted(g)[:3] for g in pending]}")
+                raise RouteError(f"no route for {net} between {sorted(tree)[:3]} and {[sorted(g)[:3] for g in pending]}",
+                                 net)
             self._commit(net, path)
             routed += path
             tree.update(path)
@@ -203,7 +227,8 @@ class Router:
                       if any(fault.touches(wire) for wire in wires)]
             if faults:
                 fault = faults[0]
-                raise RouteError(f"{net} leaves a {layer} notch at ({fault.x1}, {fault.y1}) to ({fault.x2}, {fault.y2})")
+                raise RouteError(f"{net} leaves a {layer} notch at ({fault.x1}, {fault.y1}) to ({fault.x2}, {fault.y2})",
+                                 net)
 
     def commit_if_clear(self, net, path):
         """Commit a path found elsewhere when every step of it keeps the rules; False leaves nothing drawn."""
@@ -257,7 +282,7 @@ class Router:
                 continue
             expanded += 1
             if expanded > SEARCH_LIMIT:
-                raise RouteError(f"no route for {net} within {SEARCH_LIMIT} states")
+                raise RouteError(f"no route for {net} within {SEARCH_LIMIT} states", net)
             layer, node, _, pending = state
             if layer == LI1 and node in goal and (layer, node) not in sources and not pending:
                 path = [state]

@@ -12,22 +12,15 @@ class SymmetryError(ValueError):
 @dataclass(frozen=True)
 class Arrangement:
     slots: list         # contact nets and devices left to right, BREAK for an empty column
-    gate_image: dict    # input rail -> the rail of its mirrored gate
-    swapped: tuple      # input pairs whose rails sit at mirrored places
+    swapped: tuple      # input pairs with a gate of one rail at the mirror image of a gate of the other
 
     @property
     def breaks(self):
         return self.slots.count(BREAK)
 
     @property
-    def straps(self):
-        """Contacts of a signal net beyond its first: each needs a strap to its twins."""
-        nets = [slot for slot in self.slots if slot is not BREAK and slot != "VGND" and slot not in self.gate_image]
-        return len(nets) - len(set(nets))
-
-    @property
     def cost(self):
-        return (-len(self.swapped), self.breaks, self.straps)
+        return (self.breaks, -len(self.swapped))
 
 
 def latch_of(topology):
@@ -50,29 +43,32 @@ def latch_of(topology):
     return found[0]
 
 
-def arrange(topology, tree):
-    """The narrowest order of the tree's devices whose gates mirror about the centre.
+def arrange(topology, tree, edge=None):
+    """The narrowest order of the tree's devices whose gates mirror about the centre, or None where edge (a net
+    that both ends must carry) leaves no order.
 
-    Each input pair either trades places (P opposite P_N) or keeps them (P opposite P). Most traded pairs wins, so
-    that pins land opposite their partners where the circuit allows, then fewest diffusion breaks, then fewest
-    straps between contacts of one net."""
-    best = None
-    for choice in product((True, False), repeat=len(topology.pairs)):
-        gate_image = {}
-        for (true, complement), swap in zip(topology.pairs, choice):
-            gate_image[true], gate_image[complement] = (complement, true) if swap else (true, complement)
-        swapped = tuple(pair for pair, swap in zip(topology.pairs, choice) if swap)
-        for slots in _search(topology, tree, gate_image):
-            found = Arrangement(slots, gate_image, swapped)
-            if best is None or found.cost < best.cost:
-                best = found
-    if best is None:
+    A gate mirrors any gate of the same type and size. Fewest diffusion breaks wins, then most input pairs whose
+    rails stand opposite each other, so that their pins land on mirrored gates."""
+    for budget in range(len(tree) + 2):
+        orders = _search(topology, tree, edge, budget)
+        if orders:
+            return max((Arrangement(slots, _opposite_pairs(topology, slots)) for slots in orders),
+                       key=lambda arrangement: (len(arrangement.swapped), -arrangement.breaks))
+    if edge is None:
         raise SymmetryError(f"{topology.name}: no order of the tree mirrors its gates")
-    return best
+    return None
 
 
-def _search(topology, tree, gate_image):
-    """The fewest-break mirror orders, as a dynamic programme over the two open ends and what is left.
+def _opposite_pairs(topology, slots):
+    gates = {index: topology.devices[slot].gate for index, slot in enumerate(slots) if slot in topology.devices}
+    last = len(slots) - 1
+    return tuple(pair for pair in topology.pairs
+                 if any(gate == pair[0] and gates.get(last - index) == pair[1] for index, gate in gates.items()))
+
+
+def _search(topology, tree, edge=None, budget=0):
+    """The mirror orders with at most budget diffusion breaks, as a dynamic programme over the two open ends and
+    what is left, each with the most mirrored places that hold the two rails of an input pair.
 
     Units of one device (same nets, gate and size) are interchangeable, so what is left is a count per device."""
     devices = {name: topology.devices[name] for name in tree}
@@ -81,40 +77,47 @@ def _search(topology, tree, gate_image):
         key = (device.drain, device.gate, device.source, device.width, device.fingers, device.model)
         kinds.setdefault(key, []).append(name)
     keys = sorted(kinds)
-    partner_of = {}
-    for key in keys:
-        drain, gate, source, width, fingers, model = key
-        partner_of[key] = [other for other in keys if other[1] == gate_image.get(gate)
-                           and other[3:] == (width, fingers, model)]
+    partner_of = {key: [other for other in keys if other[3:] == key[3:]] for key in keys}
+    rail_of = {}
+    for true, complement in topology.pairs:
+        rail_of[true], rail_of[complement] = complement, true
+
+    def opposite(key, partner):
+        return int(rail_of.get(key[1]) == partner[1])
 
     def ends(key):
         return ((key[0], key[2]), (key[2], key[0]))
 
-    def supply(net):
-        return net == "VGND"
+    def better(candidate, found):
+        return found is None or (candidate[0], -candidate[1]) > (found[0], -found[1])
 
+    return _orders(keys, kinds, partner_of, opposite, ends, better, edge, budget)
+
+
+def _orders(keys, kinds, partner_of, opposite, ends, better, edge, budget):
     @lru_cache(maxsize=None)
-    def best(left, right, remaining):
-        """(cost, left slots, right slots) for the inside, given the nets at the two open ends."""
+    def best(left, right, remaining, budget):
+        """(opposite places, breaks, left slots, right slots) for the inside, given the nets at the two open
+        ends, or None where no order fits the budget."""
         counts = dict(zip(keys, remaining))
         left_over = [key for key in keys if counts[key]]
         if not left_over:
             if left == right:
-                return ((0, 0), (), ())
-            return ((1, 0), (BREAK,), ())
+                return (0, 0, (), ())
+            return (0, 1, (BREAK,), ()) if budget >= 1 else None
         found = None
         if sum(counts.values()) == 1:
             key = left_over[0]
-            if key not in partner_of[key]:
-                return None
             name = kinds[key][0]
             for near, far in ends(key):
                 breaks = (left != near) + (right != far)
+                if breaks > budget:
+                    continue
                 middle = ((BREAK, near) if left != near else ()) + (name, far)
                 tail = () if right == far else (BREAK,)
-                cost = (breaks, -(supply(far)))
-                if found is None or cost < found[0]:
-                    found = (cost, middle + tail, ())
+                candidate = (0, breaks, middle + tail, ())
+                if better(candidate, found):
+                    found = candidate
             return found
         for key in left_over:
             for partner in partner_of[key]:
@@ -131,28 +134,30 @@ def _search(topology, tree, gate_image):
                         joined = left == near
                         if joined != (right == outer):
                             continue
-                        inside = best(far, inner, inner_remaining)
+                        spent = 0 if joined else 2
+                        if spent > budget:
+                            continue
+                        inside = best(far, inner, inner_remaining, budget - spent)
                         if inside is None:
                             continue
-                        cost = (inside[0][0] + (0 if joined else 2), inside[0][1] - supply(far) - supply(inner))
-                        if found is not None and cost >= found[0]:
+                        candidate = (inside[0] + opposite(key, partner), inside[1] + spent)
+                        if not better(candidate, found):
                             continue
-                        left_slots = ((name, far) if joined else (BREAK, near, name, far)) + inside[1]
-                        right_slots = inside[2] + ((inner, partner_name) if joined else (inner, partner_name, outer, BREAK))
-                        found = (cost, left_slots, right_slots)
+                        left_slots = ((name, far) if joined else (BREAK, near, name, far)) + inside[2]
+                        right_slots = inside[3] + ((inner, partner_name) if joined else (inner, partner_name, outer, BREAK))
+                        found = (*candidate, left_slots, right_slots)
         return found
 
     nets = sorted({net for key in keys for net in (key[0], key[2])})
     start = tuple(len(kinds[key]) for key in keys)
     results = []
     for first, last in product(nets, nets):
-        inside = best(first, last, start)
+        if edge is not None and not first == last == edge:
+            continue
+        inside = best(first, last, start, budget)
         if inside is not None:
-            results.append((inside[0], _joined([first, *inside[1], *inside[2], last])))
-    if not results:
-        return []
-    least = min(cost for cost, _ in results)
-    return [sequence for cost, sequence in results if cost[0] == least[0]]
+            results.append(_joined([first, *inside[2], *inside[3], last]))
+    return results
 
 
 def _joined(slots):
