@@ -58,7 +58,7 @@ out/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES) $(VENV)
 
 # Drive 2 of the target comes from drive 1 of the source, folded twice.
 out/t16/trz16_dcvs_%_2.mag: src/hd/trz_dcvs_%_1.mag $(T16) $(SOURCES) $(VENV)
-	$(TRENZA) retarget $< --template $(T16) --fold 2 -o out/t16
+	$(TRENZA) retarget $< --template $(T16) --fold 2 --match-rails -o out/t16
 
 build/gds/%.gds: out/t16/%.mag $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) gds $< --template $(T16) -o $@ --log build/log/$*.gds.log

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, and row 14 from the first place and route of slice4. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, and row 20 from the first place and route of the dense cells. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - ``retarget trz_dcvs_ao221_1.mag --fold 2`` gives each reversed copy of a series chain its own internal nodes, so the cell is two parallel stacks. netgen merges parallel devices only, so it fails LVS against the drive-2 CDL.
      - serious
      - Every copy of an internal node of a series stack is contacted and strapped in li1 to its twins.
-     - ``--fold 2`` of both cells is the library build, which signoff's lvs judges, and tests/test_retarget.py matches ``--fold 1 --drive 2`` of oa22 with the same CDL in ``signoff extract``. ``--fold 1 --drive 2`` of ao221 is a listed miss there, because no net order routes it since every pin keeps an mcon landing (row 14). The fold stacks copies in one column, and each column's strap joins every copy of its node.
+     - ``--fold 2`` of both cells is the library build, which signoff's lvs judges, and tests/test_retarget.py matches ``--fold 1 --drive 2`` of ao221 and oa22 with the same CDL in ``signoff extract``. At drives 1 and 2 every device takes one column, so the copies of a node meet in one strip; row 18 covers the strap where copies stand in different columns.
    * - 2
      - trz16_tap_1 under the logic cells' implant bands: NSDM over its substrate tap and PSDM over its well tap break n/psdm.8.
      - serious
@@ -82,3 +82,33 @@ The plan was reviewed before any design work against the brief and the plan alon
      - serious
      - The cell router reserves a landing at every pin centre (a 0.29 um metal1 pad and its spacing, and the cut's mcon spacing), which no metal1 of any net may enter.
      - ``make check-pins`` reports a pin with no mcon place in the built GDS, with tests just inside and just past each spacing, and the pins that the block router could not reach as a case. ``signoff run signoff/trz16.toml`` check routed on slice4.
+   * - 15
+     - dcvs_ao221_2 with its 2.0 um output pfet over a tree column: a tree gate over a full-height strip is contacted at 2.55 um at the lowest (licon.14), so the pfet diffusion starts no lower than 3.35 um and 1.82 um is left under 5.165 um.
+     - serious
+     - The output pfets stay over their output nfets in the outer columns with a shared gate. Only the latch pfets stand over the trees, contacted on a row of their own at 3.91 um. Tree gates are contacted at 2.55 and 3.23 um over 2.0 um strips.
+     - drc of the three retargeted cells in ``signoff run signoff/trz16.toml``.
+   * - 16
+     - The first bounds (16 sites for ao221_2, 13 for oa22_2) hold only with no gate mirror. With every gate within one step of a same-type gate at its mirror image the n band needs 19 sites for ao221_2 and 16 for oa22_2.
+     - serious
+     - Bounds of 20, 16 and 13 sites, the geometric mirror rule, and no fixed VGND centre. The order search (trenza/symmetry.py) lets a gate mirror any gate of the same type and size, takes the fewest breaks and then the most input pairs opposite, and lets the tree's VGND ends share the output nfets' VGND contacts where the strips are equal.
+     - The LEF sizes and signoff's area figures of the three cells, and ``make check-pins``.
+   * - 17
+     - At 16 or 17 sites every arrangement of ao221_2 gives Q_N two contact columns and Q one, the split that measured 27.6 % against rails_balanced's 10 %.
+     - moderate
+     - Equal column counts from 18 sites, or a matched stub on the lighter node. The cells now take 18, 12 and 12 sites, the cross-coupling of the latch is drawn by the planner, and the router adds straight li1 stubs to the lighter latch node until the two match in wiring capacitance estimated from the kit's area and fringe values.
+     - rails_balanced in ``signoff run signoff/trz16.toml``.
+   * - 18
+     - With every device of drives 1 and 2 in one column, no stack has copies in different columns, so a patch that drops the internal-node strap of row 1 passes every check.
+     - moderate
+     - A drive-4 case with its own CDL folds the trees into two columns per device, and is matched in ``signoff extract``.
+     - tests/test_retarget.py matches ``--fold 1 --drive 4`` of oa22 with tests/cases/dcvs_oa22_4.cdl. The same test of ao221 with tests/cases/dcvs_ao221_4.cdl is a listed miss, because no net order routes ao221 at drive 4 (brief:tool:retarget_drive_4).
+   * - 19
+     - The 5 s a cell bound had no support: the retarget of ao221 took 36 s, 71 % of it in the A* router.
+     - moderate
+     - The time is a benchmark with a goal, measured before and after in ``make bench``, never a timed test.
+     - ``make bench`` prints the retarget time of each central DCVSL cell beside the one recorded at commit e7f5271 (bench/retarget_before.toml).
+   * - 20
+     - slice4 with the dense cells: detailed routing finds no access point (DRT-0073) on B1_N of ao221, whose landing kept 0.17 um from a via 0.46 um away on the same row. The block router lands with the kit's 0.29 x 0.23 um L1M1_PR pad and grows it along its horizontal metal1 track to the least area, 0.37 um, which leaves 0.13 um.
+     - serious
+     - The cell router keeps the grown pad clear as well as the square, and ``make check-pins`` asks for the grown pad where it asked for any of the square and the two narrow pads.
+     - ``make check-pins``, with tests just inside and just past the spacing on each side, and ``signoff run signoff/trz16.toml`` check routed on slice4.

@@ -318,9 +318,8 @@ def breaks_a_rule(half_x, half_y):
             or 4 * half_x * half_y < rules.MET1_AREA)
 
 
-def test_landing_pads_are_the_least():
-    assert [(2 * half_x / 200, 2 * half_y / 200) for half_x, half_y in landing_pads()] == [
-        (0.29, 0.29), (0.23, 0.37), (0.37, 0.23)]
+def test_landing_pad_is_the_least():
+    assert [(2 * half_x / 200, 2 * half_y / 200) for half_x, half_y in landing_pads()] == [(0.37, 0.23)]
     for half_x, half_y in landing_pads():
         assert not breaks_a_rule(half_x, half_y)
         assert breaks_a_rule(half_x - 1, half_y) and breaks_a_rule(half_x, half_y - 1)
@@ -332,45 +331,51 @@ def test_pin_with_room(tmp_path, capsys):
     assert "trz16_test_2: 1 signal pins, mcon places checked" in output
 
 
-# A narrow pad, 0.23 um across the wire, clears it at 0.115 + 0.14 um from the centre.
-@pytest.mark.parametrize("side", ["left", "right", "above", "below"])
-@pytest.mark.parametrize("gap, passes", [(0.255, True), (0.25, False)])
+# The pad is 0.37 um along x and 0.23 um across, so it clears metal1 beside the pin at 0.185 + 0.14 um from the
+# centre and metal1 above or below at 0.115 + 0.14 um.
+@pytest.mark.parametrize("side, gap, passes", [
+    ("left", 0.325, True), ("left", 0.32, False), ("right", 0.325, True), ("right", 0.32, False),
+    ("above", 0.255, True), ("above", 0.25, False), ("below", 0.255, True), ("below", 0.25, False),
+])
 def test_other_net_beside_the_pin(tmp_path, capsys, side, gap, passes):
     status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=[beside(side, gap)]))
     assert (status == 0) == passes, output
     assert ("trz16_test_2 A has no mcon place on its li1" in output) != passes
     if not passes:
-        assert "0.105 um from the 0.290 x 0.290 um pad, under the spacing of 0.140 um" in output
+        assert "0.135 um from the 0.370 x 0.230 um pad, under the spacing of 0.140 um" in output
 
 
-# With metal1 on two sides only the square pad fits, clearing both at 0.145 + 0.14 um.
 @pytest.mark.parametrize("sides", [("right", "above"), ("left", "below"), ("above", "left"), ("below", "right")])
-@pytest.mark.parametrize("gap, passes", [(0.285, True), (0.28, False)])
+@pytest.mark.parametrize("gap, passes", [(0.325, True), (0.32, False)])
 def test_other_net_on_two_sides(tmp_path, capsys, sides, gap, passes):
     status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=[beside(side, gap) for side in sides]))
     assert (status == 0) == passes, output
     assert ("has no mcon place" in output) != passes
 
 
-@pytest.mark.parametrize("side", ["left", "right", "above", "below"])
-@pytest.mark.parametrize("reach, passes", [(0.005, True), (0, False)])
+# The li1 reaches reach um further on the side away from the metal1, 0.25 um from the centre, and the cut may move
+# there: 0.075 um along x and 0.005 um along y.
+@pytest.mark.parametrize("side, reach, passes", [
+    ("left", 0.075, True), ("left", 0.07, False), ("right", 0.075, True), ("right", 0.07, False),
+    ("above", 0.005, True), ("above", 0, False), ("below", 0.005, True), ("below", 0, False),
+])
 def test_cut_moves_along_the_pin(tmp_path, capsys, side, reach, passes):
-    # The li1 reaches reach um further on the side away from the metal1, and the cut may move there.
     pad = beside(OPPOSITE[side], -0.085, width=0.17 + reach, length=0.17, layer=LI1)
     status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=[pad, beside(side, 0.25)]))
     assert (status == 0) == passes, output
 
 
-@pytest.mark.parametrize("near, far", [("right", "left"), ("left", "right"), ("above", "below"), ("below", "above")])
-def test_nearest_metal1_named(tmp_path, capsys, near, far):
+@pytest.mark.parametrize("near, far, gap", [("right", "left", "0.015"), ("left", "right", "0.015"),
+                                            ("above", "below", "0.085"), ("below", "above", "0.085")])
+def test_nearest_metal1_named(tmp_path, capsys, near, far, gap):
     shapes = [beside(near, 0.2), beside(far, 0.24)]
     texts = [(MET1_LABEL, "NEAR", *middle(shapes[0])), (MET1_LABEL, "FAR", *middle(shapes[1]))]
     status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=shapes, texts=texts))
     assert status != 0
-    assert "(at its centre, metal1 of NEAR 0.055 um from the 0.290 x 0.290 um pad" in output
+    assert f"(at its centre, metal1 of NEAR {gap} um from the 0.370 x 0.230 um pad" in output
 
 
-@pytest.mark.parametrize("gap, passes", [(0.255, True), (0.25, False)])
+@pytest.mark.parametrize("gap, passes", [(0.325, True), (0.32, False)])
 def test_own_metal1_is_an_obstruction(tmp_path, capsys, gap, passes):
     # The LEF gives the pin's own metal1 as an obstruction, so it must clear the pad as another net's does.
     x, y = PIN[1:]
@@ -383,7 +388,7 @@ def test_own_metal1_is_an_obstruction(tmp_path, capsys, gap, passes):
     status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=shapes))
     assert (status == 0) == passes, output
     if not passes:
-        assert "(at its centre, metal1 of its own net A 0.105 um from the 0.290 x 0.290 um pad" in output
+        assert "(at its centre, metal1 of its own net A 0.135 um from the 0.370 x 0.230 um pad" in output
 
 
 @pytest.mark.parametrize("side", ["left", "right", "above", "below"])

@@ -8,7 +8,8 @@ from conftest import CASES, ROOT, SOURCES
 from trenza.cli import main
 from trenza.finish import finish
 from trenza.mag import read_mag, write_mag
-from trenza.plan import PlanError
+from trenza.plan import PlanError, UnroutedError, build_dcvsl
+from trenza.retarget import MATCH_SHARE, latch_wiring, matched
 from trenza.template import Template
 from trenza.topology import topology
 
@@ -58,6 +59,47 @@ def test_drive_2_unfolded_matches(tmp_path, cell):
     assert code == 0, output
     assert "wrote build/extracted" in output
     assert layout.name == cell.replace("trz_", "trz16_").replace("_1", "_2")
+
+
+# DRIVE 4
+# Every tree device stands in two columns, so each internal node of a series stack has a copy in both, and the
+# cell matches its drive-4 schematic only where the router has strapped the copies.
+# A listed miss: no net order routes ao221 at drive 4, neither with one copy of the tree ordered and repeated nor
+# with the search over both copies; its inputs each join two gates half a cell apart, and the li1 channel between
+# the two gate contact rows of the 2.0 um strips is the only way into the lower row.
+DRIVE_4_MISS = pytest.mark.xfail(strict=True, raises=UnroutedError, reason="no net order routes ao221 at drive 4")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell", [pytest.param("trz_dcvs_ao221_1", marks=DRIVE_4_MISS), "trz_dcvs_oa22_1"])
+def test_drive_4_matches_with_straps(tmp_path, cell):
+    source = ROOT / "src" / "hd" / f"{cell}.mag"
+    base = cell.removeprefix("trz_").removesuffix("_1")
+    layout, code, output = retarget_and_match(tmp_path, source, fold=1, drive=4, schematic=CASES / f"{base}_4.cdl")
+    assert code == 0, output
+    assert layout.name == f"trz16_{base}_4"
+
+
+# MATCHED LATCH NODES
+@pytest.mark.slow
+def test_stubs_match_the_latch_nodes():
+    # Unmatched, the Q of ao221 has 13 % less wiring than its Q_N in Magic's extraction.
+    template = Template.load("t16")
+    found = topology(read_mag(ROOT / "src" / "hd" / "trz_dcvs_ao221_1.mag"))
+    plan, builder = build_dcvsl(found, template, fold=2)
+    layout, shares = matched(builder, found, template)
+    assert shares[0] > 0.05 and shares[-1] < MATCH_SHARE, shares
+    assert len(shares) > 1
+    assert len(builder.result().shapes) > len(plan.shapes)
+
+
+def test_latch_wiring_refuses_a_node_that_is_not_there():
+    template = Template.load("t16")
+    found = topology(read_mag(ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag"))
+    plan, builder = build_dcvsl(found, template, fold=2)
+    layout = matched(builder, found, template)[0]
+    with pytest.raises(PlanError, match="no capacitor on net NOWHERE"):
+        latch_wiring(layout, {"Q": plan.nets["Q"][0], "NOWHERE": plan.nets["Y"][0].grown(400)})
 
 
 # MAGIC'S OWN COPIES

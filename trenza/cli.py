@@ -91,7 +91,7 @@ def command_retarget(arguments):
     drive = positive(arguments.drive, "--drive")
     folder = output_folder(arguments.output)
     template = Template.load(arguments.template)
-    layout = read_mag(source).retarget(template, fold=fold, drive=drive)
+    layout = read_mag(source).retarget(template, fold=fold, drive=drive, match_rails=arguments.match_rails)
     path = write_mag(layout, folder / f"{layout.name}.mag")
     print(summary(path, layout, template))
 
@@ -166,6 +166,9 @@ def parser():
                                   help="target fingers for every source finger, 1 or more (default 1)")
     retarget_command.add_argument("--drive", type=int,
                                   help="output drive, 1 or more (default: the source drive times the fold)")
+    retarget_command.add_argument("--match-rails", action="store_true",
+                                  help="extract the cell in Magic and add stubs to the lighter latch node until Q and "
+                                       "Q_N differ by under 2 %%")
     retarget_command.add_argument("-o", "--output", required=True, help="folder for PREFIX_NAME_DRIVE.mag, made if missing")
     retarget_command.set_defaults(run=command_retarget)
 

@@ -58,6 +58,6 @@ class Layout:
         from trenza.mag import write_mag
         return write_mag(self, path, timestamp)
 
-    def retarget(self, template, fold=1, drive=None):
+    def retarget(self, template, fold=1, drive=None, match_rails=False):
         from trenza.retarget import retarget
-        return retarget(self, template, fold, drive)
+        return retarget(self, template, fold, drive, match_rails)

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 from trenza import progress, rules
 from trenza.draw import contact_centres
 from trenza.geometry import Rect, merge, to_um
-from trenza.route import HALF_LANDING, HALF_MCON, HALF_MET1, LI1, MCON_PAD, MET1, Router, RouteError
+from trenza.route import HALF_LANDING, HALF_LANDING_LONG, HALF_MCON, HALF_MET1, LI1, MCON_PAD, MET1, Router, RouteError
 from trenza.symmetry import BREAK, SymmetryError, arrange, latch_of
 
 HALF_CONTACT = rules.LICON // 2
@@ -15,8 +15,7 @@ CENTRE_PAD_SHIFT = 4            # 0.02 um apart from the centre, where two pads 
 STAGE_ROW = 7                   # gate contact row of the output stages
 LATCH_ROW = 11                  # gate contact row of the latch pfets
 GATE_CONTACT_CLEARANCE = rules.POLY_LICON_TO_DIFF
-FIRST_ORDER_LIMIT = 2           # net orders tried with the free pins above the gate contacts
-ORDER_LIMIT = 12                # net orders the router tries before the planner gives up
+ORDER_LIMIT = 6                 # net orders the router tries before the planner gives up
 PIN_ROOM = rules.LI_SPACING     # from a free pin to other li1
 STUB_LIMIT = 12                 # grid steps of a matched stub
 STUB_COUNT = 3                  # matched stubs on one latch node
@@ -27,6 +26,10 @@ WIRING_CAPACITANCE = {"locali": (36.99, 40.70), "metal1": (25.78, 40.57)}
 
 
 class PlanError(ValueError):
+    pass
+
+
+class UnroutedError(PlanError):
     pass
 
 
@@ -58,17 +61,32 @@ def target_name(name, template, drive):
 
 
 def plan_dcvsl(topology, template, fold=1, drive=None):
+    return build_dcvsl(topology, template, fold, drive)[0]
+
+
+def build_dcvsl(topology, template, fold=1, drive=None):
+    """The plan and the builder that made it, which can add stubs to the plan afterwards."""
     if not _whole(fold):
         raise PlanError(f"{topology.name}: fold {fold!r}, expected a whole number of 1 or more")
     if drive is not None and not _whole(drive):
         raise PlanError(f"{topology.name}: drive {drive!r}, expected a whole number of 1 or more")
+
+    # Where the repeated order of a folded tree does not route, the search over all its copies is tried.
     built = Builder(topology, template, fold, drive)
-    return built.plan()
+    try:
+        return built.plan(), built
+    except UnroutedError:
+        if not built.copied:
+            raise
+    built = Builder(topology, template, fold, drive, repeat=False)
+    return built.plan(), built
 
 
 class Builder:
-    def __init__(self, topology, template, fold, drive):
+    def __init__(self, topology, template, fold, drive, repeat=True):
         self.topology = topology
+        self.repeat = repeat            # order one copy of a folded tree and repeat it
+        self.copied = False
         self.template = template
         self.fold = fold
         self.source_drive = source_drive(topology.name)
@@ -256,21 +274,11 @@ class Builder:
         self.stage(side=-1)
         self.stage(side=1)
         self.latches()
-        # Free pins first keep above the tree's gate contacts; where that does not route, they may go between them.
-        shapes, pins = len(self.shapes), len(self.pins)
-        terminals = {net: list(rects) for net, rects in self.terminals.items()}
-        for between in (False, True):
-            try:
-                self.input_pins(order, centre, between)
-                self.route(ORDER_LIMIT if between else FIRST_ORDER_LIMIT)
-                break
-            except PlanError:
-                if between:
-                    raise
-                del self.shapes[shapes:], self.pins[pins:]
-                self.terminals = {net: list(rects) for net, rects in terminals.items()}
+        self.route(order, centre)
+        return self.result()
 
-        plan = Plan(self.name, "logic", self.sites, self.shapes, self.pins)
+    def result(self):
+        plan = Plan(self.name, "logic", self.sites, list(self.shapes), list(self.pins))
         for layer, rect, net in self.shapes:
             if layer == LI1 and net:
                 plan.nets.setdefault(net, []).append(rect)
@@ -279,15 +287,16 @@ class Builder:
     def arrangement(self):
         """The tree order, and whether its ends share the stages' VGND contacts. Sharing needs a stage that ends
         on VGND and a tree as tall as the output nfet, and saves a diffusion break on each side."""
-        # Where every device folds into the same number of columns, one copy is ordered and repeated, with a break
-        # between copies whose ends differ; the search over all copies at once takes minutes at drive 4.
+        # Where every device folds into the same number of columns, one copy is ordered and repeated, because the
+        # search over all copies at once takes seconds at drive 4.
         def copy(name):
             return name.rpartition(".")[2] if "." in name else ""
 
         copies = {copy(name) for name in self.devices}
         single = {name: device for name, device in self.devices.items() if copy(name) == min(copies)}
-        if len(single) * len(copies) != len(self.devices):
+        if not self.repeat or len(single) * len(copies) != len(self.devices):
             single, copies = self.devices, {""}
+        self.copied = len(copies) > 1
         view = _TreeView(self.topology.name, self.topology.pairs, single)
         try:
             loose = arrange(view, sorted(single))
@@ -299,15 +308,7 @@ class Builder:
             raise PlanError(str(error)) from None
         order, shared = (joined, True) if joined is not None and joined.breaks < loose.breaks + 2 else (loose, False)
         if len(copies) > 1:
-            slots = []
-            for copy in sorted(copies):
-                renamed = [f"{slot.rpartition('.')[0]}.{copy}" if slot in single else slot for slot in order.slots]
-                if slots and slots[-1] == renamed[0]:
-                    renamed = renamed[1:]
-                elif slots:
-                    slots.append(BREAK)
-                slots += renamed
-            order = replace(order, slots=slots)
+            order = replace(order, slots=_nested(order.slots, sorted(copies), single))
 
         # Q_N's contacts go to the left half, beside the stage whose gate is Q_N.
         middle = (len(order.slots) - 1) / 2
@@ -536,13 +537,14 @@ class Builder:
                         places.append((detour(true, column, row) + detour(complement, mirror, row), row, column, mirror))
         # Each pin keeps room for the landing of the block router, as reserve_landing asks later.
         metal = [rect for layer, rect, net in self.shapes if layer == MET1]
-        metal += [Rect.around(x, y, HALF_LANDING) for _, x, y, _ in self.pins]
+        landings = [Rect.around(x, y, HALF_LANDING) for _, x, y, _ in self.pins]
         cuts = [rect for layer, rect, net in self.shapes if layer == "viali"]
         cuts += [Rect.around(x, y, HALF_MCON) for _, x, y, _ in self.pins]
 
         def landing_free(square):
             x, y = (square.x1 + square.x2) // 2, (square.y1 + square.y2) // 2
-            return (_spaced(Rect.around(x, y, HALF_LANDING), metal, rules.MET1_SPACING)
+            return (_spaced(Rect.around(x, y, HALF_LANDING_LONG, HALF_LANDING), metal, rules.MET1_SPACING)
+                    and _spaced(Rect.around(x, y, HALF_LANDING), landings, rules.MET1_SPACING)
                     and _spaced(Rect.around(x, y, HALF_MCON), cuts, rules.MCON_SPACING))
 
         # A pin must have a way out in li1, three steps long, since metal1 keeps away from its landing.
@@ -580,44 +582,61 @@ class Builder:
         self.refuse(f"no free mirrored place for the pins {true} and {complement}")
 
     # ROUTES
-    def route(self, limit=ORDER_LIMIT):
-        """Route every net that has more than one piece. The inputs go first, then the internal nodes, then the latch
-        nodes; a net that finds no route moves to the front of the order for the next try."""
-        pieces = {net: len(rects) + bool(self.joined.get(net)) for net, rects in self.terminals.items()}
-        nets = sorted((net for net, count in pieces.items() if count > 1 and net not in ("VGND", "VPWR")),
-                      key=lambda net: (net not in self.inputs, net in (self.q, self.q_n), _span(self.terminals[net]), net))
-        order = nets
-        first = []                      # nets that failed, in the order they now go first
-        tried = set()
+    def route(self, order, centre):
+        """Place the input pins and route every net that has more than one piece. The inputs go first, then the
+        internal nodes, then the latch nodes, and a net that finds no route moves to the front of the order for
+        the next try. Free pins keep above the tree's gate contacts in one set of tries and may stand between
+        them in the other, and the two sets take turns, because which of them routes depends on the cell."""
+        shapes, pins = len(self.shapes), len(self.pins)
+        terminals = {net: list(rects) for net, rects in self.terminals.items()}
+        sessions = [{"between": between, "first": [], "tried": set(), "order": None} for between in (False, True)]
         failures = []
-        for attempt in range(1, limit + 1):
-            tried.add(tuple(order))
-            progress.say(f"{self.name}: routing {len(order)} nets, net order {attempt} of at most {limit}")
-            try:
-                router = self._route(order)
-            except RouteError as error:
-                failures.append(str(error))
-                order = _promoted(nets, first, error.net, tried)
-                if order is None:
-                    break
-                continue
-            for layer, rect, net in router.shapes:
-                self.add(layer, rect, net)
-            for x, y, net in router.vias:
-                self.add("viali", Rect.around(x, y, HALF_CONTACT), net)
-            self.match_latch_nodes(router)
-            return
-        self.refuse(f"no net order routes the cell ({failures[-1]})")
+        for attempt in range(1, ORDER_LIMIT + 1):
+            for session in [session for session in sessions if session["order"] is not False]:
+                del self.shapes[shapes:], self.pins[pins:]
+                self.terminals = {net: list(rects) for net, rects in terminals.items()}
+                self.input_pins(order, centre, session["between"])
+                pieces = {net: len(rects) + bool(self.joined.get(net)) for net, rects in self.terminals.items()}
+                nets = sorted((net for net, count in pieces.items() if count > 1 and net not in ("VGND", "VPWR")),
+                              key=lambda net: (net not in self.inputs, net in (self.q, self.q_n),
+                                               _span(self.terminals[net]), net))
+                session["order"] = session["order"] or nets
+                session["tried"].add(tuple(session["order"]))
+                progress.say(f"{self.name}: routing {len(nets)} nets, net order {attempt} of at most {ORDER_LIMIT}"
+                             f"{' with pins between the gate contacts' if session['between'] else ''}")
+                try:
+                    router = self._route(session["order"])
+                except RouteError as error:
+                    failures.append(str(error))
+                    session["order"] = _promoted(nets, session["first"], error.net, session["tried"]) or False
+                    continue
+                for layer, rect, net in router.shapes:
+                    self.add(layer, rect, net)
+                for x, y, net in router.vias:
+                    self.add("viali", Rect.around(x, y, HALF_CONTACT), net)
+                self.match_latch_nodes(router)
+                return
+            if all(session["order"] is False for session in sessions):
+                break
+        raise UnroutedError(f"{self.topology.name} -> {self.name}: no net order routes the cell ({failures[-1]})")
 
     def match_latch_nodes(self, router):
-        """Matched stubs on the lighter latch node: straight li1 stubs from its li1 nodes, each the one whose wiring
-        capacitance, estimated from the kit's area and fringe values, comes nearest to what is still missing."""
+        """Matched stubs on the lighter latch node, for the difference in wiring capacitance estimated from the kit's
+        area and fringe values."""
+        wiring = {net: _wiring_attofarads([(layer, rect) for layer, rect, owner in self.shapes if owner == net])
+                  for net in (self.q, self.q_n)}
+        lighter, heavier = sorted(wiring, key=wiring.get)
+        self.router = router
+        self.add_stubs(lighter, wiring[heavier] - wiring[lighter])
+
+    def add_stubs(self, net, attofarads):
+        """Straight li1 stubs on net from its li1 nodes, each the one whose estimated capacitance comes nearest to
+        what is still missing of attofarads."""
+        router = self.router
+        missing = attofarads
         for _ in range(STUB_COUNT):
-            wiring = {net: _wiring_attofarads([(layer, rect) for layer, rect, owner in self.shapes if owner == net])
-                      for net in (self.q, self.q_n)}
-            lighter, heavier = sorted(wiring, key=wiring.get)
-            deficit = wiring[heavier] - wiring[lighter]
-            own = [(layer, rect) for layer, rect, owner in self.shapes if owner == lighter]
+            own = [(layer, rect) for layer, rect, owner in self.shapes if owner == net]
+            before = _wiring_attofarads(own)
             starts = set().union(*(self._nodes(rect) for layer, rect in own if layer == LI1))
             best = None
             for start in sorted(starts):
@@ -627,22 +646,23 @@ class Builder:
                         if end[0] not in router.columns or end[1] not in router.rows:
                             break
                         rect = router.wire(LI1, start, end)
-                        if not router.inside(rect) or router.obstacles.faults(LI1, rect, lighter) != []:
+                        if not router.inside(rect) or router.obstacles.faults(LI1, rect, net) != []:
                             break
-                        miss = abs(deficit - (_wiring_attofarads(own + [(LI1, rect)]) - wiring[lighter]))
-                        if best is None or miss < best[0]:
-                            best = (miss, rect)
-            if best is None or best[0] >= deficit:
+                        added = _wiring_attofarads(own + [(LI1, rect)]) - before
+                        if best is None or abs(missing - added) < best[0]:
+                            best = (abs(missing - added), rect, added)
+            if best is None or best[0] >= missing:
                 return
-            self.add(LI1, best[1], lighter)
-            router.block(LI1, best[1], lighter)
+            self.add(LI1, best[1], net)
+            router.block(LI1, best[1], net)
+            missing -= best[2]
 
     def _route(self, order):
         template = self.template
         keep = template.keepout["li1"]
 
-        # Inputs keep to li1, so that the pins stay reachable from above.
-        # The latch nodes run the length of the cell, so they take metal1 and leave li1 to the short nets.
+        # Inputs keep to li1, so that the pins stay reachable from above. The latch nodes run the length of the
+        # cell, so they take metal1 and leave li1 to the short nets.
         def step_cost(net, layer):
             if net in self.inputs:
                 return 2 if layer == LI1 else 3
@@ -717,6 +737,32 @@ def _promoted(nets, first, net, tried):
         first[index - 1], first[index] = first[index], first[index - 1]
     order = first + [other for other in nets if other not in first]
     return None if tuple(order) in tried else order
+
+
+def _nested(slots, copies, single):
+    """The copies of a mirror-symmetric order, nested: the left halves of all copies stand left of the centre,
+    outermost first, and the right halves mirror them, so that the copies of a device stand a quarter of the tree
+    apart and every gate keeps its mirror partner. A break joins halves whose ends differ. An order whose centre
+    is a gate or a break is repeated whole instead."""
+    def renamed(part, copy):
+        return [f"{slot.rpartition('.')[0]}.{copy}" if slot in single else slot for slot in part]
+
+    def joined(pieces):
+        result = []
+        for piece in pieces:
+            if result and result[-1] == piece[0]:
+                piece = piece[1:]
+            elif result:
+                result.append(BREAK)
+            result += piece
+        return result
+
+    middle = len(slots) // 2
+    if len(slots) % 2 and slots[middle] is not BREAK and slots[middle] not in single:
+        left = [renamed(slots[:middle + 1], copy) for copy in copies]
+        right = [renamed(slots[middle:], copy) for copy in reversed(copies)]
+        return joined(left + right)
+    return joined([renamed(slots, copy) for copy in copies])
 
 
 def _wiring_attofarads(shapes):

@@ -1,16 +1,93 @@
-from trenza import progress
+import copy
+import sys
+import tempfile
+from pathlib import Path
+
+from trenza import magic, progress
+from trenza.checks.balance import BalanceError, nets, wiring
+from trenza.checks.margin import MarginError, read_netlist
 from trenza.draw import paint_plan
-from trenza.plan import plan_dcvsl
+from trenza.plan import PlanError, build_dcvsl
+from trenza.route import LI1
 from trenza.topology import topology
 
+MATCH_ROUNDS = 3                # extractions of one cell while its latch nodes are matched
+MATCH_SHARE = 0.02              # difference left to the stubs, as a share of the heavier node
 
-def retarget(layout, template, fold=1, drive=None):
+
+def retarget(layout, template, fold=1, drive=None, match_rails=False):
     """Draw a DCVSL cell again on another template from the devices, nets and pairs of its layout.
 
-    Taps of the source are not carried over: the target template says where taps go, and t16 is tapless."""
+    Taps of the source are not carried over: the target template says where taps go, and t16 is tapless. With
+    match_rails the latch nodes are extracted in Magic and the lighter one gets stubs until the two differ by
+    under MATCH_SHARE."""
     progress.say(f"{layout.name}: reading devices, nets and pairs")
     found = topology(layout)
     progress.say(f"{layout.name}: {len(found.devices)} devices, {len(found.pairs)} input pairs; planning for fold {fold}")
-    plan = plan_dcvsl(found, template, fold, drive)
+    plan, builder = build_dcvsl(found, template, fold, drive)
     progress.say(f"{plan.cell}: drawing {plan.sites} sites")
+    if match_rails:
+        return matched(builder, found, template)[0]
     return paint_plan(plan, found, template)
+
+
+def matched(builder, found, template):
+    """The drawn cell after stubs on the lighter latch node, and the difference of the two nodes in each
+    extraction, as a share of the heavier."""
+    shares = []
+    for _ in range(MATCH_ROUNDS):
+        plan = builder.result()
+        painted = paint_plan(plan, found, template)
+        nodes = (builder.q, builder.q_n)
+        try:
+            lighter, heavier, farads = latch_wiring(painted, {node: plan.nets[node][0] for node in nodes})
+        except PlanError as error:
+            # A layout whose latch nodes Magic cannot tell apart keeps the estimated stubs; the balance bench
+            # judges it like any other.
+            print(f"trenza: {plan.cell}: the latch nodes were not extracted ({error}); the stubs stay as estimated",
+                  file=sys.stderr)
+            break
+        shares.append((farads[heavier] - farads[lighter]) / farads[heavier])
+        progress.say(f"{plan.cell}: {lighter} {farads[lighter] * 1e15:.3f} fF, {heavier} "
+                     f"{farads[heavier] * 1e15:.3f} fF extracted")
+        if shares[-1] < MATCH_SHARE:
+            break
+        builder.add_stubs(lighter, (farads[heavier] - farads[lighter]) * 1e18)
+    return painted, shares
+
+
+def latch_wiring(layout, labels):
+    """The two latch nodes of a drawn cell, lighter first, and the wiring capacitance of each, from Magic's
+    extraction with every coupling capacitor, as the balance bench counts it. labels gives an li1 rectangle of each
+    node; the copy that Magic extracts carries a label there, so that its nets take those names."""
+    nodes = tuple(labels)
+    labelled = copy.deepcopy(layout)
+    for node, rect in labels.items():
+        labelled.label(LI1, rect, node)
+    with tempfile.TemporaryDirectory(prefix="trenza-match-") as folder:
+        mag = labelled.write_mag(Path(folder) / f"{layout.name}.mag")
+        netlist = Path(folder) / f"{layout.name}.spice"
+        magic.run("\n".join([
+            f"path search [concat {{{folder}}} [path search]]",
+            f"load {layout.name} -dereference",
+            "select top cell",
+            f"extract path {{{folder}}}",
+            "extract do local",
+            "ext2spice lvs",
+            "ext2spice hierarchy off",
+            "ext2spice subcircuit top on",
+            "ext2spice cthresh 0",
+            "extract no resistance",
+            "extract all",
+            f"ext2spice -o {{{netlist}}}",
+        ]))
+        if not netlist.is_file():
+            raise PlanError(f"{layout.name}: Magic wrote no netlist of {mag.name}")
+        try:
+            circuits = read_netlist(netlist.read_text(), netlist)
+            parent, capacitors = nets(circuits, layout.name, netlist)
+            farads = {node: wiring(parent, capacitors, node.lower(), layout.name, node) for node in nodes}
+        except (BalanceError, MarginError) as error:
+            raise PlanError(f"{layout.name}: {error}") from None
+    lighter, heavier = sorted(farads, key=farads.get)
+    return lighter, heavier, farads

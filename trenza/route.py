@@ -15,8 +15,10 @@ SPACING = {LI1: rules.LI_SPACING, MET1: rules.MET1_SPACING}
 MCON_SPACING = rules.MCON_SPACING
 
 # The block router lands on a pin with an mcon at its centre. Its metal1 pad must meet met1.6 alone, so the pin
-# keeps room for a 0.29 um square pad.
+# keeps room for a 0.29 um square pad, and, because metal1 runs along x in the block's technology LEF and the
+# router grows the via's 0.29 x 0.23 um pad along its track to the least area, for a 0.37 x 0.23 um pad too.
 HALF_LANDING = HALF_MCON + rules.MET1_ENCLOSES_MCON_END
+HALF_LANDING_LONG = -(-rules.MET1_AREA // (4 * (HALF_MCON + rules.MET1_ENCLOSES_MCON)))
 DELTAS = {"L": (-1, 0), "R": (1, 0), "U": (0, 1), "D": (0, -1)}
 BUCKET = 100
 
@@ -60,11 +62,13 @@ class Obstacles:
         for key in self._keys(rect.grown(SPACING[layer])):
             self.buckets[layer][key].append((rect, None, True))
 
-    def crowded(self, layer, rect):
-        """True when a shape or a reserved area of any net lies within the layer's spacing of rect."""
+    def crowded(self, layer, rect, reserved=True):
+        """True when a shape of any net, or a reserved area unless reserved is False, lies within the layer's
+        spacing of rect."""
         limit = SPACING[layer] ** 2
         return any(_squared_distance(other, rect) < limit
-                   for key in self._keys(rect) for other, _, _ in self.buckets[layer].get(key, ()))
+                   for key in self._keys(rect) for other, owner, _ in self.buckets[layer].get(key, ())
+                   if reserved or owner is not None)
 
     def clear(self, layer, rect, net, strict=False, behind=()):
         """True when rect keeps its spacing to every shape of another net and leaves no notch in its own.
@@ -150,6 +154,7 @@ class Router:
         self.vias = []                  # (x, y, net)
         self.contacts = []              # licon squares, where Magic cannot stack an mcon
         self.via_squares = []           # mcons placed so far and the pins' landing cuts, for mcon.2
+        self.landings = []              # square landing pads of the pins
         self.via_room = {}              # node: (mcons looked at, whether an mcon still fits there)
         self.wires = {}                 # (layer, node, node) -> Rect
         self.step_cost = step_cost or (lambda net, layer: STEP_COST[layer])
@@ -162,16 +167,21 @@ class Router:
 
         The cell's LEF gives every signal net's metal1 as an obstruction, so the block router keeps its spacing
         from the pin's own metal1 as well."""
-        pad = Rect.around(x, y, HALF_LANDING)
+        square = Rect.around(x, y, HALF_LANDING)
         cut = Rect.around(x, y, HALF_MCON)
-        if not self.inside(pad):
+        if not self.inside(square):
             raise RouteError(f"the landing of pin {name} at ({x}, {y}) leaves the cell")
-        if self.obstacles.crowded(MET1, pad):
-            raise RouteError(f"the landing of pin {name} at ({x}, {y}) comes within metal1 spacing of a drawn shape "
-                             "or another landing")
+        pad = Rect.around(x, y, HALF_LANDING_LONG, HALF_LANDING).intersection(self.limits)
+        if self.obstacles.crowded(MET1, pad, reserved=False):
+            raise RouteError(f"the landing of pin {name} at ({x}, {y}) comes within metal1 spacing of a drawn shape")
+
+        # Two landings need only keep the square pads apart, since the router grows one pad or the other.
+        if any(_distance(square, other) < rules.MET1_SPACING for other in self.landings):
+            raise RouteError(f"the landing of pin {name} at ({x}, {y}) comes within metal1 spacing of another landing")
         if any(_distance(cut, other) < MCON_SPACING for other in self.via_squares):
             raise RouteError(f"the landing of pin {name} at ({x}, {y}) comes within mcon spacing of another mcon")
         self.obstacles.reserve(MET1, pad)
+        self.landings.append(square)
         self.via_squares.append(cut)
 
     # GEOMETRY OF A STEP

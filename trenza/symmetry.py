@@ -95,21 +95,24 @@ def _search(topology, tree, edge=None, budget=0):
 
 
 def _orders(keys, kinds, partner_of, opposite, ends, better, edge, budget):
+    index = {key: position for position, key in enumerate(keys)}
+    partners = [[index[partner] for partner in partner_of[key]] for key in keys]
+    key_ends = [ends(key) for key in keys]
+    bonus = [[opposite(key, partner) for partner in keys] for key in keys]
+
     @lru_cache(maxsize=None)
     def best(left, right, remaining, budget):
         """(opposite places, breaks, left slots, right slots) for the inside, given the nets at the two open
         ends, or None where no order fits the budget."""
-        counts = dict(zip(keys, remaining))
-        left_over = [key for key in keys if counts[key]]
+        left_over = [position for position, count in enumerate(remaining) if count]
         if not left_over:
             if left == right:
                 return (0, 0, (), ())
             return (0, 1, (BREAK,), ()) if budget >= 1 else None
         found = None
-        if sum(counts.values()) == 1:
-            key = left_over[0]
-            name = kinds[key][0]
-            for near, far in ends(key):
+        if sum(remaining) == 1:
+            name = kinds[keys[left_over[0]]][0]
+            for near, far in key_ends[left_over[0]]:
                 breaks = (left != near) + (right != far)
                 if breaks > budget:
                     continue
@@ -119,28 +122,28 @@ def _orders(keys, kinds, partner_of, opposite, ends, better, edge, budget):
                 if better(candidate, found):
                     found = candidate
             return found
-        for key in left_over:
-            for partner in partner_of[key]:
-                if counts.get(partner, 0) < (2 if partner == key else 1):
+        for first in left_over:
+            for second in partners[first]:
+                if remaining[second] < (2 if second == first else 1):
                     continue
-                after = dict(counts)
-                after[key] -= 1
-                after[partner] -= 1
-                inner_remaining = tuple(after[k] for k in keys)
-                name = kinds[key][counts[key] - 1]
-                partner_name = kinds[partner][counts[partner] - 1 - (1 if partner == key else 0)]
-                for near, far in ends(key):
-                    for outer, inner in ends(partner):
-                        joined = left == near
+                after = list(remaining)
+                after[first] -= 1
+                after[second] -= 1
+                inner_remaining = tuple(after)
+                name = kinds[keys[first]][remaining[first] - 1]
+                partner_name = kinds[keys[second]][remaining[second] - 1 - (1 if second == first else 0)]
+                for near, far in key_ends[first]:
+                    joined = left == near
+                    if not joined and budget < 2:
+                        continue
+                    for outer, inner in key_ends[second]:
                         if joined != (right == outer):
                             continue
                         spent = 0 if joined else 2
-                        if spent > budget:
-                            continue
                         inside = best(far, inner, inner_remaining, budget - spent)
                         if inside is None:
                             continue
-                        candidate = (inside[0] + opposite(key, partner), inside[1] + spent)
+                        candidate = (inside[0] + bonus[first][second], inside[1] + spent)
                         if not better(candidate, found):
                             continue
                         left_slots = ((name, far) if joined else (BREAK, near, name, far)) + inside[2]

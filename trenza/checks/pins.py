@@ -32,18 +32,16 @@ WIDTH_TOLERANCE = 1         # 5 nm units
 
 
 def landing_pads():
-    """Half sizes of the least metal1 pads around an mcon, in 5 nm units: a square, and a narrow pad either way.
+    """Half sizes of the metal1 pads that must fit around an mcon, in 5 nm units.
 
-    Each keeps met1.4 on every side, met1.5 on two opposite sides and the least area of met1.6 alone."""
-    half = rules.MCON // 2
-    square = half + rules.MET1_ENCLOSES_MCON_END
-    while (2 * square) ** 2 < rules.MET1_AREA:
-        square += 1
-    narrow = half + rules.MET1_ENCLOSES_MCON
-    long = half + rules.MET1_ENCLOSES_MCON_END
+    The block router lands with the kit's L1M1_PR via, whose 0.29 x 0.23 um pad keeps met1.4 and met1.5, and
+    grows the pad along its metal1 track, which runs along x in the block's technology LEF, until it meets met1.6.
+    A pin that keeps room only for a square or an upright pad found no access point in slice4 (DRT-0073)."""
+    narrow = rules.MCON // 2 + rules.MET1_ENCLOSES_MCON
+    long = rules.MCON // 2 + rules.MET1_ENCLOSES_MCON_END
     while 4 * narrow * long < rules.MET1_AREA:
         long += 1
-    return [(square, square), (narrow, long), (long, narrow)]
+    return [(long, narrow)]
 
 
 class PinCheckError(RuntimeError):

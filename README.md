@@ -19,9 +19,9 @@ The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts th
 | trz_dcvs_oa22_1 | X = (A1 \| A2) & (B1 \| B2), X_N = !X | 8.28 x 2.72 | src/hd/trz_dcvs_oa22_1.tcl |
 | trz_dcvs_ao221_1 | X = A1 & A2 \| B1 & B2 \| C1, X_N = !X | 13.80 x 2.72 | src/hd/trz_dcvs_ao221_1.tcl |
 | trz_dcvs_xnor2_1 | Y = !(A ^ B), Y_N = !Y | 7.36 x 2.72 | src/hd/trz_dcvs_xnor2_1.tcl |
-| trz16_dcvs_oa22_2 | as trz_dcvs_oa22_1, drive 2 | 8.28 x 5.44 | `trenza retarget --fold 2` |
-| trz16_dcvs_ao221_2 | as trz_dcvs_ao221_1, drive 2 | 14.72 x 5.44 | `trenza retarget --fold 2` |
-| trz16_dcvs_xnor2_2 | as trz_dcvs_xnor2_1, drive 2 | 8.28 x 5.44 | `trenza retarget --fold 2` |
+| trz16_dcvs_oa22_2 | as trz_dcvs_oa22_1, drive 2 | 5.52 x 5.44 | `trenza retarget --fold 2 --match-rails` |
+| trz16_dcvs_ao221_2 | as trz_dcvs_ao221_1, drive 2 | 8.28 x 5.44 | `trenza retarget --fold 2 --match-rails` |
+| trz16_dcvs_xnor2_2 | as trz_dcvs_xnor2_1, drive 2 | 5.52 x 5.44 | `trenza retarget --fold 2 --match-rails` |
 | trz16_inv_4 | Y = !A | 1.84 x 5.44 | `trenza draw` |
 | trz16_tap_1 | substrate and well ties | 0.46 x 5.44 | `trenza draw` |
 
@@ -34,13 +34,15 @@ A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pu
 `read_mag(path).retarget(Template.load("t16"), fold=2)` runs these steps:
 
 - topology() merges the fractured tiles, joins the conductors through their contacts, takes each transistor from Magic's device layers, groups parallel fingers, names the nets from the labels, and finds the input pairs (P, P_N), the latch nodes Q and Q_N and the outputs.
-- The planner sizes every device for the drive and fold. Fingers stack in one column of the band, a gap of 0.27 um apart, and a device whose fingers do not fit in one column takes more columns, each a parallel copy. One li1 strap at each contact column joins every copy of its node.
-- The tree order is the mirror-symmetric sequence of contacts and fingers with the most input pairs placed opposite their partners, then the fewest diffusion breaks. The output inverter and its latch pfet stand at each side, mirror images of each other.
-- Gate contacts alternate between two rows on adjacent gates. A pin sits on its gate contact where the partner's gate is at the mirror place, and on a free mirrored pair of track points otherwise.
-- A maze router (A* on the li1 tracks and a metal1 grid) joins every net of more than one piece. It keeps li1, metal1 and mcon spacing, refuses notches and corners within a net, and stacks no mcon on a contact. Q_N crosses the cell first, and Q takes the mirror image of that crossing where it is free.
-- Every pin keeps a landing for the block router: a 0.29 um metal1 pad at the pin centre and 0.14 um around it, which no metal1 of any net may enter. The LEF puts the cell's own metal1 under OBS, so the block router counts a pin's own net as an obstruction too.
+- The planner sizes every device for the drive and fold. The fingers of one column are one diffusion strip as tall as their summed width, so a 2.0 um tree device of ao221_2 is one full-height strip of the 2.0 um n band. A device taller than its band folds side by side into more columns that share their diffusion, each a parallel copy, and the copies of an internal node are strapped by the router. Only a finger under 0.42 um is refused, before any search.
+- The tree order is the mirror-symmetric sequence of contacts and gates with the fewest diffusion breaks, then the most input pairs whose rails stand opposite each other. A gate mirrors any gate of the same type and size. Where the trees end on VGND and are as tall as the output nfets, they share the stages' VGND contacts. A folded tree orders one copy and repeats it, and falls back to a search over all copies where that does not route.
+- Each output inverter stands at its side of the cell, the pfet over the nfet with one shared gate, contacted beside the supply column. The latch pfets stand in the p band over the trees, mirrored about the centre line with VPWR between them, and the planner draws their cross-coupling: Q in li1 under Q_N's gate contact, Q_N in metal1 over it.
+- Tree gates are contacted on two rows, 2.55 and 3.23 um over the 2.0 um strips and 1.87 and 2.55 um over the 1.3 um strips of oa22 and xnor2, alternating so that adjacent contacts clear each other. A pin sits on its gate contact where the partner's gate stands at the mirror place, and otherwise on the free pair of mirrored track points nearest both gates, one track off the mirror image at most.
+- A maze router (A* on the li1 tracks and a metal1 grid) joins every net of more than one piece: the inputs, then the internal nodes, then Q and Q_N, which prefer metal1. It keeps li1, metal1 and mcon spacing, refuses notches within a net, and stacks no mcon on a contact. A net that finds no route moves to the front of the next order. Free pins above the gate contacts and free pins between them take turns, up to six orders each.
+- Every pin keeps a landing for the block router: the 0.29 um square around an mcon at its centre and the kit's 0.29 x 0.23 um via pad grown along x to 0.37 um for metal1's least area, with 0.14 um around both, which no metal1 of any net may enter.
+- The lighter latch node gets straight li1 stubs until the wiring capacitance of Q and Q_N, estimated from the kit's area and fringe values for li1 and metal1, is the same. With `--match-rails` (`match_rails=True`), which the library build uses, the cell is then extracted in Magic with every coupling capacitor, as the balance bench counts them, and the lighter node gets further stubs for what the extraction finds, up to three extractions or until the two differ by under 2 %. The estimate leaves ao221_2 13 % apart, because it has no coupling between nets.
 
-The fold keeps the source's finger widths, so `--fold 2` from drive 1 and `--fold 1 --drive 2` give different layouts of the same schematic. Both layouts of oa22 match it in `signoff extract`. No net order routes ao221 with `--fold 1 --drive 2` since every pin keeps its landing, and that case is a listed miss in tests/test_retarget.py.
+At drives 1 and 2 every device of these cells takes one column, so `--fold 2` from drive 1 and `--fold 1 --drive 2` draw the same layout, and both match the drive-2 CDL in `signoff extract`. At drive 4 every tree device takes two columns. oa22 at drive 4 routes and matches tests/cases/dcvs_oa22_4.cdl, which is written directly and matches only where the copies of N1, M1 and M2 are strapped. No net order routes ao221 or xnor2 at drive 4 yet: every input joins two gates half a cell apart, and the li1 channel between the two contact rows is the only way into the lower one. The ao221 case, with tests/cases/dcvs_ao221_4.cdl, is a listed miss in tests/test_retarget.py, and signoff/pending holds the row.
 
 ## Measured figures
 
@@ -115,7 +117,8 @@ make block        # places and routes slice4 with OpenROAD-flow-scripts in build
 make check-block  # every pin of the routed slice4 on its net, and an Icarus run of every column
 make models       # extraction, characterisation, Liberty and Verilog under build/
 make views        # copies the rebuilt LEF, Liberty and Verilog over the committed ones
-make bench        # the characterisation time of trz16_dcvs_oa22_2 at tt on one core
+make bench        # retarget times of the three DCVSL central cells beside bench/retarget_before.toml, and the
+                  # characterisation time of trz16_dcvs_oa22_2 at tt, each on one core
 ```
 
 .ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, runs `make venv` and then `make test`. doc/ci_times.md holds the step times of the last measured CI run.
