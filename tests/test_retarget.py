@@ -64,9 +64,9 @@ def test_drive_2_unfolded_matches(tmp_path, cell):
 # DRIVE 4
 # Every tree device stands in two columns, so each internal node of a series stack has a copy in both, and the
 # cell matches its drive-4 schematic only where the router has strapped the copies.
-# A listed miss: no net order routes ao221 at drive 4, neither with one copy of the tree ordered and repeated nor
-# with the search over both copies; its inputs each join two gates half a cell apart, and the li1 channel between
-# the two gate contact rows of the 2.0 um strips is the only way into the lower row.
+# A listed miss: no net order routes ao221 at drive 4, neither with the copies of one ordered tree nested nor with
+# the search over both copies; each of its ten inputs joins two gates a quarter of the tree apart, and the li1
+# channel between the two gate contact rows of the 2.0 um strips is the only way into the lower row.
 DRIVE_4_MISS = pytest.mark.xfail(strict=True, raises=UnroutedError, reason="no net order routes ao221 at drive 4")
 
 

@@ -42,32 +42,71 @@ A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pu
 - Every pin keeps a landing for the block router: the 0.29 um square around an mcon at its centre and the kit's 0.29 x 0.23 um via pad grown along x to 0.37 um for metal1's least area, with 0.14 um around both, which no metal1 of any net may enter.
 - The lighter latch node gets straight li1 stubs until the wiring capacitance of Q and Q_N, estimated from the kit's area and fringe values for li1 and metal1, is the same. With `--match-rails` (`match_rails=True`), which the library build uses, the cell is then extracted in Magic with every coupling capacitor, as the balance bench counts them, and the lighter node gets further stubs for what the extraction finds, up to three extractions or until the two differ by under 2 %. The estimate leaves ao221_2 13 % apart, because it has no coupling between nets.
 
-At drives 1 and 2 every device of these cells takes one column, so `--fold 2` from drive 1 and `--fold 1 --drive 2` draw the same layout, and both match the drive-2 CDL in `signoff extract`. At drive 4 every tree device takes two columns. oa22 at drive 4 routes and matches tests/cases/dcvs_oa22_4.cdl, which is written directly and matches only where the copies of N1, M1 and M2 are strapped. No net order routes ao221 or xnor2 at drive 4 yet: every input joins two gates half a cell apart, and the li1 channel between the two contact rows is the only way into the lower one. The ao221 case, with tests/cases/dcvs_ao221_4.cdl, is a listed miss in tests/test_retarget.py, and signoff/pending holds the row.
+At drives 1 and 2 every device of these cells takes one column, so `--fold 2` from drive 1 and `--fold 1 --drive 2` draw the same layout, and both match the drive-2 CDL in `signoff extract`. At drive 4 every tree device takes two columns. oa22 and xnor2 route at drive 4 (26 sites each), and oa22 matches tests/cases/dcvs_oa22_4.cdl, which is written directly and matches only where the copies of N1, M1 and M2 are strapped. No net order routes ao221 at drive 4 yet: each of its ten inputs joins two gates a quarter of the tree apart, and the li1 channel between the two contact rows of the 2.0 um strips is the only way into the lower one. That case, with tests/cases/dcvs_ao221_4.cdl, is a listed miss in tests/test_retarget.py, and signoff/pending holds the row.
 
 ## Measured figures
 
-From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the CI run that doc/ci_times.md records, on the extracted netlists. The margin bench (trenza/checks/margin.py) finds the weakest single pull-down path of each cell, measures its static level against the fully-on load pfet, and flips the loaded latch from the opposite state. The fs section of the kit's combined library has the slow nfet, so it is the worse skew.
+From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the clean-clone CI run at commit 6eda56d, on the extracted netlists, unless a line says otherwise.
+
+### Size
+
+The dense planner draws one strip per device column, puts the latch pfets over the trees and lets the trees share the output nfets' VGND contacts. The sizes before are those of the CI run at commit 349e502.
+
+| cell | before (sites) | before (um2) | after (sites) | after (um2) | the specification's bound (sites) |
+|---|---|---|---|---|---|
+| trz16_dcvs_ao221_2 | 32 | 80.08 | 18 | 45.04 | 20 |
+| trz16_dcvs_oa22_2 | 18 | 45.04 | 12 | 30.03 | 16 |
+| trz16_dcvs_xnor2_2 | 18 | 45.04 | 12 | 30.03 | 13 |
+
+### Margin
+
+The margin bench (trenza/checks/margin.py) finds the weakest single pull-down path of each cell, measures its static level against the fully-on load pfet, and flips the loaded latch from the opposite state. The fs section of the kit's combined library has the slow nfet, so it is the worse skew.
 
 | cell | corner | weakest path | contention (%) | fs contention (%) | flip (ns) |
 |---|---|---|---|---|---|
-| trz16_dcvs_ao221_2 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.387 |
-| trz16_dcvs_oa22_2 | ss | B1_N B2_N | 15.63 | 26.24 | 0.252 |
-| trz16_dcvs_xnor2_2 | ss | A B | 15.63 | 26.24 | 0.252 |
+| trz16_dcvs_ao221_2 | ss | A2_N B2_N C1_N | 13.09 | 17.46 | 0.236 |
+| trz16_dcvs_oa22_2 | ss | B1_N B2_N | 14.37 | 19.35 | 0.185 |
+| trz16_dcvs_xnor2_2 | ss | A B | 14.37 | 19.35 | 0.196 |
 | trz_dcvs_ao221_1 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.361 |
 | trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.254 |
 | trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.275 |
 
-The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 14.27 %.
+The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 12.28 %. One full-height strip per tree device took the fs contention of ao221_2 from 27.24 % (four 0.5 um fingers in two columns, CI run at 349e502) to 17.46 %, and its flip from 0.387 ns to 0.236 ns.
 
-The balance bench (trenza/checks/balance.py) compares the extracted wiring capacitance of Q with Q_N and of X with X_N, in the same run.
+### Balance
+
+The balance bench (trenza/checks/balance.py) compares the extracted wiring capacitance of Q with Q_N and of X with X_N.
 
 | cell | Q (fF) | Q_N (fF) | difference (%) | X, X_N difference (%) |
 |---|---|---|---|---|
-| trz16_dcvs_ao221_2 | 3.924 | 5.480 | 28.39 | 0.11 |
-| trz16_dcvs_oa22_2 | 2.577 | 2.823 | 8.73 | 4.36 |
-| trz16_dcvs_xnor2_2 | 2.660 | 2.618 | 1.57 | 1.48 |
+| trz16_dcvs_ao221_2 | 2.707 | 2.684 | 0.85 | 1.14 |
+| trz16_dcvs_oa22_2 | 1.719 | 1.728 | 0.53 | 1.17 |
+| trz16_dcvs_xnor2_2 | 1.990 | 1.957 | 1.65 | 5.46 |
 
-The specification allows 10 %, so trz16_dcvs_ao221_2 misses rails_balanced, and signoff/pending holds the row. Its trees reach Q_N at four contact columns and Q at three, and since the pins keep their landings, no net order routes Q as the mirror image of Q_N's crossing.
+The specification allows 10 %. Without the extraction-matched stubs, ao221_2 came to 13.1 % (Q 2.331 fF, Q_N 2.684 fF, in the build's first extraction).
+
+### Delay against the kit
+
+A one-off reading of the committed Liberty and the kit's, worst arc at 53 ps input slew and 5 fF load (the script is not kept, and brief:bench:kit is still pending):
+
+| cell | tt (ps) | ss (ps) | area (um2) | kit cell | tt (ps) | ss (ps) | area (um2) |
+|---|---|---|---|---|---|---|---|
+| trz16_dcvs_oa22_2 | 244 | 370 | 30.03 | sky130_fd_sc_hd__o22a_2 | 241 | 429 | 10.01 |
+| trz16_dcvs_ao221_2 | 314 | 479 | 45.04 | sky130_fd_sc_hd__a221o_2 | 389 | 721 | 11.26 |
+| trz16_dcvs_xnor2_2 | 240 | 368 | 30.03 | sky130_fd_sc_hd__xnor2_2 | 155 | 241 | 16.27 |
+| trz16_inv_4 | 36 | 44 | 10.01 | sky130_fd_sc_hd__inv_4 | 47 | 64 | 6.26 |
+
+### Retarget time
+
+`make bench` times `read_mag(source).retarget(Template.load("t16"), fold=2)` of each central DCVSL cell in one process, on one core, and prints the time recorded at commit e7f5271 beside it. The goal is 5 s a cell.
+
+| cell | before (s) | after (s) |
+|---|---|---|
+| trz16_dcvs_oa22_2 | 7.5 | 2.8 |
+| trz16_dcvs_xnor2_2 | 7.1 | 1.8 |
+| trz16_dcvs_ao221_2 | 66.6 | 16.6 |
+
+The after times are from `make bench` at commit 6eda56d on an otherwise idle machine of this project's kind. ao221 misses the goal: its first five net orders fail before the sixth routes, each in 2 to 3 s of A* search.
 
 ## slice4
 
@@ -156,7 +195,7 @@ The faults are patches under tests/faults/ that signoff applies to a copy of the
 | fault | caught by |
 |---|---|
 | a pin label half a track off the grid | `make check-pins`, which says "off grid" |
-| the Q and Q_N latch drain diffusions merged in the folded rows | lvs |
+| the Q and Q_N latch drain diffusions merged below the latch gates | lvs |
 | A1 and C1 (Carry_N) of ao221 swapped by the pin mapping | lvs |
 | the !Carry term dropped from eq. (8) | `make prove`, which prints the counterexample |
 

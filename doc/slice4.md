@@ -28,7 +28,7 @@ Each partial product enters single-rail, and a trz16_inv_4 makes its complementa
 |---|---|
 | site and rows | trz16, 0.46 x 5.44 um |
 | tracks | li1 on the template's pin grid, met1 to met5 at the technology LEF's pitches |
-| power | met1 followpins on the 0.48 um rails, met4 straps 1.6 um wide every 60 sites, met5 straps 1.6 um wide every 5 rows |
+| power | met1 followpins on the 0.48 um rails, met4 straps 1.6 um wide every 30 sites, met5 straps 1.6 um wide every 2 rows |
 | taps | trz16_tap_1 from `tapcell -distance 14`, and at both ends of every row |
 | fill | trz16_tap_1 |
 | netlist | block/slice4.v through SYNTH_NETLIST_FILES, every instance and signal net dont_touch |
@@ -39,26 +39,30 @@ The 16 fF is the tt input load of a column's X1 (inv_4 A, oa22 A1 and ao221 A1).
 
 ## Figures
 
-From `make block` in the CI run that doc/ci_times.md records. The flow took 25 s from floorplan to the final GDS. The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/timing.rpt.
+From `make block` in the CI run that doc/ci_times.md records (commit 6eda56d). The flow took 62 s from floorplan to the final GDS on a machine shared with the rest of that run. The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/timing.rpt.
 
 | figure | value |
 |---|---|
-| die | 46.30 x 46.30 um |
-| core | 1594.0 um2, 7 rows of 91 sites |
-| logic | 26 instances, 715.7 um2 |
-| utilisation | 44.9 % |
-| taps and fill | 351 trz16_tap_1, 878.3 um2 |
-| wire length | 849 um routed (met1 296 um, met2 457 um, met3 95 um) |
-| worst path at tt | c1_x4 to c1_sum, 0.767 ns |
-| worst path at ss | c1_x4 to c1_sum, 1.262 ns |
+| die | 39.55 x 39.55 um |
+| core | 950.9 um2, 5 rows of 76 sites |
+| logic | 26 instances, 505.5 um2 |
+| utilisation | 53.2 % |
+| taps and fill | 178 trz16_tap_1, 445.4 um2 |
+| wire length | 811 um routed (met1 235 um, met2 329 um, met3 245 um) |
+| worst path at tt | c3_x4 to c3_sum, 0.622 ns |
+| worst path at ss | c3_x4 to c3_sum, 0.949 ns |
 
-The worst path at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.463 ns in the oa22 and 0.741 ns in the ao221. signoff's routed check passes the block in DRC (Magic and KLayout) and LVS, and `make check-block` passes it.
+The worst path at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.368 ns in the oa22 and 0.522 ns in the ao221. With the cells before the dense planner (CI run at commit 349e502) the die was 46.30 um square with 715.7 um2 of logic, and the worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes the block in DRC (Magic and KLayout) and LVS, and `make check-block` passes it.
 
 ## Pin access
 
 The first run stopped in pin access with DRT-0073 on ten input pins (ao221 A1, A1_N, B1, B1_N, B2, C1, C1_N, oa22 A1_N, B1_N, xnor2 A). An mcon wholly on such a pin's li1, with a metal1 pad of 0.03 and 0.06 um enclosure and 0.083 um2 area, could not keep 0.14 um from the cell's own metal1. The LEF puts the cell's internal metal1 under OBS, so the router cannot tell a pin's own net from another, and every metal1 shape counts.
 
 The cell router now reserves a landing at every pin centre: a 0.29 um square metal1 pad and 0.14 um around it, which no metal1 of any net may enter, and 0.19 um from the cut for other mcons. `make check-pins` reports any pin of a built cell that has no place for such an mcon, and the GDS of the first run is kept as a test case in tests/cases/unreachable_pins.
+
+The first run with the dense cells stopped in pin access again, on B1_N of ao221, whose square landing kept 0.17 um from a via of Q_N 0.46 um away on the same row. The router lands with the kit's L1M1_PR via, whose metal1 is 0.29 x 0.23 um, and grows that pad along its horizontal metal1 track to the least area of 0.083 um2, which makes it 0.37 um long and leaves 0.13 um. The cell router now keeps the grown pad clear as well, against every drawn metal1, and `make check-pins` asks for the grown pad.
+
+The dense cells also shrank the die, so the met5 straps every 5 rows (27.2 um) no longer fitted in the core (PDN-0185); the straps now fall every 2 rows and the met4 straps every 30 sites.
 
 ## Fill
 
