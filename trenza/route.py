@@ -25,7 +25,7 @@ BUCKET = 100
 # Costs of a step: metal1 is dearer than li1 so that wires stay low, and a via dearest.
 STEP_COST = {LI1: 2, MET1: 3}
 VIA_COST = 12
-SEARCH_LIMIT = 60000            # states expanded for one connection
+SEARCH_LIMIT = 20000            # states expanded for one connection
 
 
 class RouteError(RuntimeError):
@@ -268,20 +268,19 @@ class Router:
 
     def _search(self, net, sources, targets):
         goal = set().union(*targets)
-        low_column = min(column for column, _ in goal)
-        high_column = max(column for column, _ in goal)
-        low_row = min(row for _, row in goal)
-        high_row = max(row for _, row in goal)
-        cheapest = min(min(self.step_cost(net, LI1), self.step_cost(net, MET1)), VIA_COST)
 
-        # distance to the box of the goal nodes, a lower bound of what is left (A*)
-        def estimate(node):
-            column, row = node
-            return cheapest * (max(low_column - column, 0, column - high_column) + max(low_row - row, 0, row - high_row))
+        # The cost to the goal in the relaxed graph is a lower bound of what is left (A*); a node that it does not
+        # reach cannot reach the goal at all.
+        remaining = self._relaxed_costs(net, goal)
+        if not any(source in remaining for source in sources):
+            return None
 
-        starts = [(layer, node, (), False) for layer, node in sorted(sources)]
+        def estimate(layer, node):
+            return remaining.get((layer, node))
+
+        starts = [(layer, node, (), False) for layer, node in sorted(sources) if (layer, node) in remaining]
         order = itertools.count()
-        frontier = [(estimate(state[1]), next(order), 0, state) for state in starts]
+        frontier = [(estimate(*state[:2]), next(order), 0, state) for state in starts]
         heapq.heapify(frontier)
         cost = {state: 0 for state in starts}
         parent = {}
@@ -301,11 +300,43 @@ class Router:
                 return [state[:2] for state in reversed(path)]
             for step, price in self._steps(net, state):
                 total = spent + price
-                if total < cost.get(step, total + 1):
+                left = estimate(*step[:2])
+                if left is not None and total < cost.get(step, total + 1):
                     cost[step] = total
                     parent[step] = state
-                    heapq.heappush(frontier, (total + estimate(step[1]), next(order), total, step))
+                    heapq.heappush(frontier, (total + left, next(order), total, step))
         return None
+
+    def _relaxed_costs(self, net, goal):
+        """The least cost from each (layer, node) to a goal node on li1, keeping only the spacing to other nets.
+        Notches, the pending fill and the steps between vias are left out, so every step of the full search is a
+        step here at the same price, and these costs never exceed the full search's."""
+        costs = {(LI1, node): 0 for node in goal}
+        frontier = [(0, LI1, node) for node in sorted(goal)]
+        while frontier:
+            spent, layer, node = heapq.heappop(frontier)
+            if spent > costs[(layer, node)]:
+                continue
+            column, row = node
+            steps = []
+            for dx, dy in DELTAS.values():
+                step = (column + dx, row + dy)
+                if step[0] in self.columns and step[1] in self.rows:
+                    rect = self.wire(layer, node, step)
+                    if self.inside(rect) and self.obstacles.faults(layer, rect, net) is not None:
+                        steps.append((layer, step, self.step_cost(net, layer)))
+            square = self.wire(LI1, node, node)
+            pad = self.pad(node)
+            if (self._via_room(node, square) and self.inside(pad)
+                    and self.obstacles.faults(LI1, square, net) is not None
+                    and self.obstacles.faults(MET1, pad, net, strict=True) is not None):
+                steps.append((MET1 if layer == LI1 else LI1, node, VIA_COST))
+            for next_layer, step, price in steps:
+                total = spent + price
+                if total < costs.get((next_layer, step), total + 1):
+                    costs[(next_layer, step)] = total
+                    heapq.heappush(frontier, (total, next_layer, step))
+        return costs
 
     def _steps(self, net, state):
         layer, (column, row), moves, pending = state

@@ -38,7 +38,7 @@ A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pu
 - The tree order is the mirror-symmetric sequence of contacts and gates with the fewest diffusion breaks, then the most input pairs whose rails stand opposite each other. A gate mirrors any gate of the same type and size. Where the trees end on VGND and are as tall as the output nfets, they share the stages' VGND contacts. A folded tree orders one copy and repeats it, and falls back to a search over all copies where that does not route.
 - Each output inverter stands at its side of the cell, the pfet over the nfet with one shared gate, contacted beside the supply column. The latch pfets stand in the p band over the trees, mirrored about the centre line with VPWR between them, and the planner draws their cross-coupling: Q in li1 under Q_N's gate contact, Q_N in metal1 over it.
 - Tree gates are contacted on two rows, 2.55 and 3.23 um over the 2.0 um strips and 1.87 and 2.55 um over the 1.3 um strips of oa22 and xnor2, alternating so that adjacent contacts clear each other. A pin sits on its gate contact where the partner's gate stands at the mirror place, and otherwise on the free pair of mirrored track points nearest both gates, one track off the mirror image at most.
-- A maze router (A* on the li1 tracks and a metal1 grid) joins every net of more than one piece: the inputs, then the internal nodes, then Q and Q_N, which prefer metal1. It keeps li1, metal1 and mcon spacing, refuses notches within a net, and stacks no mcon on a contact. A net that finds no route moves to the front of the next order. Free pins above the gate contacts and free pins between them take turns, up to six orders each.
+- A maze router (A* on the li1 tracks and a metal1 grid) joins every net of more than one piece: the inputs, then the internal nodes, then Q and Q_N, which prefer metal1. It keeps li1, metal1 and mcon spacing, refuses notches within a net, and stacks no mcon on a contact. Before each search it runs Dijkstra back from the goal over the same grid with only the spacing to other nets kept, and the A* search takes those costs as its lower bound, so that it expands tens of states where the distance to the goal's bounding box left it thousands, and a goal that the relaxed grid cannot reach fails at once. A net that finds no route moves to the front of the next order. Free pins above the gate contacts and free pins between them take turns, up to six orders each.
 - Every pin keeps a landing for the block router: the 0.29 um square around an mcon at its centre and the kit's 0.29 x 0.23 um via pad grown along x to 0.37 um for metal1's least area, with 0.14 um around both, which no metal1 of any net may enter.
 - The lighter latch node gets straight li1 stubs until the wiring capacitance of Q and Q_N, estimated from the kit's area and fringe values for li1 and metal1, is the same. With `--match-rails` (`match_rails=True`), which the library build uses, the cell is then extracted in Magic with every coupling capacitor, as the balance bench counts them, and the lighter node gets further stubs for what the extraction finds, up to three extractions or until the two differ by under 2 %. The estimate leaves ao221_2 13 % apart, because it has no coupling between nets.
 
