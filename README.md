@@ -35,18 +35,18 @@ A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pu
 
 - topology() merges the fractured tiles, joins the conductors through their contacts, takes each transistor from Magic's device layers, groups parallel fingers, names the nets from the labels, and finds the input pairs (P, P_N), the latch nodes Q and Q_N and the outputs.
 - The planner sizes every device for the drive and fold. The fingers of one column are one diffusion strip as tall as their summed width, so a 2.0 um tree device of ao221_2 is one full-height strip of the 2.0 um n band. A device taller than its band folds side by side into more columns that share their diffusion, each a parallel copy, and the copies of an internal node are strapped by the router. Only a finger under 0.42 um is refused, before any search.
-- The tree order is the mirror-symmetric sequence of contacts and gates with the fewest diffusion breaks, then the most input pairs whose rails stand opposite each other. A gate mirrors any gate of the same type and size. Where the trees end on VGND and are as tall as the output nfets, they share the stages' VGND contacts. A folded tree orders one copy and repeats it, and falls back to a search over all copies where that does not route.
+- The tree order is the mirror-symmetric sequence of contacts and gates with the fewest diffusion breaks, then the most input pairs whose rails stand opposite each other. A gate mirrors any gate of the same type and size. Where the trees end on VGND and are as tall as the output nfets, they share the stages' VGND contacts. A folded tree orders one copy and nests the copies, the left halves of all copies left of the centre and the right halves mirroring them, and falls back to a search over all copies where that does not route.
 - Each output inverter stands at its side of the cell, the pfet over the nfet with one shared gate, contacted beside the supply column. The latch pfets stand in the p band over the trees, mirrored about the centre line with VPWR between them, and the planner draws their cross-coupling: Q in li1 under Q_N's gate contact, Q_N in metal1 over it.
 - Tree gates are contacted on two rows, 2.55 and 3.23 um over the 2.0 um strips and 1.87 and 2.55 um over the 1.3 um strips of oa22 and xnor2, alternating so that adjacent contacts clear each other. A pin sits on its gate contact where the partner's gate stands at the mirror place, and otherwise on the free pair of mirrored track points nearest both gates, one track off the mirror image at most.
 - A maze router (A* on the li1 tracks and a metal1 grid) joins every net of more than one piece: the inputs, then the internal nodes, then Q and Q_N, which prefer metal1. It keeps li1, metal1 and mcon spacing, refuses notches within a net, and stacks no mcon on a contact. Before each search it runs Dijkstra back from the goal over the same grid with only the spacing to other nets kept, and the A* search takes those costs as its lower bound, so that it expands tens of states where the distance to the goal's bounding box left it thousands, and a goal that the relaxed grid cannot reach fails at once. A net that finds no route moves to the front of the next order. Free pins above the gate contacts and free pins between them take turns, up to six orders each.
 - Every pin keeps a landing for the block router: the 0.29 um square around an mcon at its centre and the kit's 0.29 x 0.23 um via pad grown along x to 0.37 um for metal1's least area, with 0.14 um around both, which no metal1 of any net may enter.
-- The lighter latch node gets straight li1 stubs until the wiring capacitance of Q and Q_N, estimated from the kit's area and fringe values for li1 and metal1, is the same. With `--match-rails` (`match_rails=True`), which the library build uses, the cell is then extracted in Magic with every coupling capacitor, as the balance bench counts them, and the lighter node gets further stubs for what the extraction finds, up to three extractions or until the two differ by under 2 %. The estimate leaves ao221_2 13 % apart, because it has no coupling between nets.
+- The lighter latch node gets straight li1 stubs until the wiring capacitance of Q and Q_N, estimated from the kit's area and fringe values for li1 and metal1, is the same. With `--match-rails` (`match_rails=True`), which the library build uses, the cell is then extracted in Magic with every coupling capacitor, as the balance bench counts them, and the lighter node gets further stubs for what the extraction finds, up to three extractions or until the two differ by under 2 %. The estimate has no coupling between nets, so it can leave the nodes several per cent apart (5.6 % for ao221_2).
 
 At drives 1 and 2 every device of these cells takes one column, so `--fold 2` from drive 1 and `--fold 1 --drive 2` draw the same layout, and both match the drive-2 CDL in `signoff extract`. At drive 4 every tree device takes two columns. oa22 and xnor2 route at drive 4 (26 sites each), and oa22 matches tests/cases/dcvs_oa22_4.cdl, which is written directly and matches only where the copies of N1, M1 and M2 are strapped. No net order routes ao221 at drive 4 yet: each of its ten inputs joins two gates a quarter of the tree apart, and the li1 channel between the two contact rows of the 2.0 um strips is the only way into the lower one. That case, with tests/cases/dcvs_ao221_4.cdl, is a listed miss in tests/test_retarget.py, and signoff/pending holds the row.
 
 ## Measured figures
 
-From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the clean-clone CI run at commit 6eda56d, on the extracted netlists, unless a line says otherwise.
+From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the clean-clone CI run at commit e518ecb, on the extracted netlists, unless a line says otherwise.
 
 ### Size
 
@@ -64,14 +64,14 @@ The margin bench (trenza/checks/margin.py) finds the weakest single pull-down pa
 
 | cell | corner | weakest path | contention (%) | fs contention (%) | flip (ns) |
 |---|---|---|---|---|---|
-| trz16_dcvs_ao221_2 | ss | A2_N B2_N C1_N | 13.09 | 17.46 | 0.236 |
+| trz16_dcvs_ao221_2 | ss | A2_N B2_N C1_N | 13.09 | 17.46 | 0.232 |
 | trz16_dcvs_oa22_2 | ss | B1_N B2_N | 14.37 | 19.35 | 0.185 |
 | trz16_dcvs_xnor2_2 | ss | A B | 14.37 | 19.35 | 0.196 |
 | trz_dcvs_ao221_1 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.361 |
 | trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.254 |
 | trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.275 |
 
-The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 12.28 %. One full-height strip per tree device took the fs contention of ao221_2 from 27.24 % (four 0.5 um fingers in two columns, CI run at 349e502) to 17.46 %, and its flip from 0.387 ns to 0.236 ns.
+The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 12.28 %. One full-height strip per tree device took the fs contention of ao221_2 from 27.24 % (four 0.5 um fingers in two columns, CI run at 349e502) to 17.46 %, and its flip from 0.387 ns to 0.232 ns.
 
 ### Balance
 
@@ -79,11 +79,11 @@ The balance bench (trenza/checks/balance.py) compares the extracted wiring capac
 
 | cell | Q (fF) | Q_N (fF) | difference (%) | X, X_N difference (%) |
 |---|---|---|---|---|
-| trz16_dcvs_ao221_2 | 2.707 | 2.684 | 0.85 | 1.14 |
+| trz16_dcvs_ao221_2 | 2.441 | 2.461 | 0.82 | 1.13 |
 | trz16_dcvs_oa22_2 | 1.719 | 1.728 | 0.53 | 1.17 |
-| trz16_dcvs_xnor2_2 | 1.990 | 1.957 | 1.65 | 5.46 |
+| trz16_dcvs_xnor2_2 | 1.999 | 1.964 | 1.73 | 5.95 |
 
-The specification allows 10 %. Without the extraction-matched stubs, ao221_2 came to 13.1 % (Q 2.331 fF, Q_N 2.684 fF, in the build's first extraction).
+The specification allows 10 %. With only the stubs from the estimate, ao221_2 came to 5.6 % (Q 2.321 fF, Q_N 2.458 fF) in the build's first extraction, and the extraction-matched stubs took it to 0.82 %.
 
 ### Delay against the kit
 
@@ -92,8 +92,8 @@ A one-off reading of the committed Liberty and the kit's, worst arc at 53 ps inp
 | cell | tt (ps) | ss (ps) | area (um2) | kit cell | tt (ps) | ss (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|
 | trz16_dcvs_oa22_2 | 244 | 370 | 30.03 | sky130_fd_sc_hd__o22a_2 | 241 | 429 | 10.01 |
-| trz16_dcvs_ao221_2 | 314 | 479 | 45.04 | sky130_fd_sc_hd__a221o_2 | 389 | 721 | 11.26 |
-| trz16_dcvs_xnor2_2 | 240 | 368 | 30.03 | sky130_fd_sc_hd__xnor2_2 | 155 | 241 | 16.27 |
+| trz16_dcvs_ao221_2 | 309 | 472 | 45.04 | sky130_fd_sc_hd__a221o_2 | 389 | 721 | 11.26 |
+| trz16_dcvs_xnor2_2 | 241 | 368 | 30.03 | sky130_fd_sc_hd__xnor2_2 | 155 | 241 | 16.27 |
 | trz16_inv_4 | 36 | 44 | 10.01 | sky130_fd_sc_hd__inv_4 | 47 | 64 | 6.26 |
 
 ### Retarget time
@@ -102,11 +102,11 @@ A one-off reading of the committed Liberty and the kit's, worst arc at 53 ps inp
 
 | cell | before (s) | after (s) |
 |---|---|---|
-| trz16_dcvs_oa22_2 | 7.5 | 2.8 |
-| trz16_dcvs_xnor2_2 | 7.1 | 1.8 |
-| trz16_dcvs_ao221_2 | 66.6 | 16.6 |
+| trz16_dcvs_oa22_2 | 7.5 | 1.2 |
+| trz16_dcvs_xnor2_2 | 7.1 | 0.8 |
+| trz16_dcvs_ao221_2 | 66.6 | 3.6 |
 
-The after times are from `make bench` at commit 6eda56d on an otherwise idle machine of this project's kind. ao221 misses the goal: its first five net orders fail before the sixth routes, each in 2 to 3 s of A* search.
+The after times are from `make bench` at commit e518ecb on an otherwise idle machine of this project's kind. At commit 6eda56d, with the A* bound taken from the distance to the goal's bounding box, they were 2.8, 1.8 and 16.6 s, and ao221 spent most of it in five net orders that failed, each after 2 to 3 s of search.
 
 ## slice4
 

@@ -39,7 +39,7 @@ The 16 fF is the tt input load of a column's X1 (inv_4 A, oa22 A1 and ao221 A1).
 
 ## Figures
 
-From `make block` in the CI run that doc/ci_times.md records (commit 6eda56d). The flow took 62 s from floorplan to the final GDS on a machine shared with the rest of that run. The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/timing.rpt.
+From `make block` in the CI run that doc/ci_times.md records (commit e518ecb). The flow took 64 s from floorplan to the final GDS. The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/timing.rpt.
 
 | figure | value |
 |---|---|
@@ -48,11 +48,11 @@ From `make block` in the CI run that doc/ci_times.md records (commit 6eda56d). T
 | logic | 26 instances, 505.5 um2 |
 | utilisation | 53.2 % |
 | taps and fill | 178 trz16_tap_1, 445.4 um2 |
-| wire length | 811 um routed (met1 235 um, met2 329 um, met3 245 um) |
-| worst path at tt | c3_x4 to c3_sum, 0.622 ns |
-| worst path at ss | c3_x4 to c3_sum, 0.949 ns |
+| wire length | 824 um routed (met1 254 um, met2 330 um, met3 238 um) |
+| worst path at tt | c3_x4 to c3_sum, 0.619 ns |
+| worst path at ss | c3_x4 to c3_sum, 0.944 ns |
 
-The worst path at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.368 ns in the oa22 and 0.522 ns in the ao221. With the cells before the dense planner (CI run at commit 349e502) the die was 46.30 um square with 715.7 um2 of logic, and the worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes the block in DRC (Magic and KLayout) and LVS, and `make check-block` passes it.
+The worst path at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.367 ns in the oa22 and 0.517 ns in the ao221. With the cells before the dense planner (CI run at commit 349e502) the die was 46.30 um square with 715.7 um2 of logic, and the worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes the block in DRC (Magic and KLayout) and LVS, and `make check-block` passes it.
 
 ## Pin access
 
