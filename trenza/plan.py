@@ -85,7 +85,7 @@ def build_dcvsl(topology, template, fold=1, drive=None):
 class Builder:
     def __init__(self, topology, template, fold, drive, repeat=True):
         self.topology = topology
-        self.repeat = repeat            # order one copy of a folded tree and repeat it
+        self.repeat = repeat            # order one copy of a folded tree and nest its copies
         self.copied = False
         self.template = template
         self.fold = fold
@@ -331,7 +331,6 @@ class Builder:
             else:
                 placed.append((slot, column))
         self.tree_columns = placed
-        self.tree_span = (first_column, column)
         rows = self.band_rows("n", self.tree_height)
         self.tree_top = rows[0][1]
 
@@ -614,19 +613,19 @@ class Builder:
                     self.add(layer, rect, net)
                 for x, y, net in router.vias:
                     self.add("viali", Rect.around(x, y, HALF_CONTACT), net)
-                self.match_latch_nodes(router)
+                self.router = router            # add_stubs asks it for room, now and after extraction
+                self.match_latch_nodes()
                 return
             if all(session["order"] is False for session in sessions):
                 break
         raise UnroutedError(f"{self.topology.name} -> {self.name}: no net order routes the cell ({failures[-1]})")
 
-    def match_latch_nodes(self, router):
+    def match_latch_nodes(self):
         """Matched stubs on the lighter latch node, for the difference in wiring capacitance estimated from the kit's
         area and fringe values."""
         wiring = {net: _wiring_attofarads([(layer, rect) for layer, rect, owner in self.shapes if owner == net])
                   for net in (self.q, self.q_n)}
         lighter, heavier = sorted(wiring, key=wiring.get)
-        self.router = router
         self.add_stubs(lighter, wiring[heavier] - wiring[lighter])
 
     def add_stubs(self, net, attofarads):

@@ -87,7 +87,7 @@ The specification allows 10 %. With only the stubs from the estimate, ao221_2 ca
 
 ### Delay against the kit
 
-A one-off reading of the committed Liberty and the kit's, worst arc at 53 ps input slew and 5 fF load (the script is not kept, and brief:bench:kit is still pending):
+A one-off reading of the Liberty committed at e518ecb and the kit's, worst arc at 53 ps input slew and 5 fF load (the script is not kept, and brief:bench:kit is still pending):
 
 | cell | tt (ps) | ss (ps) | area (um2) | kit cell | tt (ps) | ss (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|
