@@ -19,8 +19,10 @@ T16_LIBS = $(CORNERS:%=build/views/trz16__%.lib)
 TRZ_LIBS = $(CORNERS:%=build/views/trz__%.lib)
 T16_MODELS = $(T16_TIMED:%=build/views/%.v)
 TRZ_MODELS = $(TRZ_CELLS:%=build/views/%.v)
+KIT_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all venv layouts sources models views block unit prove bench check-pins check-block test clean
+.PHONY: all venv layouts sources models views block block-slice4 block-trz_slice4 unit prove bench check-pins check-block \
+	test clean
 
 all: layouts models
 
@@ -88,35 +90,68 @@ views: build/lef/trz16.lef build/lef/trz.lef models
 	cp $(T16_LIBS) $(TRZ_LIBS) lib/
 	cp $(T16_MODELS) $(TRZ_MODELS) verilog/
 
-# PLACED AND ROUTED SLICE
-# OpenROAD-flow-scripts runs on platform/trz16 in build/block, from a clean folder each time, so that the block
-# always holds the cells as now drawn. The flow and the kit are read where they are installed.
-BLOCK_RESULTS = build/block/results/trz16/slice4/base
-BLOCK_FLOW = $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(shell nproc)
-BLOCK_INPUTS = block/slice4.v block/slice4.sdc block/config.mk block/keep.tcl block/no_repair.tcl $(wildcard platform/trz16/*) \
-	lef/trz16.lef lef/trz16_site.lef $(CORNERS:%=lib/trz16__%.lib) $(T16_CELLS:%=build/gds/%.gds)
+# PLACED AND ROUTED SLICES
+# OpenROAD-flow-scripts runs in build/block, from a clean folder of each design each time, so that a block always
+# holds the cells as now drawn. slice4 is on our platform/trz16, trz_slice4 on the kit's sky130hd platform with the
+# trz cells added. The flow and the kit are read where they are installed.
+SLICE4_RESULTS = build/block/results/trz16/slice4/base
+TRZ_SLICE4_RESULTS = build/block/results/sky130hd/trz_slice4/base
+FLOW = $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile NUM_CORES=$(shell nproc)
+SLICE4_INPUTS = block/slice4.v block/slice4.sdc block/slice4.mk block/keep.tcl block/no_repair.tcl \
+	$(wildcard platform/trz16/*) lef/trz16.lef lef/trz16_site.lef $(CORNERS:%=lib/trz16__%.lib) \
+	$(T16_CELLS:%=build/gds/%.gds)
+TRZ_SLICE4_INPUTS = block/trz_slice4.v block/trz_slice4.sdc block/trz_slice4.mk block/keep.tcl \
+	$(wildcard platform/trz16/*) lef/trz.lef lib/trz__tt_025C_1v80.lib $(TRZ_CELLS:%=build/gds/%.gds)
 
-block: $(BLOCK_RESULTS)/6_final.gds build/block/timing.rpt
+block: block-slice4 block-trz_slice4
+
+block-slice4: $(SLICE4_RESULTS)/6_final.gds build/block/slice4.timing.rpt
+
+block-trz_slice4: $(TRZ_SLICE4_RESULTS)/6_final.gds build/block/trz_slice4.timing.rpt
 
 block/slice4.v: block/slice4.toml trenza/block.py $(VENV)
-	$(PYTHON) -m trenza.block block/slice4.toml -o $@
+	$(PYTHON) -m trenza.block block/slice4.toml --lef lef/trz16.lef -o $@
 
-$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.spef &: $(BLOCK_INPUTS)
+block/trz_slice4.v: block/trz_slice4.toml trenza/block.py $(VENV)
+	$(PYTHON) -m trenza.block block/trz_slice4.toml --lef lef/trz.lef --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef -o $@
+
+# flow DESIGN PLATFORM: runs the flow of block/DESIGN.mk to the final GDS, with its log in build/block/DESIGN.flow.log
+define flow
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set; it names OpenROAD-flow-scripts' flow folder"; exit 1; }
-	rm -rf build/block/results build/block/logs build/block/objects build/block/reports
+	rm -rf $(foreach folder,results logs objects reports,build/block/$(folder)/$(2)/$(1))
 	@mkdir -p build/block
-	@start=$$(date +%s); $(BLOCK_FLOW) finish > build/block/flow.log 2>&1; status=$$?; \
-		echo "flow: $$(( $$(date +%s) - start )) s, exit status $$status, log build/block/flow.log"; \
-		tail -n 20 build/block/flow.log; exit $$status
+	@start=$$(date +%s); $(FLOW) DESIGN_CONFIG=$(CURDIR)/block/$(1).mk finish > build/block/$(1).flow.log 2>&1; \
+		status=$$?; echo "flow $(1): $$(( $$(date +%s) - start )) s, exit status $$status, log build/block/$(1).flow.log"; \
+		tail -n 20 build/block/$(1).flow.log; exit $$status
+endef
 
-# Reads the netlist that the flow left in build/block and rebuilds nothing, so a missing routed netlist fails.
+$(SLICE4_RESULTS)/6_final.odb $(SLICE4_RESULTS)/6_final.gds $(SLICE4_RESULTS)/6_final.spef &: $(SLICE4_INPUTS)
+	$(call flow,slice4,trz16)
+
+$(TRZ_SLICE4_RESULTS)/6_final.odb $(TRZ_SLICE4_RESULTS)/6_final.gds $(TRZ_SLICE4_RESULTS)/6_final.spef &: \
+		$(TRZ_SLICE4_INPUTS)
+	$(call flow,trz_slice4,sky130hd)
+
+# TIMING
+# Both corners of each block, the cells' Liberty with the kit's for trz_slice4.
+timing = REPORT=$@ DESIGN=$(1) ODB=$(2)/6_final.odb SPEF=$(2)/6_final.spef SDC=block/$(1).sdc \
+	LIBERTY_TT="$(3)" LIBERTY_SS="$(4)" openroad -exit -no_init block/timing.tcl > $@.log 2>&1 || { tail -n 20 $@.log; exit 1; }
+
+build/block/slice4.timing.rpt: $(SLICE4_RESULTS)/6_final.odb $(SLICE4_RESULTS)/6_final.spef block/timing.tcl
+	$(call timing,slice4,$(SLICE4_RESULTS),lib/trz16__tt_025C_1v80.lib,lib/trz16__ss_100C_1v60.lib)
+
+build/block/trz_slice4.timing.rpt: $(TRZ_SLICE4_RESULTS)/6_final.odb $(TRZ_SLICE4_RESULTS)/6_final.spef block/timing.tcl
+	$(call timing,trz_slice4,$(TRZ_SLICE4_RESULTS),$(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+		lib/trz__tt_025C_1v80.lib,$(KIT_HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib lib/trz__ss_100C_1v60.lib)
+
+# Reads the netlists that the flow left in build/block and rebuilds nothing, so a missing routed netlist fails.
 check-block: $(VENV)
-	$(PYTHON) -m trenza.checks.block $(BLOCK_RESULTS)/6_final.v --structural block/slice4.v --plan block/slice4.toml \
-		--lef lef/trz16.lef --models verilog --run build/check-block
-
-build/block/timing.rpt: $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.spef block/timing.tcl
-	REPORT=$@ ODB=$(BLOCK_RESULTS)/6_final.odb SPEF=$(BLOCK_RESULTS)/6_final.spef openroad -exit -no_init block/timing.tcl \
-		> $@.log 2>&1 || { tail -n 20 $@.log; exit 1; }
+	$(PYTHON) -m trenza.checks.block $(SLICE4_RESULTS)/6_final.v --structural block/slice4.v --plan block/slice4.toml \
+		--lef lef/trz16.lef --models verilog --run build/check-block/slice4
+	$(PYTHON) -m trenza.checks.block $(TRZ_SLICE4_RESULTS)/6_final.v --structural block/trz_slice4.v \
+		--plan block/trz_slice4.toml --lef lef/trz.lef --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef --models verilog \
+		--models $(KIT_HD)/verilog/primitives.v --models $(KIT_HD)/verilog/sky130_fd_sc_hd.v \
+		--run build/check-block/trz_slice4
 
 # TESTS AND SIGN-OFF
 # Each step of the test job appends its name and wall time to build/steps.tsv for .ci/run.
@@ -135,6 +170,7 @@ bench: $(T16_TIMED:%=build/extracted/%.spice) $(VENV)
 # Reads what the build left in build/gds and rebuilds nothing, so a missing cell fails the check.
 check-pins: $(VENV)
 	$(PYTHON) -m trenza.checks.pins build/gds --template $(T16) --cells $(T16_CELLS)
+	$(PYTHON) -m trenza.checks.pins build/gds --template $(HD) --no-mirror --cells $(TRZ_CELLS)
 
 test: $(VENV)
 	@mkdir -p build && rm -f $(STEPS)
@@ -143,7 +179,8 @@ test: $(VENV)
 	@$(call step,layouts and LEF,$(MAKE) layouts)
 	@$(call step,characterisation,$(MAKE) models)
 	@$(call step,check-pins,$(MAKE) check-pins)
-	@$(call step,slice4 flow,$(MAKE) block)
+	@$(call step,slice4 flow,$(MAKE) block-slice4)
+	@$(call step,trz_slice4 flow,$(MAKE) block-trz_slice4)
 	@$(call step,check-block,$(MAKE) check-block)
 	@$(call step,signoff run trz16,$(SIGNOFF) run signoff/trz16.toml)
 	@$(call step,signoff run trz,$(SIGNOFF) run signoff/trz.toml)

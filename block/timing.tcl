@@ -1,4 +1,5 @@
-# Reads ODB, with SPEF where the block is routed and placement estimates where it is not, and writes REPORT.
+# Reads ODB with the Liberty files of LIBERTY_TT and LIBERTY_SS and the constraints of SDC, with SPEF where the
+# block is routed and placement estimates where it is not, and writes REPORT.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set report $::env(REPORT)
 set scratch $report.part
@@ -6,10 +7,13 @@ file delete -force $scratch
 
 # CORNERS
 define_corners tt ss
-read_liberty -corner tt $root/lib/trz16__tt_025C_1v80.lib
-read_liberty -corner ss $root/lib/trz16__ss_100C_1v60.lib
+foreach corner {tt ss} variable {LIBERTY_TT LIBERTY_SS} {
+  foreach path $::env($variable) {
+    read_liberty -corner $corner $path
+  }
+}
 read_db $::env(ODB)
-read_sdc $root/block/slice4.sdc
+read_sdc $::env(SDC)
 source $root/platform/trz16/setRC.tcl
 
 # PARASITICS
@@ -46,7 +50,7 @@ foreach inst [$block getInsts] {
 }
 
 set out [open $scratch w]
-puts $out "slice4 from $::env(ODB), parasitics $parasitics"
+puts $out "$::env(DESIGN) from $::env(ODB), parasitics $parasitics"
 puts $out [format "die %.2f x %.2f um, core %.1f um2" \
   [expr { [$die dx] / double($dbu) }] [expr { [$die dy] / double($dbu) }] $core_area]
 puts $out [format "logic %d instances, %.1f um2, %.1f %% of the core" $count(logic) $area(logic) \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, and row 20 from the first place and route of the dense cells. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, row 20 from the first place and route of the dense cells, and rows 21 and 22 from the first place and route of trz_slice4. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - The resizer of the flow may swap pins whose exchange leaves the Liberty function unchanged (A1_N with B1_N of oa22), change drives, remove buf_8 or add port buffers, and routed LVS compares against the changed netlist.
      - serious
      - Every instance dont_touch, SKIP_PIN_SWAP=1, DONT_BUFFER_PORTS=1, no buffer removal, and Verilog models that drive x while a pair is equal.
-     - block/config.mk sets every instance and signal net dont_touch and turns pin swap, buffering, resizing and buffer removal off. ``make check-block`` compares every instance pin's net in the routed slice4 with block/slice4.v and runs the routed netlist in Icarus over every input of every column.
+     - block/slice4.mk and block/trz_slice4.mk set every instance and signal net dont_touch and turns pin swap, buffering, resizing and buffer removal off. ``make check-block`` compares every instance pin's net in each routed block with its structural netlist and runs the routed netlist in Icarus over every input of every column.
    * - 5
      - One ngspice process per arc loads the models 212 times and runs 20,776 transients, far over the CI budget.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - signoff/trz.toml is of kind cells, so its liberty, logic and arcs checks and its routed block need Liberty for the source cells.
      - serious
      - lib/trz__tt_025C_1v80.lib and lib/trz__ss_100C_1v60.lib are views of the source library, characterised the same way.
-     - ``signoff run signoff/trz.toml`` judges the three drive-1 sources in drc, abutment with the kit's cells, lvs, pex, lef, original, logic, liberty, arcs and the margin rows, with lib/trz__tt_025C_1v80.lib and lib/trz__ss_100C_1v60.lib. Its routed block is not covered yet (trz:routed).
+     - ``signoff run signoff/trz.toml`` judges the three drive-1 sources in drc, abutment with the kit's cells, lvs, pex, lef, original, logic, liberty, arcs and the margin rows, with lib/trz__tt_025C_1v80.lib and lib/trz__ss_100C_1v60.lib, and its routed block trz_slice4.
    * - 7
      - A patched retargeter with no fault build keeps the clean build, and with ``make`` as the build the merged-diffusion cell crashes extraction before LVS is judged.
      - moderate
@@ -112,3 +112,13 @@ The plan was reviewed before any design work against the brief and the plan alon
      - serious
      - The cell router keeps the grown pad clear as well as the square, and ``make check-pins`` asks for the grown pad where it asked for any of the square and the two narrow pads.
      - ``make check-pins``, with tests just inside and just past the spacing on each side, and ``signoff run signoff/trz16.toml`` check routed on slice4.
+   * - 21
+     - trz_slice4 through OpenROAD: detailed routing finds no access point (DRT-0073) on A1 of oa22 and B1_N of ao221. In the source cells Q_N climbed in metal1 beside A1 and A2 of oa22 and beside C1 of ao221, and the mcons of the internal nets on row 2 kept 0.18 um from the cut of a pin on track 3.
+     - serious
+     - The internal nets of the source cells run on metal1 rows at 0.495 and 0.82 um, which keep 0.14 um from the pads of pins on track 3, and Q_N climbs to row 6 only where no landing is within reach. ``make check-pins`` checks the landings of the source cells too, with the mirror rule left out, because the halves of a source cell stand in sequence.
+     - ``make check-pins``, tests/test_pins.py with the source layouts before the change as the failing case, and ``signoff run signoff/trz.toml`` check routed on trz_slice4.
+   * - 22
+     - trz_slice4 after row 21: every pin has a landing, but detailed routing keeps six metal1 spacing faults at B1_N and B2_N of ao221 after 15 iterations. M2 crossed over both pins on track 4, and a via to metal2 on the pin (M1M2_PR, 0.32 x 0.26 um pad) keeps 0.125 um from the row-2 pad under it, so the pin has no way up.
+     - serious
+     - B1_N and B2_N rise in li1 to track 5, where a via pad fits between M2 on track 4 and Q_N on track 6. ``make check-pins`` asks of every landing a via pad to metal2 on it or one metal1 track above or below it.
+     - ``make check-pins``, with tests just inside and just past the spacing above and below and the layout of this run as the failing case (B1_N). The check finds a way up for B2_N along its li1 on track 3, where the router also kept two faults, so it may pass a pin that the router still fails on.

@@ -1,3 +1,5 @@
+import os
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -10,10 +12,18 @@ STRUCTURAL = ROOT / "block" / "slice4.v"
 PLAN = ROOT / "block" / "slice4.toml"
 TAPS = "  trz16_tap_1 TAP_TAPCELL_ROW_0_0 ();\n  trz16_tap_1 TAP_TAPCELL_ROW_1_1 ();\nendmodule"
 
+# TRZ_SLICE4
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+TRZ = {"structural": ROOT / "block" / "trz_slice4.v", "plan": ROOT / "block" / "trz_slice4.toml",
+       "lef": [ROOT / "lef" / "trz.lef", KIT / "lef" / "sky130_fd_sc_hd.lef"],
+       "models": [ROOT / "verilog", KIT / "verilog" / "primitives.v", KIT / "verilog" / "sky130_fd_sc_hd.v"]}
+KIT_TAPS = ("  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_0_0 ();\n  sky130_fd_sc_hd__fill_2 FILLER_0_7 ();\n"
+            "endmodule")
 
-def netlist(tmp_path, *edits):
-    """slice4.v with each (old, new) edit applied to every occurrence."""
-    text = STRUCTURAL.read_text()
+
+def netlist(tmp_path, *edits, structural=STRUCTURAL):
+    """The structural netlist with each (old, new) edit applied to every occurrence."""
+    text = structural.read_text()
     for old, new in edits:
         assert old in text, old
         text = text.replace(old, new)
@@ -25,7 +35,9 @@ def netlist(tmp_path, *edits):
 def run(capsys, tmp_path, routed, **options):
     arguments = {"structural": STRUCTURAL, "plan": PLAN, "lef": ROOT / "lef" / "trz16.lef",
                  "models": ROOT / "verilog", "run": tmp_path / "run", **options}
-    status = main([str(routed)] + [f"--{name}={value}" for name, value in arguments.items()])
+    flags = [f"--{name}={value}" for name, values in arguments.items()
+             for value in (values if isinstance(values, list) else [values])]
+    status = main([str(routed)] + flags)
     captured = capsys.readouterr()
     return status, captured.out + captured.err
 
@@ -146,7 +158,7 @@ def test_vector_limit(columns, passes):
 def test_largest_delay(tmp_path, rise, fall):
     (tmp_path / "cell_1.v").write_text(f"module cell_1 (input A, output Y);\n  specify\n    (A => Y) = ({rise}, {fall});\n"
                                        "    (A => Y) = (0.2, 0.2);\n  endspecify\nendmodule\n")
-    assert read_models(tmp_path, {"cell_1", "other_1"}) == {"cell_1": (tmp_path / "cell_1.v", 0.3)}
+    assert read_models([tmp_path], {"cell_1", "other_1"}) == {"cell_1": (tmp_path / "cell_1.v", 0.3)}
 
 
 # MISSING AND GARBLED INPUT
@@ -175,3 +187,58 @@ def test_missing_reference_cannot_run(tmp_path, capsys, option):
     status, output = run(capsys, tmp_path, STRUCTURAL, **{option: tmp_path / "missing"})
     assert status == 1
     assert "check-block: cannot run:" in output
+
+
+# THE SOURCE BLOCK
+def test_trz_slice4_against_itself_passes_with_the_kit_models(tmp_path, capsys):
+    routed = netlist(tmp_path, ("endmodule", KIT_TAPS), structural=TRZ["structural"])
+    status, output = run(capsys, tmp_path, routed, **TRZ)
+    assert status == 0, output
+    assert "34 instances matched by name, 141 pin bits and 24 port bits compared" in output
+    assert output.count("every state right") == 4
+    assert "added by the flow: 1 sky130_fd_sc_hd__fill_2: FILLER_0_7" in output
+    assert "added by the flow: 1 sky130_fd_sc_hd__tapvpwrvgnd_1: TAP_TAPCELL_ROW_0_0" in output
+
+
+@pytest.mark.parametrize("edits, pins, function", [
+    (((".C1(c1_carry_n), .C1_N(c1_carry_unbuffered)", ".C1(c1_carry_unbuffered), .C1_N(c1_carry_n)"),),
+     ["c1_ao221_sum.C1 is on net c1_carry_unbuffered", "c1_ao221_sum.C1_N is on net c1_carry_n"], "c1 sum is "),
+    ((("sky130_fd_sc_hd__buf_2 c2_buf_carry (.A(c2_carry_unbuffered), .X(c2_carry))",
+       "sky130_fd_sc_hd__inv_2 c2_buf_carry (.A(c2_carry_unbuffered), .Y(c2_carry))"),),
+     ["instance c2_buf_carry is sky130_fd_sc_hd__inv_2, structural sky130_fd_sc_hd__buf_2"], "c2 carry is "),
+], ids=["C1 rails swapped", "buffer as inverter"])
+def test_trz_slice4_fault_fails(tmp_path, capsys, edits, pins, function):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, *edits, structural=TRZ["structural"]), **TRZ)
+    assert status == 1
+    found, simulated = sections(output)
+    for message in pins:
+        assert f"FAIL {message}" in found, found
+    assert f"FAIL {function}" in simulated
+    assert "FAIL" not in simulated.replace(f"FAIL {function}", "")
+
+
+def test_kit_models_left_out_fail(tmp_path, capsys):
+    status, output = run(capsys, tmp_path, TRZ["structural"], **dict(TRZ, models=[ROOT / "verilog"]))
+    assert status == 1
+    assert "FAIL no model in" in output and "sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__inv_2" in output
+
+
+def test_missing_model_file_cannot_run(tmp_path, capsys):
+    status, output = run(capsys, tmp_path, TRZ["structural"], **dict(TRZ, models=[tmp_path / "cells.v"]))
+    assert status == 1
+    assert f"check-block: cannot run: {tmp_path / 'cells.v'}: no such model folder or file" in output
+
+
+def test_library_file_of_many_models(tmp_path):
+    library = tmp_path / "cells.v"
+    library.write_text("module cell_1 (input A, output Y);\n  specify\n    (A => Y) = (0.1:0.2:0.4, 0.3);\n"
+                       "  endspecify\nendmodule\nmodule cell_2 (input A, output Y);\nendmodule\n")
+    assert read_models([library], {"cell_1", "cell_2", "cell_3"}) == {"cell_1": (library, 0.4),
+                                                                      "cell_2": (library, 0.4)}
+
+
+def test_garbled_delay_cannot_be_read(tmp_path):
+    (tmp_path / "cell_1.v").write_text("module cell_1 (input A, output Y);\n  specify\n    (A => Y) = (0.1, fast);\n"
+                                       "  endspecify\nendmodule\n")
+    with pytest.raises(BlockCheckError, match="specify delay 'fast' is not a number"):
+        read_models([tmp_path], {"cell_1"})

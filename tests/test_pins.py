@@ -2,11 +2,12 @@ import math
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, SOURCES
 from trenza import rules
 from trenza.checks.pins import landing_pads, main
 from trenza.finish import finish
 from trenza.mag import read_mag, write_mag
+from trenza.template import Template
 
 WIDTH = 4.6             # ten sites, centre line at 2.3 um
 X = [0.23 + k * 0.46 for k in range(10)]
@@ -345,6 +346,22 @@ def test_other_net_beside_the_pin(tmp_path, capsys, side, gap, passes):
         assert "0.135 um from the 0.370 x 0.230 um pad, under the spacing of 0.140 um" in output
 
 
+# WAY UP TO METAL2
+# The via pad is 0.26 um tall, so it clears metal1 above and below at 0.13 + 0.14 um from the centre. One track
+# above, it reaches 0.34 + 0.13 um, and clears metal1 above at 0.61 um.
+@pytest.mark.parametrize("above, below, passes", [
+    (0.27, 0.27, True), (0.265, 0.27, False), (0.27, 0.265, False), (0.265, 0.265, False),
+    (0.61, 0.265, True), (0.605, 0.265, False), (0.265, 0.61, True), (0.265, 0.605, False),
+])
+def test_via_pad_on_or_beside_the_landing(tmp_path, capsys, above, below, passes):
+    shapes = [beside("above", above), beside("below", below)]
+    status, output = run(capsys, write_cell(tmp_path, [PIN], shapes=shapes))
+    assert (status == 0) == passes, output
+    if not passes:
+        assert "(at its centre, no way up to metal2: metal1 of" in output
+        assert "from the 0.320 x 0.260 um via pad on the landing" in output
+
+
 @pytest.mark.parametrize("sides", [("right", "above"), ("left", "below"), ("above", "left"), ("below", "right")])
 @pytest.mark.parametrize("gap, passes", [(0.325, True), (0.32, False)])
 def test_other_net_on_two_sides(tmp_path, capsys, sides, gap, passes):
@@ -431,3 +448,30 @@ def test_pins_that_the_block_router_could_not_reach(template, tmp_path, capsys, 
     output = capsys.readouterr().out
     assert status != 0
     assert [line.split()[1] for line in output.splitlines() if "has no mcon place" in line] == pins
+
+
+@pytest.mark.parametrize("case, cell, pins", [("unreachable_pins", "trz_dcvs_oa22_1", ["A1", "A2"]),
+                                              ("unreachable_pins", "trz_dcvs_ao221_1", ["A1", "B1_N", "B2_N", "C1"]),
+                                              ("no_way_up", "trz_dcvs_ao221_1", ["B1_N"])])
+def test_source_pins_that_the_block_router_could_not_reach(tmp_path, capsys, case, cell, pins):
+    # unreachable_pins was drawn before the source rows kept their metal1 clear of each pin's landing, and
+    # trz_slice4's pin access failed on A1 of oa22 and B1_N of ao221 (DRT-0073). no_way_up has its landings, but
+    # M2 crosses over B1_N on track 4 and a row-2 pad lies under it, and detailed routing kept metal1 spacing faults
+    # at B1_N and B2_N of each ao221.
+    hd = Template.load("hd")
+    gds = finish(CASES / case / f"{cell}.mag", tmp_path / f"{cell}.gds", hd)
+    status = main([str(gds), "--template", "hd", "--no-mirror"])
+    output = capsys.readouterr().out
+    assert status != 0
+    assert [line.split()[1] for line in output.splitlines() if "has no mcon place" in line] == pins
+    assert "mirror not checked" in output
+    assert "mirror image" not in output
+
+
+def test_source_cells_keep_their_landings(tmp_path, capsys):
+    hd = Template.load("hd")
+    paths = [str(finish(ROOT / "src" / "hd" / f"{cell}.mag", tmp_path / f"{cell}.gds", hd)) for cell in SOURCES]
+    status = main(paths + ["--template", "hd", "--no-mirror", "--cells", *SOURCES])
+    output = capsys.readouterr().out
+    assert status == 0, output
+    assert "3 cells, 0 offenders, 0 not checked" in output

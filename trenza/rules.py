@@ -42,6 +42,12 @@ MET1_SPACING = 28               # met1.2
 MET1_ENCLOSES_MCON = 6          # met1.4
 MET1_ENCLOSES_MCON_END = 12     # met1.5
 MET1_AREA = 3320                # met1.6, 0.083 um2 in square grid units
+MET1_TRACK = 68                 # the met1 pitch of the kit's hd technology LEF
+
+# VIA TO METAL2
+VIA = 30                        # via.1a
+MET1_ENCLOSES_VIA = 11          # via.4a
+MET1_ENCLOSES_VIA_END = 17      # via.5a
 
 # IMPLANTS
 IMPLANT_WIDTH = 76              # nsd.1, psd.1

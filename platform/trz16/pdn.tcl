@@ -1,5 +1,5 @@
 # GLOBAL CONNECTIONS
-source $::env(PLATFORM_DIR)/global_connect.tcl
+source [file join [file dirname [info script]] global_connect.tcl]
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
 # ROW RAILS AND STRAPS

@@ -9,6 +9,12 @@ namespace eval trz {
     variable width 0
     variable name ""
     variable ports {}
+
+    # Metal1 rows of the internal nets. The block router lands a pin on track 3 with a via pad 0.23 um tall,
+    # so row 2 keeps its own pads 0.14 um under that pad, and row 1 keeps its wires 0.14 um under row 2's pads.
+    variable row1 0.495
+    variable row2 0.82
+    variable row6 2.21
 }
 
 # COORDINATES
@@ -113,8 +119,9 @@ proc trz::mcon {x y} {
 
 # LATCH AND OUTPUT STAGE
 # Output contacts on columns c and c + 12: output inverter, latch pfet of Q, a
-# diffusion break, latch pfet of Q_N, output inverter. Q_N arrives on a tree
-# contact with an mcon at row 2 (x q_n_from), Q on one with an mcon at row 1.
+# diffusion break, latch pfet of Q_N, output inverter. Q_N arrives on metal1
+# row 2 at x q_n_from, where it climbs to row 6 between the pins' via pads, and
+# Q on a tree contact with an mcon at row 1 (x q_from).
 # The latch pfets sit 0.015 um off their tracks to clear the output pfets'
 # diffusion by poly.4 while that diffusion keeps its poly.7 overhang, and their
 # gate contacts sit 0.235 um from the output pfets (licon.9).
@@ -178,17 +185,19 @@ proc trz::stage {c q_n_from q_from out out_n} {
     trz::strap $q_n_drain 2.11 2.44
 
     # Q_N over metal1 row 6
+    variable row1
+    variable row2
+    variable row6
     set q_n_via [trz::x [expr {$c + 2}]]
-    trz::mcon $q_n_from 0.85
-    trz::m1 $q_n_from 0.85 $q_n_from 2.21 $q_n_drain 2.21
-    trz::mcon $q_n_drain 2.21
+    trz::m1 $q_n_from $row2 $q_n_from $row6 $q_n_drain $row6
+    trz::mcon $q_n_drain $row6
     trz::li $latch_q 1.165 $q_n_via 1.165
     trz::mcon $q_n_via 1.165
-    trz::m1 $q_n_via 2.21 $q_n_via 1.165
+    trz::m1 $q_n_via $row6 $q_n_via 1.165
 
     # Q over metal1 row 1
-    trz::mcon $q_from 0.51
-    trz::m1 $q_from 0.51 $latch_qn 0.51 $latch_qn 1.53
+    trz::mcon $q_from $row1
+    trz::m1 $q_from $row1 $latch_qn $row1 $latch_qn 1.53
     trz::li $latch_qn 1.165 $latch_qn 1.53 $q_drain 1.53
     trz::mcon $latch_qn 1.53
 

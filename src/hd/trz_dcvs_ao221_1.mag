@@ -407,6 +407,8 @@ rect 841 357 857 391
 rect 891 357 907 391
 rect 1025 357 1041 391
 rect 1075 357 1091 391
+rect 1133 255 1167 391
+rect 1317 255 1351 391
 rect 1393 357 1409 391
 rect 1443 357 1459 391
 rect 1577 357 1593 391
@@ -436,45 +438,53 @@ rect 1811 221 1827 255
 rect 2053 221 2133 255
 rect 2510 250 2544 289
 rect 2651 255 2685 309
+rect 259 181 293 187
 rect 75 114 109 130
 rect 75 17 109 80
-rect 167 119 201 130
+rect 167 116 201 130
 rect 167 64 201 80
-rect 259 114 293 153
+rect 259 114 293 147
+rect 627 181 661 187
 rect 259 64 293 80
-rect 351 119 385 130
+rect 351 116 385 130
 rect 351 64 385 80
 rect 443 114 477 130
 rect 443 17 477 80
-rect 535 119 569 130
+rect 535 116 569 130
 rect 535 64 569 80
-rect 627 114 661 153
+rect 627 114 661 147
+rect 903 181 937 187
 rect 627 64 661 80
-rect 719 119 753 130
+rect 719 116 753 130
 rect 719 64 753 80
 rect 811 114 845 130
 rect 811 17 845 80
-rect 903 114 937 153
+rect 903 114 937 147
+rect 1179 181 1213 187
 rect 903 64 937 80
 rect 995 114 1029 130
 rect 995 17 1029 80
-rect 1087 119 1121 130
+rect 1087 116 1121 130
 rect 1087 64 1121 80
-rect 1179 114 1213 153
+rect 1179 114 1213 147
+rect 1363 181 1397 187
 rect 1179 64 1213 80
-rect 1271 119 1305 130
+rect 1271 116 1305 130
 rect 1271 64 1305 80
-rect 1363 114 1397 153
+rect 1363 114 1397 147
+rect 1547 181 1581 187
 rect 1363 64 1397 80
-rect 1455 119 1489 130
+rect 1455 116 1489 130
 rect 1455 64 1489 80
-rect 1547 114 1581 153
+rect 1547 114 1581 147
+rect 1731 181 1765 187
 rect 1547 64 1581 80
-rect 1639 119 1673 130
+rect 1639 116 1673 130
 rect 1639 64 1673 80
-rect 1731 114 1765 153
+rect 1731 114 1765 147
 rect 1731 64 1765 80
-rect 1823 114 1857 153
+rect 1823 181 1857 187
+rect 1823 114 1857 147
 rect 2099 165 2133 221
 rect 2225 216 2240 250
 rect 2274 216 2290 250
@@ -558,30 +568,30 @@ rect 2697 527 2731 561
 rect 2467 438 2501 459
 rect 2467 425 2501 438
 rect 2510 289 2544 323
-rect 259 153 293 187
-rect 167 114 201 119
-rect 167 85 201 114
-rect 627 153 661 187
-rect 351 114 385 119
-rect 351 85 385 114
-rect 535 114 569 119
-rect 535 85 569 114
-rect 903 153 937 187
-rect 719 114 753 119
-rect 719 85 753 114
-rect 1179 153 1213 187
-rect 1087 114 1121 119
-rect 1087 85 1121 114
-rect 1363 153 1397 187
-rect 1271 114 1305 119
-rect 1271 85 1305 114
-rect 1547 153 1581 187
-rect 1455 114 1489 119
-rect 1455 85 1489 114
-rect 1731 153 1765 187
-rect 1639 114 1673 119
-rect 1639 85 1673 114
-rect 1823 153 1857 187
+rect 259 147 293 181
+rect 167 114 201 116
+rect 167 82 201 114
+rect 627 147 661 181
+rect 351 114 385 116
+rect 351 82 385 114
+rect 535 114 569 116
+rect 535 82 569 114
+rect 903 147 937 181
+rect 719 114 753 116
+rect 719 82 753 114
+rect 1179 147 1213 181
+rect 1087 114 1121 116
+rect 1087 82 1121 114
+rect 1363 147 1397 181
+rect 1271 114 1305 116
+rect 1271 82 1305 114
+rect 1547 147 1581 181
+rect 1455 114 1489 116
+rect 1455 82 1489 114
+rect 1731 147 1765 181
+rect 1639 114 1673 116
+rect 1639 82 1673 114
+rect 1823 147 1857 181
 rect 2191 216 2225 250
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -649,8 +659,30 @@ rect 2731 527 2760 561
 rect 0 496 2760 527
 rect 2455 459 2513 465
 rect 2455 456 2467 459
-rect 906 428 2467 456
-rect 906 193 934 428
+rect 952 428 2467 456
+rect 952 187 980 428
+rect 247 181 305 187
+rect 247 147 259 181
+rect 293 178 305 181
+rect 615 181 673 187
+rect 615 178 627 181
+rect 293 150 627 178
+rect 293 147 305 150
+rect 247 141 305 147
+rect 615 147 627 150
+rect 661 178 673 181
+rect 891 181 980 187
+rect 891 178 903 181
+rect 661 150 903 178
+rect 661 147 673 150
+rect 615 141 673 147
+rect 891 147 903 150
+rect 937 150 980 181
+rect 1044 292 1854 320
+rect 937 147 966 150
+rect 891 141 966 147
+rect 1044 122 1072 292
+rect 1826 187 1854 292
 rect 2194 256 2222 428
 rect 2455 425 2467 428
 rect 2501 425 2513 459
@@ -659,107 +691,87 @@ rect 2498 323 2556 329
 rect 2498 289 2510 323
 rect 2544 289 2556 323
 rect 2498 283 2556 289
-rect 1090 224 1854 252
-rect 247 187 305 193
-rect 247 153 259 187
-rect 293 184 305 187
-rect 615 187 673 193
-rect 615 184 627 187
-rect 293 156 627 184
-rect 293 153 305 156
-rect 247 147 305 153
-rect 615 153 627 156
-rect 661 184 673 187
-rect 891 187 949 193
-rect 891 184 903 187
-rect 661 156 903 184
-rect 661 153 673 156
-rect 615 147 673 153
-rect 891 153 903 156
-rect 937 153 949 187
-rect 891 147 949 153
-rect 1090 125 1118 224
-rect 1826 193 1854 224
 rect 2179 250 2237 256
 rect 2179 216 2191 250
 rect 2225 216 2237 250
 rect 2179 210 2237 216
-rect 1167 187 1225 193
-rect 1167 153 1179 187
-rect 1213 184 1225 187
-rect 1351 187 1409 193
-rect 1351 184 1363 187
-rect 1213 156 1363 184
-rect 1213 153 1225 156
-rect 1167 147 1225 153
-rect 1351 153 1363 156
-rect 1397 184 1409 187
-rect 1535 187 1593 193
-rect 1535 184 1547 187
-rect 1397 156 1547 184
-rect 1397 153 1409 156
-rect 1351 147 1409 153
-rect 1535 153 1547 156
-rect 1581 184 1593 187
-rect 1719 187 1777 193
-rect 1719 184 1731 187
-rect 1581 156 1731 184
-rect 1581 153 1593 156
-rect 1535 147 1593 153
-rect 1719 153 1731 156
-rect 1765 153 1777 187
-rect 1719 147 1777 153
-rect 1811 187 1869 193
-rect 1811 153 1823 187
-rect 1857 153 1869 187
-rect 1811 147 1869 153
-rect 155 119 213 125
-rect 155 85 167 119
-rect 201 116 213 119
-rect 339 119 397 125
-rect 339 116 351 119
-rect 201 88 351 116
-rect 201 85 213 88
-rect 155 79 213 85
-rect 339 85 351 88
-rect 385 85 397 119
-rect 339 79 397 85
-rect 523 119 581 125
-rect 523 85 535 119
-rect 569 116 581 119
-rect 707 119 765 125
-rect 707 116 719 119
-rect 569 88 719 116
-rect 569 85 581 88
-rect 523 79 581 85
-rect 707 85 719 88
-rect 753 85 765 119
-rect 707 79 765 85
-rect 1075 119 1133 125
-rect 1075 85 1087 119
-rect 1121 116 1133 119
-rect 1259 119 1317 125
-rect 1259 116 1271 119
-rect 1121 88 1271 116
-rect 1121 85 1133 88
-rect 1075 79 1133 85
-rect 1259 85 1271 88
-rect 1305 85 1317 119
-rect 1259 79 1317 85
-rect 1443 119 1501 125
-rect 1443 85 1455 119
-rect 1489 116 1501 119
-rect 1627 119 1685 125
-rect 1627 116 1639 119
-rect 1489 88 1639 116
-rect 1489 85 1501 88
-rect 1443 79 1501 85
-rect 1627 85 1639 88
-rect 1673 116 1685 119
-rect 2513 116 2541 283
-rect 1673 88 2541 116
-rect 1673 85 1685 88
-rect 1627 79 1685 85
+rect 1167 181 1225 187
+rect 1167 147 1179 181
+rect 1213 178 1225 181
+rect 1351 181 1409 187
+rect 1351 178 1363 181
+rect 1213 150 1363 178
+rect 1213 147 1225 150
+rect 1167 141 1225 147
+rect 1351 147 1363 150
+rect 1397 178 1409 181
+rect 1535 181 1593 187
+rect 1535 178 1547 181
+rect 1397 150 1547 178
+rect 1397 147 1409 150
+rect 1351 141 1409 147
+rect 1535 147 1547 150
+rect 1581 178 1593 181
+rect 1719 181 1777 187
+rect 1719 178 1731 181
+rect 1581 150 1731 178
+rect 1581 147 1593 150
+rect 1535 141 1593 147
+rect 1719 147 1731 150
+rect 1765 147 1777 181
+rect 1719 141 1777 147
+rect 1811 181 1869 187
+rect 1811 147 1823 181
+rect 1857 147 1869 181
+rect 1811 141 1869 147
+rect 155 116 213 122
+rect 155 82 167 116
+rect 201 113 213 116
+rect 339 116 397 122
+rect 339 113 351 116
+rect 201 85 351 113
+rect 201 82 213 85
+rect 155 76 213 82
+rect 339 82 351 85
+rect 385 82 397 116
+rect 339 76 397 82
+rect 523 116 581 122
+rect 523 82 535 116
+rect 569 113 581 116
+rect 707 116 765 122
+rect 707 113 719 116
+rect 569 85 719 113
+rect 569 82 581 85
+rect 523 76 581 82
+rect 707 82 719 85
+rect 753 82 765 116
+rect 1044 116 1133 122
+rect 1044 85 1087 116
+rect 707 76 765 82
+rect 1058 82 1087 85
+rect 1121 113 1133 116
+rect 1259 116 1317 122
+rect 1259 113 1271 116
+rect 1121 85 1271 113
+rect 1121 82 1133 85
+rect 1058 76 1133 82
+rect 1259 82 1271 85
+rect 1305 82 1317 116
+rect 1259 76 1317 82
+rect 1443 116 1501 122
+rect 1443 82 1455 116
+rect 1489 113 1501 116
+rect 1627 116 1685 122
+rect 1627 113 1639 116
+rect 1489 85 1639 113
+rect 1489 82 1501 85
+rect 1443 76 1501 82
+rect 1627 82 1639 85
+rect 1673 113 1685 116
+rect 2513 113 2541 283
+rect 1673 85 2541 113
+rect 1673 82 1685 85
+rect 1627 76 1685 82
 rect 0 17 2760 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -810,9 +822,9 @@ rlabel locali 857 357 891 391 0 C1
 port 9 nsew signal input
 rlabel locali 1041 357 1075 391 0 C1_N
 port 10 nsew signal input
-rlabel locali 1133 221 1167 255 0 B1_N
+rlabel locali 1133 357 1167 391 0 B1_N
 port 6 nsew signal input
-rlabel locali 1317 221 1351 255 0 B2_N
+rlabel locali 1317 357 1351 391 0 B2_N
 port 8 nsew signal input
 rlabel locali 1409 357 1443 391 0 A1_N
 port 2 nsew signal input

@@ -53,35 +53,43 @@ trz::li [trz::x 11] [trz::y 3] [trz::x 17] [trz::y 3]
 trz::li [trz::x 23] [trz::y 5] [trz::x 23] [trz::y 6] [trz::x 41] [trz::y 6] [trz::x 41] [trz::y 5]
 trz::li [trz::x 29] [trz::y 3] [trz::x 39] [trz::y 3]
 
+# M2 crosses over B1_N and B2_N on track 4, so both pins rise to track 5, where the block router has room
+# for a via pad to metal2.
+trz::li [trz::x 25] [trz::y 3] [trz::x 25] [trz::y 5]
+trz::li [trz::x 29] [trz::y 3] [trz::x 29] [trz::y 5]
+
 # INTERNAL NETS
-# N1 and N2 on metal1 row 1, Q_N on row 2
+# N1 and N2 on metal1 row 1, Q_N on row 2 and up between the pads of C1 and C1_N
 foreach {left right} {4 8 12 16} {
-    trz::mcon [trz::x $left] 0.51
-    trz::mcon [trz::x $right] 0.51
-    trz::m1 [trz::x $left] 0.51 [trz::x $right] 0.51
+    trz::mcon [trz::x $left] $trz::row1
+    trz::mcon [trz::x $right] $trz::row1
+    trz::m1 [trz::x $left] $trz::row1 [trz::x $right] $trz::row1
 }
 foreach column {6 14 20} {
-    trz::mcon [trz::x $column] 0.85
+    trz::mcon [trz::x $column] $trz::row2
 }
-trz::m1 [trz::x 6] 0.85 [trz::x 20] 0.85
+trz::m1 [trz::x 6] $trz::row2 [trz::x 21] $trz::row2
+# The pad at column 20 runs on to the climb, which would leave a notch 0.015 um wide.
+trz::paint metal1 [trz::x 20] [expr {$trz::row2 - 0.115}] [trz::x 21] [expr {$trz::row2 + 0.115}]
 
 # M1 on row 2
 foreach column {26 30 34 38} {
-    trz::mcon [trz::x $column] 0.85
+    trz::mcon [trz::x $column] $trz::row2
 }
-trz::m1 [trz::x 26] 0.85 [trz::x 38] 0.85
+trz::m1 [trz::x 26] $trz::row2 [trz::x 38] $trz::row2
 
-# M2 on row 1, then over M1 on row 3 to its last contact
-trz::mcon [trz::x 24] 0.51
-trz::mcon [trz::x 28] 0.51
-trz::mcon [trz::x 40] 0.85
-trz::m1 [trz::x 28] 0.51 [trz::x 24] 0.51 [trz::x 24] [trz::y 3] [trz::x 40] [trz::y 3] [trz::x 40] 0.85
+# M2 on row 1, then up beside B1_N and over M1 on track 4, between the pads of tracks 3 and 5
+trz::mcon [trz::x 24] $trz::row1
+trz::mcon [trz::x 28] $trz::row1
+trz::mcon [trz::x 40] $trz::row2
+trz::m1 [trz::x 28] $trz::row1 [trz::x 23] $trz::row1 [trz::x 23] [trz::y 4] [trz::x 40] [trz::y 4] [trz::x 40] $trz::row2
+trz::paint metal1 [trz::x 23] [expr {$trz::row1 - 0.115}] [trz::x 24] [expr {$trz::row1 + 0.115}]
 
 # Q on row 1 into the stage
-trz::mcon [trz::x 36] 0.51
+trz::mcon [trz::x 36] $trz::row1
 
 # LATCH AND OUTPUTS
-trz::stage 46 [trz::x 20] [trz::x 32] X X_N
+trz::stage 46 [trz::x 21] [trz::x 32] X X_N
 
 # PINS
 trz::pin A2 [trz::x 3] [trz::y 5] input
@@ -90,8 +98,8 @@ trz::pin B2 [trz::x 11] [trz::y 3] input
 trz::pin B1 [trz::x 13] [trz::y 5] input
 trz::pin C1 [trz::x 19] [trz::y 5] input
 trz::pin C1_N [trz::x 23] [trz::y 5] input
-trz::pin B1_N [trz::x 25] [trz::y 3] input
-trz::pin B2_N [trz::x 29] [trz::y 3] input
+trz::pin B1_N [trz::x 25] [trz::y 5] input
+trz::pin B2_N [trz::x 29] [trz::y 5] input
 trz::pin A1_N [trz::x 31] [trz::y 5] input
 trz::pin A2_N [trz::x 35] [trz::y 5] input
 

@@ -278,18 +278,19 @@ rect 799 221 815 255
 rect 949 221 1029 255
 rect 1406 250 1440 289
 rect 1547 255 1581 309
+rect 259 181 293 187
 rect 75 163 109 179
 rect 75 95 109 129
 rect 167 165 201 181
-rect 167 119 201 131
+rect 167 116 201 131
 rect 259 115 293 131
 rect 351 165 385 181
-rect 351 119 385 131
+rect 351 116 385 131
 rect 443 163 477 179
 rect 443 95 477 129
 rect 75 17 109 61
 rect 627 165 661 181
-rect 627 119 661 131
+rect 627 116 661 131
 rect 811 163 845 179
 rect 811 95 845 129
 rect 995 165 1029 221
@@ -350,11 +351,11 @@ rect 1593 527 1627 561
 rect 1363 438 1397 459
 rect 1363 425 1397 438
 rect 1406 289 1440 323
-rect 167 85 201 119
-rect 259 165 293 187
-rect 259 153 293 165
-rect 351 85 385 119
-rect 627 85 661 119
+rect 167 82 201 116
+rect 259 165 293 181
+rect 259 147 293 165
+rect 351 82 385 116
+rect 627 82 661 116
 rect 1087 216 1121 250
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -398,8 +399,7 @@ rect 1627 527 1656 561
 rect 0 496 1656 527
 rect 1351 459 1409 465
 rect 1351 456 1363 459
-rect 262 428 1363 456
-rect 262 193 290 428
+rect 1090 428 1363 456
 rect 1090 256 1118 428
 rect 1351 425 1363 428
 rect 1397 425 1409 459
@@ -412,28 +412,31 @@ rect 1075 250 1133 256
 rect 1075 216 1087 250
 rect 1121 216 1133 250
 rect 1075 210 1133 216
-rect 247 187 305 193
-rect 247 153 259 187
-rect 293 153 305 187
-rect 247 147 305 153
-rect 155 119 213 125
-rect 155 85 167 119
-rect 201 116 213 119
-rect 339 119 397 125
-rect 339 116 351 119
-rect 201 88 351 116
-rect 201 85 213 88
-rect 155 79 213 85
-rect 339 85 351 88
-rect 385 85 397 119
-rect 339 79 397 85
-rect 615 119 673 125
-rect 615 85 627 119
-rect 661 116 673 119
-rect 1409 116 1437 283
-rect 661 88 1437 116
-rect 661 85 673 88
-rect 615 79 673 85
+rect 247 181 305 187
+rect 247 147 259 181
+rect 293 178 305 181
+rect 1090 178 1118 210
+rect 293 150 1118 178
+rect 293 147 305 150
+rect 247 141 305 147
+rect 155 116 213 122
+rect 155 82 167 116
+rect 201 113 213 116
+rect 339 116 397 122
+rect 339 113 351 116
+rect 201 85 351 113
+rect 201 82 213 85
+rect 155 76 213 82
+rect 339 82 351 85
+rect 385 82 397 116
+rect 339 76 397 82
+rect 615 116 673 122
+rect 615 82 627 116
+rect 661 113 673 116
+rect 1409 113 1437 283
+rect 661 85 1437 113
+rect 661 82 673 85
+rect 615 76 673 82
 rect 0 17 1656 48
 rect 0 -17 29 17
 rect 63 -17 121 17

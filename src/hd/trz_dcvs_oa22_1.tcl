@@ -33,13 +33,15 @@ trz::strap [trz::x 8] 0.425 0.905
 trz::strap [trz::x 14] 0.425 0.905
 
 # INTERNAL NETS
-# N1 around Q_N on metal1 row 1
-trz::mcon [trz::x 4] 0.51
-trz::mcon [trz::x 8] 0.51
-trz::m1 [trz::x 4] 0.51 [trz::x 8] 0.51
+# N1 around Q_N on metal1 row 1, Q_N on row 2 to the stage, where it climbs beside X
+trz::mcon [trz::x 4] $trz::row1
+trz::mcon [trz::x 8] $trz::row1
+trz::m1 [trz::x 4] $trz::row1 [trz::x 8] $trz::row1
+trz::mcon [trz::x 6] $trz::row2
+trz::m1 [trz::x 6] $trz::row2 [trz::x 24] $trz::row2
 
 # LATCH AND OUTPUTS
-trz::stage 22 [trz::x 6] [trz::x 14] X X_N
+trz::stage 22 [trz::x 24] [trz::x 14] X X_N
 
 # PINS
 trz::pin B1 [trz::x 3] [trz::y 5] input

@@ -252,16 +252,19 @@ rect 615 221 631 255
 rect 765 221 845 255
 rect 1222 250 1256 289
 rect 1363 255 1397 309
+rect 167 181 201 187
 rect 75 165 109 181
-rect 75 119 109 131
+rect 75 116 109 131
 rect 167 115 201 131
+rect 259 181 293 187
+rect 627 181 661 187
 rect 259 115 293 131
 rect 351 163 385 179
 rect 351 95 385 129
 rect 443 165 477 181
-rect 443 119 477 131
+rect 443 116 477 131
 rect 535 165 569 181
-rect 535 119 569 131
+rect 535 116 569 131
 rect 627 115 661 131
 rect 811 165 845 221
 rect 937 216 952 250
@@ -316,15 +319,15 @@ rect 1409 527 1443 561
 rect 1179 438 1213 459
 rect 1179 425 1213 438
 rect 1222 289 1256 323
-rect 75 85 109 119
-rect 167 165 201 187
-rect 167 153 201 165
-rect 259 165 293 187
-rect 259 153 293 165
-rect 443 85 477 119
-rect 535 85 569 119
-rect 627 165 661 187
-rect 627 153 661 165
+rect 75 82 109 116
+rect 167 165 201 181
+rect 167 147 201 165
+rect 259 165 293 181
+rect 259 147 293 165
+rect 443 82 477 116
+rect 535 82 569 116
+rect 627 165 661 181
+rect 627 147 661 165
 rect 903 216 937 250
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -365,7 +368,7 @@ rect 0 496 1472 527
 rect 1167 459 1225 465
 rect 1167 456 1179 459
 rect 170 428 1179 456
-rect 170 193 198 428
+rect 170 187 198 428
 rect 906 256 934 428
 rect 1167 425 1179 428
 rect 1213 425 1225 459
@@ -378,39 +381,39 @@ rect 891 250 949 256
 rect 891 216 903 250
 rect 937 216 949 250
 rect 891 210 949 216
-rect 155 187 213 193
-rect 155 153 167 187
-rect 201 153 213 187
-rect 155 147 213 153
-rect 247 187 305 193
-rect 247 153 259 187
-rect 293 184 305 187
-rect 615 187 673 193
-rect 615 184 627 187
-rect 293 156 627 184
-rect 293 153 305 156
-rect 247 147 305 153
-rect 615 153 627 156
-rect 661 153 673 187
-rect 615 147 673 153
-rect 63 119 121 125
-rect 63 85 75 119
-rect 109 116 121 119
-rect 431 119 489 125
-rect 431 116 443 119
-rect 109 88 443 116
-rect 109 85 121 88
-rect 63 79 121 85
-rect 431 85 443 88
-rect 477 85 489 119
-rect 431 79 489 85
-rect 523 119 581 125
-rect 523 85 535 119
-rect 569 116 581 119
-rect 1225 116 1253 283
-rect 569 88 1253 116
-rect 569 85 581 88
-rect 523 79 581 85
+rect 155 181 213 187
+rect 155 147 167 181
+rect 201 147 213 181
+rect 155 141 213 147
+rect 247 181 305 187
+rect 247 147 259 181
+rect 293 178 305 181
+rect 615 181 673 187
+rect 615 178 627 181
+rect 293 150 627 178
+rect 293 147 305 150
+rect 247 141 305 147
+rect 615 147 627 150
+rect 661 147 673 181
+rect 615 141 673 147
+rect 63 116 121 122
+rect 63 82 75 116
+rect 109 113 121 116
+rect 431 116 489 122
+rect 431 113 443 116
+rect 109 85 443 113
+rect 109 82 121 85
+rect 63 76 121 82
+rect 431 82 443 85
+rect 477 82 489 116
+rect 431 76 489 82
+rect 523 116 581 122
+rect 523 82 535 116
+rect 569 113 581 116
+rect 1225 113 1253 283
+rect 569 85 1253 113
+rect 569 82 581 85
+rect 523 76 581 82
 rect 0 17 1472 48
 rect 0 -17 29 17
 rect 63 -17 121 17

@@ -37,13 +37,14 @@ trz::li [trz::x 5] 1.19 [trz::x 5] 1.53 [trz::x 11] 1.53 [trz::x 11] 1.87
 trz::li [trz::x 3] 1.87 [trz::x 3] 2.21 [trz::x 13] 2.21 [trz::x 13] 1.19
 
 # INTERNAL NETS
-# M2 on metal1 row 1, M1 on row 2
-trz::mcon [trz::x 2] 0.51
-trz::mcon [trz::x 10] 0.51
-trz::m1 [trz::x 2] 0.51 [trz::x 10] 0.51
-trz::mcon [trz::x 6] 0.85
-trz::mcon [trz::x 14] 0.85
-trz::m1 [trz::x 6] 0.85 [trz::x 14] 0.85
+# M2 on metal1 row 1, M1 on row 2, Q_N up from row 2
+trz::mcon [trz::x 2] $trz::row1
+trz::mcon [trz::x 10] $trz::row1
+trz::m1 [trz::x 2] $trz::row1 [trz::x 10] $trz::row1
+trz::mcon [trz::x 6] $trz::row2
+trz::mcon [trz::x 14] $trz::row2
+trz::m1 [trz::x 6] $trz::row2 [trz::x 14] $trz::row2
+trz::mcon [trz::x 4] $trz::row2
 
 # LATCH AND OUTPUTS
 trz::stage 18 [trz::x 4] [trz::x 12] Y Y_N

@@ -30,6 +30,7 @@ trz::strap [trz::x 2] 0.425 0.905
 trz::strap [trz::x 6] 0.575 0.935
 
 # LATCH AND OUTPUTS
+trz::mcon [trz::x 6] $trz::row2
 trz::stage 12 [trz::x 6] [trz::x 2] X X_N
 
 # PINS

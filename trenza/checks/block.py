@@ -9,11 +9,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from trenza import equations
+from trenza import block
 from trenza.block import INPUTS, OUTPUTS, BlockError, load_plan
 
 SUPPLY_USES = ("POWER", "GROUND")
 VECTOR_LIMIT = 16 ** 4      # every input state of four columns at once
 DELAY = re.compile(r"\(\s*[\w\[\]]+\s*[=*]>\s*[\w\[\]]+\s*\)\s*=\s*\(([^)]*)\)")
+MODULE = re.compile(r"^\s*module\s+(\w+)", re.M)
 STUBS = "stubs.v"
 
 
@@ -54,23 +56,11 @@ class Report:
 
 
 # READING
-def read_library(path):
-    """Each macro of a LEF with its pins and their USE."""
-    path = Path(path)
+def read_library(paths):
     try:
-        text = path.read_text()
-    except (FileNotFoundError, IsADirectoryError):
-        raise BlockCheckError(f"{path}: no such LEF") from None
-    cells = {}
-    for macro in re.finditer(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
-        pins = {}
-        for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", macro[2], re.M | re.S):
-            use = re.search(r"^\s*USE\s+(\w+)", pin[2], re.M)
-            pins[pin[1]] = use[1].upper() if use else "SIGNAL"
-        cells[macro[1]] = pins
-    if not cells:
-        raise BlockCheckError(f"{path}: no MACRO in this LEF")
-    return cells
+        return block.read_library(paths)
+    except BlockError as error:
+        raise BlockCheckError(str(error)) from None
 
 
 def physical_cells(library):
@@ -116,16 +106,32 @@ def read_netlist(path, design, scratch):
     return Netlist(path, ports, instances, names)
 
 
-def read_models(folder, cells):
-    """Model file and largest specify delay (ns) of each cell that has a model in the folder."""
+def delay(value, path):
+    """A specify delay in ns, the largest of min:typ:max."""
+    try:
+        return max(float(part) for part in value.split(":"))
+    except ValueError:
+        raise BlockCheckError(f"{path}: specify delay {value.strip()!r} is not a number") from None
+
+
+def read_models(sources, cells):
+    """Model file and largest specify delay (ns) of each cell that has a model in one of the sources. A folder holds
+    CELL.v for each cell; a file is a library of many modules, such as the kit's, and is compiled whole."""
     found = {}
-    for cell in sorted(cells):
-        path = Path(folder) / f"{cell}.v"
-        if not path.is_file():
-            continue
-        delays = [float(value) for group in DELAY.findall(path.read_text()) for value in group.split(",")
-                  if value.strip()]
-        found[cell] = (path, max(delays, default=0.0))
+    for source in map(Path, sources):
+        if source.is_dir():
+            paths = [source / f"{cell}.v" for cell in sorted(cells) if (source / f"{cell}.v").is_file()]
+        elif source.is_file():
+            paths = [source]
+        else:
+            raise BlockCheckError(f"{source}: no such model folder or file")
+        for path in paths:
+            text = path.read_text()
+            delays = [delay(value, path) for group in DELAY.findall(text) for value in group.split(",")
+                      if value.strip()]
+            for cell in MODULE.findall(text) if path == source else [path.stem]:
+                if cell in cells:
+                    found.setdefault(cell, (path, max(delays, default=0.0)))
     return found
 
 
@@ -307,15 +313,22 @@ def write_stubs(cells, library, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def simulate(netlist_path, plan, models, stubs, settle, run):
+def connects_supplies(netlist, library):
+    return any(bits and library.get(instance.cell, {}).get(pin) in SUPPLY_USES
+               for instance in netlist.instances.values() for pin, bits in instance.pins.items())
+
+
+def simulate(netlist_path, plan, models, stubs, settle, run, supplied=False):
     count = vector_count(plan)
     bench = run / "bench.v"
     bench.write_text(write_bench(plan, settle, count))
     binary = run / "bench.vvp"
     sources = [str(bench)] + ([str(stubs)] if stubs else []) + [str(netlist_path)] + [str(path) for path in models]
-    # Icarus ignores specify blocks unless -gspecify is given, and the models keep their supply pins behind
-    # USE_POWER_PINS, so a netlist written with its supplies compiles too.
-    done = subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUSE_POWER_PINS", "-o", str(binary), *sources],
+    # Icarus ignores specify blocks unless -gspecify is given. The models keep their supply pins behind
+    # USE_POWER_PINS, which is set only for a netlist written with its supplies, because the kit's models then
+    # gate every output with the supply levels. FUNCTIONAL and an empty UNIT_DELAY give the kit's zero-delay models.
+    defines = ["-DFUNCTIONAL", "-DUNIT_DELAY="] + (["-DUSE_POWER_PINS"] if supplied else [])
+    done = subprocess.run(["iverilog", "-g2012", "-gspecify", *defines, "-o", str(binary), *sources],
                           capture_output=True, text=True)
     if done.returncode:
         lines = (done.stderr + done.stdout).strip().splitlines()
@@ -358,7 +371,7 @@ def judge(plan, rows, report):
 
 
 # CHECK
-def check(routed_path, structural_path, plan_path, lef_path, models_folder, run):
+def check(routed_path, structural_path, plan_path, lef_paths, model_sources, run):
     run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
     report = Report()
@@ -366,7 +379,7 @@ def check(routed_path, structural_path, plan_path, lef_path, models_folder, run)
         plan = load_plan(plan_path)
     except BlockError as error:
         raise BlockCheckError(str(error)) from None
-    library = read_library(lef_path)
+    library = read_library(lef_paths)
     structural = read_netlist(structural_path, plan.design, run / "structural.json")
 
     report.note(f"pins: {routed_path} against {structural_path}")
@@ -381,7 +394,7 @@ def check(routed_path, structural_path, plan_path, lef_path, models_folder, run)
 
     # FUNCTION
     cells = {instance.cell for instance in routed.instances.values()}
-    models = read_models(models_folder, cells)
+    models = read_models(model_sources, cells)
     stubbed = sorted(cell for cell in cells - set(models) if cell in physical_cells(library))
     unknown = sorted(cells - set(models) - set(stubbed))
     # Every path crosses an instance at most once, so the sum of each instance's largest delay bounds it, and one
@@ -397,7 +410,7 @@ def check(routed_path, structural_path, plan_path, lef_path, models_folder, run)
     report.note(f"function: {count} vectors, every input state of the {len(plan.columns)} columns at once, "
                 f"held {settle} ns and sampled twice, {settle} ns apart")
     if unknown:
-        report.fault(f"no model in {models_folder} for {', '.join(unknown)}")
+        report.fault(f"no model in {', '.join(map(str, model_sources))} for {', '.join(unknown)}")
         return report
     stubs = None
     if stubbed:
@@ -405,7 +418,9 @@ def check(routed_path, structural_path, plan_path, lef_path, models_folder, run)
         write_stubs(stubbed, library, stubs)
         report.note(f"  empty stub module for {', '.join(stubbed)}, which has no model, written to {stubs}")
     try:
-        rows = simulate(routed_path, plan, [models[cell][0] for cell in sorted(models)], stubs, settle, run)
+        files = {path for path, _ in models.values()} | {Path(source) for source in model_sources if Path(source).is_file()}
+        rows = simulate(routed_path, plan, sorted(files, key=str), stubs, settle, run,
+                        connects_supplies(routed, library))
     except BlockCheckError as error:
         report.fault(f"simulation did not run: {error}")
         return report
@@ -421,14 +436,18 @@ def main(argv=None):
     parser.add_argument("routed", help="the flow's final Verilog netlist")
     parser.add_argument("--structural", default="block/slice4.v")
     parser.add_argument("--plan", default="block/slice4.toml")
-    parser.add_argument("--lef", default="lef/trz16.lef", help="LEF of the cells, which tells taps and fills apart")
-    parser.add_argument("--models", default="verilog", help="folder of the cells' Verilog models, CELL.v")
+    parser.add_argument("--lef", action="append",
+                        help="LEF of the cells, which tells taps and fills apart, once for each file "
+                             "(default lef/trz16.lef)")
+    parser.add_argument("--models", action="append",
+                        help="folder of the cells' Verilog models, CELL.v, or a file of many models, once for each "
+                             "(default verilog)")
     parser.add_argument("--run", default="build/check-block", help="folder for the simulation and scratch files")
     arguments = parser.parse_args(argv)
 
     try:
-        report = check(arguments.routed, arguments.structural, arguments.plan, arguments.lef, arguments.models,
-                       arguments.run)
+        report = check(arguments.routed, arguments.structural, arguments.plan, arguments.lef or ["lef/trz16.lef"],
+                       arguments.models or ["verilog"], arguments.run)
     except BlockCheckError as error:
         print(f"check-block: cannot run: {error}", file=sys.stderr)
         return 1

@@ -44,6 +44,16 @@ def landing_pads():
     return [(long, narrow)]
 
 
+def via_pads():
+    """Half sizes of the metal1 pad of a via to metal2, both ways round, in 5 nm units.
+
+    A landing that passes with its mcon pad alone can still leave the block router no way up: trz_slice4's first
+    routes kept six metal1 spacing faults at two pins of ao221 whose via pad met the metal1 under the pin."""
+    narrow = rules.VIA // 2 + rules.MET1_ENCLOSES_VIA
+    long = rules.VIA // 2 + rules.MET1_ENCLOSES_VIA_END
+    return [(long, narrow), (narrow, long)]
+
+
 class PinCheckError(RuntimeError):
     pass
 
@@ -361,15 +371,44 @@ def _landing_fault(cell, name, x, y, near_met1, near_mcons):
     reasons = []
     for half_x, half_y in landing_pads():
         pad = Rect.around(x, y, half_x * scale, half_y * scale)
-        blocking = [(_distance(pad, box), net, net_name) for box, net, net_name in near_met1
-                    if _distance(pad, box) < spacing]
+        blocking = _blocking([pad], near_met1, spacing)
         if not blocking:
-            return None
-        gap, net, net_name = min(blocking, key=lambda entry: (entry[0], entry[2]))
-        owner = f"its own net {net_name}" if net == cell.pin_nets.get(name) else net_name
-        reasons.append(f"metal1 of {owner} {cell.um(gap)} um from the {cell.um(pad.width)} x {cell.um(pad.height)} "
+            return _way_up_fault(cell, name, x, y, near_met1)
+        reasons.append(f"{_owner(cell, name, blocking)} from the {cell.um(pad.width)} x {cell.um(pad.height)} "
                        f"um pad, under the spacing of {cell.um(spacing)} um")
     return reasons[0]
+
+
+def _blocking(shapes, near_met1, spacing):
+    """The nearest metal1 under the spacing from any of the shapes, as (gap, net, net name), or None."""
+    found = [(_distance(shape, box), net, net_name) for shape in shapes for box, net, net_name in near_met1
+             if _distance(shape, box) < spacing]
+    return min(found, key=lambda entry: (entry[0], entry[2])) if found else None
+
+
+def _owner(cell, name, blocking):
+    gap, net, net_name = blocking
+    owner = f"its own net {net_name}" if net == cell.pin_nets.get(name) else net_name
+    return f"metal1 of {owner} {cell.um(gap)} um"
+
+
+def _way_up_fault(cell, name, x, y, near_met1):
+    """None when a via to metal2 fits on the landing, or one metal1 track above or below it, else why not. The gap
+    between the landing's pad and a via pad one track away is under the metal1 spacing, so nothing else fits in it
+    and a wire there needs no check of its own."""
+    scale = cell.scale
+    spacing = rules.MET1_SPACING * scale
+    first = None
+    for step in (0, 1, -1):
+        for half_x, half_y in via_pads():
+            pad = Rect.around(x, y + step * rules.MET1_TRACK * scale, half_x * scale, half_y * scale)
+            blocking = _blocking([pad], near_met1, spacing)
+            if not blocking:
+                return None
+            first = first or (pad, blocking)
+    pad, blocking = first
+    return (f"no way up to metal2: {_owner(cell, name, blocking)} from the {cell.um(pad.width)} x "
+            f"{cell.um(pad.height)} um via pad on the landing, and no via pad one metal1 track above or below it")
 
 
 def _on_grid(low, step):
@@ -381,7 +420,7 @@ def unreachable_pins(cell):
     offenders = []
     scale = cell.scale
     half = rules.MCON // 2 * scale
-    reach = (max(max(pad) for pad in landing_pads()) + rules.MET1_SPACING) * scale
+    reach = (rules.MET1_TRACK + max(max(pad) for pad in landing_pads() + via_pads()) + rules.MET1_SPACING) * scale
     for name, position in sorted(cell.pins.items()):
         pieces = cell.pin_li1.get(name)
         if not pieces:
@@ -408,12 +447,14 @@ def unreachable_pins(cell):
 
 
 # CELL REPORT
-def check_cell(cell, template):
+def check_cell(cell, template, mirror=True):
     offenders = list(cell.problems)
     offenders += off_grid(cell, template)
     offenders += unreachable_pins(cell)
     notes = [f"{len(cell.pins)} signal pins, mcon places checked"]
-    if cell.pairs or any(name.endswith(PARTNER) for name in cell.pins):
+    if not mirror:
+        notes.append("mirror not checked, the halves stand in sequence on this template")
+    elif cell.pairs or any(name.endswith(PARTNER) for name in cell.pins):
         offenders += unmirrored_pins(cell, template)
         offenders += unmirrored_gates(cell, template)
         notes.append(f"{len(cell.pairs)} pin pairs and {len(cell.gates)} gates mirror-checked")
@@ -426,7 +467,7 @@ def check_cell(cell, template):
     return offenders, notes
 
 
-def check(paths, template):
+def check(paths, template, mirror=True):
     """Each cell's offenders and notes, and the files that could not be checked."""
     results, failures = [], []
     for path in find_layouts(paths, template):
@@ -435,7 +476,7 @@ def check(paths, template):
         except PinCheckError as error:
             failures.append(str(error))
             continue
-        offenders, notes = check_cell(cell, template)
+        offenders, notes = check_cell(cell, template, mirror)
         results.append((cell.name, offenders, notes))
     return results, failures
 
@@ -447,11 +488,13 @@ def main(argv=None):
     parser.add_argument("paths", nargs="+", help="GDS files, or folders whose PREFIX*.gds are all checked")
     parser.add_argument("--template", default="t16")
     parser.add_argument("--cells", nargs="*", default=[], help="cells that must be among those checked")
+    parser.add_argument("--no-mirror", action="store_true",
+                        help="grid and mcon places only, for the source rows, whose halves stand in sequence")
     arguments = parser.parse_args(argv)
 
     try:
         template = Template.load(arguments.template)
-        results, failures = check(arguments.paths, template)
+        results, failures = check(arguments.paths, template, not arguments.no_mirror)
     except (PinCheckError, TemplateError) as error:
         print(f"check-pins: cannot run: {error}", file=sys.stderr)
         return 1

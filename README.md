@@ -4,13 +4,14 @@ On a fresh machine with the tools below, from the top of the repository:
 
 ```
 make              # installs the package in build/venv, then builds both libraries under out/ and build/
-make test         # unit tests, make prove, the build and characterisation, make check-pins, slice4 through the flow,
+make test         # unit tests, make prove, the build and characterisation, make check-pins, slice4 and trz_slice4
+                  # through the flow,
                   # make check-block, then signoff run on both configurations
 ```
 
 trenza is a Python 3.11 tool and two SKY130 cell libraries. It retargets our dual-rail DCVSL compressor cells, which come from the optimized Momeni approximate 4-2 compressor, from 2.72 um rows to t16, a 16-track, 5.44 um high-drive template. The retargeter reads a Magic layout, recovers its devices, nets, input pairs and latch, orders the two pull-down trees so that every gate mirrors its partner's, refolds the devices, snaps the pins to the new track grid, drops the source's taps (t16 is tapless) and routes the cell again in li1 and metal1.
 
-The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts the kit's cells. The target library, trz16, holds the retargeted cells and the cells that have no source (inv_4 and the tap so far), which the same drawing engine draws from their CDL and a short placement plan. Every schematic in cells/ is written directly. The layout of record of a cell is the GDS that Magic writes from its .mag, with the template's full-width implant bands added, so that NSDM and PSDM run on across every abutment.
+The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts the kit's cells. Its internal nets run in metal1 on rows at 0.495 and 0.82 um, under the via pads of the pins on track 3, and climb to the row at 2.21 um only where no landing is within reach, so that the block router can reach every pin. The target library, trz16, holds the retargeted cells and the cells that have no source (inv_4 and the tap so far), which the same drawing engine draws from their CDL and a short placement plan. Every schematic in cells/ is written directly. The layout of record of a cell is the GDS that Magic writes from its .mag, with the template's full-width implant bands added, so that NSDM and PSDM run on across every abutment.
 
 ## Cells
 
@@ -25,7 +26,7 @@ The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts th
 | trz16_inv_4 | Y = !A | 1.84 x 5.44 | `trenza draw` |
 | trz16_tap_1 | substrate and well ties | 0.46 x 5.44 | `trenza draw` |
 
-Every cell above passes drc, abutment, lvs, pex, lef, liberty and arcs in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. lvs leaves a tap's ties to VPB and VNB to the routed check, which compares each transistor's body in slice4, where trz16_tap_1 is every row's only tie and also its filler. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros and the plan's other slice4 columns are not built yet, and signoff/pending lists each of them.
+Every cell above passes drc, abutment, lvs, pex, lef, liberty and arcs in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. lvs leaves a tap's ties to VPB and VNB to the routed check, which compares each transistor's body in slice4, where trz16_tap_1 is every row's only tie and also its filler, and in trz_slice4, where the kit's tap cell ties the rows of the source cells. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros and the plan's other slice4 columns are not built yet, and signoff/pending lists each of them.
 
 A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um at drive 1) drive X = !Q_N and X_N = !Q. The tree fingers of oa22 and xnor2 are 0.65 um. Every tree device of ao221 is two 0.5 um fingers, so that its three-high complementary path holds its node under the specification's contention limit with the slow-nfet models. Drive 2 doubles every device. The cells in cells/dcvs_*.cdl hold one device-level subcircuit and the wrappers trz_* and trz16_*, so that the source and every retargeted form of a drive match one schematic.
 
@@ -108,9 +109,11 @@ A one-off reading of the Liberty committed at e518ecb and the kit's, worst arc a
 
 The after times are from `make bench` at commit e518ecb on an otherwise idle machine of this project's kind. At commit 6eda56d, with the A* bound taken from the distance to the goal's bounding box, they were 2.8, 1.8 and 16.6 s, and ao221 spent most of it in five net orders that failed, each after 2 to 3 s of search.
 
-## slice4
+## The blocks
 
-slice4 is four 4:2 compressor columns of trz16 cells, placed and routed by OpenROAD-flow-scripts on platform/trz16 (`make block`) and judged by signoff's routed check. doc/slice4.md holds its plan, flow settings and figures. Three columns take the optimized form, and one the original form's Sum through two xnor2 and an oa22 used as an OR, so that every row cell is used. `make check-block` holds every instance pin of the routed netlist on the structural netlist's net and runs the routed netlist in Icarus over all 65,536 input states of the four columns against trenza/equations.py.
+slice4 is four 4:2 compressor columns of trz16 cells, placed and routed by OpenROAD-flow-scripts on platform/trz16 (`make block`) and judged by signoff's routed check in signoff/trz16.toml. Three columns take the optimized form, and one the original form's Sum through two xnor2 and an oa22 used as an OR, so that every row cell is used. trz_slice4 is the same four columns built from the drive-1 source cells on the kit's hd rows, with the kit's inverters on the input rails and the kit's buffers on the outputs, placed and routed on the kit's sky130hd platform and judged by the routed check of signoff/trz.toml. doc/slice4.md holds both plans, the flow settings and the figures side by side.
+
+`python -m trenza.block` writes each structural netlist from its column plan and refuses a plan that places a cell or pin missing from the LEF files it is given. `make check-block` holds every instance pin of each routed netlist on the structural netlist's net and runs the routed netlist in Icarus over all 65,536 input states of the four columns against trenza/equations.py, with our Verilog models and, for trz_slice4, the kit's functional models.
 
 ## Liberty and Verilog
 
@@ -151,9 +154,10 @@ Gates sit on the x tracks and diffusion contacts on the site boundaries, so an i
 ```
 make layouts      # only the layouts, their GDS and the LEF (the build of the layout faults)
 make prove        # z3: eq. (7) equals form (4) and eq. (8) equals form (5)
-make check-pins   # every pin of every built trz16 cell on the track grid with room for an mcon, partners and gates mirrored
-make block        # places and routes slice4 with OpenROAD-flow-scripts in build/block (doc/slice4.md)
-make check-block  # every pin of the routed slice4 on its net, and an Icarus run of every column
+make check-pins   # every pin of every built cell on the track grid with room for an mcon and a via to metal2, and for
+                  # the trz16 cells, partners and gates mirrored
+make block        # places and routes slice4 and trz_slice4 with OpenROAD-flow-scripts in build/block (doc/slice4.md)
+make check-block  # every pin of both routed blocks on its net, and an Icarus run of every column
 make models       # extraction, characterisation, Liberty and Verilog under build/
 make views        # copies the rebuilt LEF, Liberty and Verilog over the committed ones
 make bench        # retarget times of the three DCVSL central cells beside bench/retarget_before.toml, and the
@@ -209,8 +213,8 @@ The faults are patches under tests/faults/ that signoff applies to a copy of the
 | KLayout (the klayout Python package) | the implant bands of the GDS, and the GDS reading of make check-pins |
 | ngspice 45 | the margin bench, the second simulations of the tests, and inside signoff |
 | z3-solver | make prove |
-| Icarus Verilog | the unit test of the Verilog models |
-| OpenROAD-flow-scripts, OpenROAD and OpenSTA | placement, routing and timing of slice4 (`make block`) |
+| Icarus Verilog | the unit test of the Verilog models, and make check-block |
+| OpenROAD-flow-scripts, OpenROAD and OpenSTA | placement, routing and timing of slice4 and trz_slice4 (`make block`) |
 
 Every package that the brief names is served here, so nothing stands in for one.
 
@@ -228,5 +232,5 @@ Every package that the brief names is served here, so nothing stands in for one.
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | unit tests; our own inputs in tests/cases/, inputs from elsewhere in tests/fixtures/, fault patches in tests/faults/ |
 | platform/trz16/ | the OpenROAD-flow-scripts platform of trz16 rows |
-| block/ | slice4's column plan, its generated netlist and its flow configuration |
-| doc/ | design review table, slice4 and CI times |
+| block/ | the column plans of slice4 and trz_slice4, their generated netlists and flow configurations |
+| doc/ | design review table, the blocks and CI times |

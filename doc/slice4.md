@@ -1,6 +1,6 @@
-# slice4 on trz16 rows
+# slice4 and trz_slice4
 
-slice4 is four 4:2 compressor columns built from the trz16 row cells, placed and routed by OpenROAD-flow-scripts on our own platform, platform/trz16. Columns c0, c1 and c3 use the optimized form, eqs. (7) and (8). Column c2 takes the original form's Sum, form (5), so that the block uses trz16_dcvs_xnor2_2 too. The column plan is block/slice4.toml, and `python -m trenza.block block/slice4.toml -o block/slice4.v` writes the structural netlist from it.
+slice4 is four 4:2 compressor columns built from the trz16 row cells, placed and routed by OpenROAD-flow-scripts on our own platform, platform/trz16. Columns c0, c1 and c3 use the optimized form, eqs. (7) and (8). Column c2 takes the original form's Sum, form (5), so that the block uses trz16_dcvs_xnor2_2 too. trz_slice4 is the same four columns built from the trz source cells at drive 1 on the kit's hd rows, on the kit's own sky130hd platform, so that the source library has a routed block of its own. The column plans are block/slice4.toml and block/trz_slice4.toml, and `python -m trenza.block PLAN --lef LEF ... -o NETLIST` writes each structural netlist from its plan, after it has found every placed cell and pin in the LEF files.
 
 ## Columns
 
@@ -10,6 +10,8 @@ slice4 is four 4:2 compressor columns built from the trz16 row cells, placed and
 | c2 | original | the same oa22, since form (4) equals eq. (7) | two trz16_dcvs_xnor2_2 on (X1, X2) and (X3, X4), and an oa22 with A1 = B1 and A2 = B2 as their OR |
 
 Each partial product enters single-rail, and a trz16_inv_4 makes its complementary rail. An optimized column holds 6 instances and the original one 8, 26 in all. The complementary output rails that nothing reads stay open: X_N of every Sum cell and X_N of the Carry in c2.
+
+trz_slice4 takes trz_dcvs_oa22_1, trz_dcvs_ao221_1 and trz_dcvs_xnor2_1 in the same places, sky130_fd_sc_hd__inv_2 for the complementary rails, and a sky130_fd_sc_hd__buf_2 on each output, which the cell drives through the net of the port's name with _unbuffered. An optimized column holds 8 instances and the original one 10, 34 in all.
 
 ## Ports
 
@@ -22,20 +24,20 @@ Each partial product enters single-rail, and a trz16_inv_4 makes its complementa
 
 ## Flow
 
-`make block` runs the flow from a clean build/block and then times the routed block with block/timing.tcl. The platform reads the kit's sky130hd technology LEF, RC values and OpenRCX rules under $FLOW_HOME and the kit's KLayout layer map and technology under $PDK_ROOT, and adds our site, cells, Liberty and GDS.
+`make block` runs the flow of each block from a clean folder of its own under build/block and then times the routed block at tt and ss with block/timing.tcl. Both read the kit's sky130hd technology LEF, RC values and OpenRCX rules under $FLOW_HOME and the kit's KLayout layer map and technology under $PDK_ROOT. platform/trz16 adds our site, cells, Liberty and GDS, and block/trz_slice4.mk adds the trz LEF, Liberty and GDS to the kit's sky130hd platform.
 
-| item | setting |
-|---|---|
-| site and rows | trz16, 0.46 x 5.44 um |
-| tracks | li1 on the template's pin grid, met1 to met5 at the technology LEF's pitches |
-| power | met1 followpins on the 0.48 um rails, met4 straps 1.6 um wide every 30 sites, met5 straps 1.6 um wide every 2 rows |
-| taps | trz16_tap_1 from `tapcell -distance 14`, and at both ends of every row |
-| fill | trz16_tap_1 |
-| netlist | block/slice4.v through SYNTH_NETLIST_FILES, every instance and signal net dont_touch |
-| optimisation | no buffering, resizing, pin swap, buffer removal, cloning or clock tree |
-| constraints | a virtual clock of 2.0 ns, inputs at 0.122 ns slew, 16 fF on each output |
+| item | slice4 (block/slice4.mk) | trz_slice4 (block/trz_slice4.mk) |
+|---|---|---|
+| site and rows | trz16, 0.46 x 5.44 um | the kit's unithd, 0.46 x 2.72 um |
+| tracks | li1 on the template's pin grid, met1 to met5 at the technology LEF's pitches | the kit's |
+| power | met1 followpins on the 0.48 um rails, met4 straps 1.6 um wide every 30 sites, met5 straps 1.6 um wide every 2 rows (platform/trz16/pdn.tcl) | the same grid |
+| taps | trz16_tap_1 from `tapcell -distance 14`, and at both ends of every row | sky130_fd_sc_hd__tapvpwrvgnd_1 from `tapcell -distance 14` |
+| fill | trz16_tap_1 | the kit's fill_1 to fill_8 |
+| netlist | block/slice4.v, every instance and signal net dont_touch | block/trz_slice4.v, the same |
+| optimisation | no buffering, resizing, pin swap, buffer removal, cloning or clock tree | the repair steps run, on a netlist that is all dont_touch, with pin swap, port buffers, buffer removal and cloning off |
+| constraints | a virtual clock of 2.0 ns, inputs at 0.122 ns slew, 16 fF on each output | the same clock and slew, 8 fF on each output |
 
-The 16 fF is the tt input load of a column's X1 (inv_4 A, oa22 A1 and ao221 A1). The floorplan, resize and clock tree steps call repair_timing, repair_design and clock_tree_synthesis with no switch to skip them, and all three refuse a library that has no buffer, so block/no_repair.tcl replaces them with a note. global_connect skips dont_touch instances, so block/keep.tcl joins the supply pins before it freezes the instances.
+Each output load is the tt input load of a column's X1: inv_4 A, oa22 A1 and ao221 A1 in slice4, and inv_2 A, oa22_1 A1 and ao221_1 A1 in trz_slice4. In slice4 the floorplan, resize and clock tree steps call repair_timing, repair_design and clock_tree_synthesis with no switch to skip them, and all three refuse a library that has no buffer, so block/no_repair.tcl replaces them with a note. The kit has buffers, so in trz_slice4 they run and find nothing they may change, and clock tree synthesis finds no clock net. global_connect skips dont_touch instances, so block/keep.tcl joins the supply pins before it freezes the instances. The kit's own power grid puts straps 27.2 um apart, which do not fit trz_slice4's core of 27 um (PDN-0185), so both blocks take platform/trz16/pdn.tcl, whose followpins are the same 0.48 um rails every 5.44 um.
 
 ## Figures
 
