@@ -9,20 +9,22 @@ PYTEST = $(PYTHON) -m pytest -q -n auto --dist worksteal
 T16 = templates/t16.toml
 HD = templates/hd.toml
 T16_DRAWN = trz16_inv_4 trz16_tap_1
-T16_RETARGETED = trz16_dcvs_ao221_2 trz16_dcvs_oa22_2 trz16_dcvs_xnor2_2
+T16_RETARGETED = trz16_dcvs_ao221_2 trz16_dcvs_oa22_2 trz16_dcvs_xnor2_2 trz16_dcvs_nor2_2
 T16_CELLS = $(T16_DRAWN) $(T16_RETARGETED)
 T16_TIMED = trz16_inv_4 $(T16_RETARGETED)
-TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1 trz_dcvs_ao221_1
+TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1 trz_dcvs_ao221_1 trz_dcvs_nor2_1
+MACROS = trz16_cmp42_opt trz16_cmp42_orig
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
 CORNERS = tt_025C_1v80 ss_100C_1v60
 T16_LIBS = $(CORNERS:%=build/views/trz16__%.lib)
 TRZ_LIBS = $(CORNERS:%=build/views/trz__%.lib)
 T16_MODELS = $(T16_TIMED:%=build/views/%.v)
 TRZ_MODELS = $(TRZ_CELLS:%=build/views/%.v)
+MACRO_MODELS = $(MACROS:%=build/views/%.v)
 KIT_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all venv layouts sources models views block block-slice4 block-trz_slice4 unit prove bench check-pins check-block \
-	test clean
+.PHONY: all venv layouts sources models views macros block block-slice4 block-trz_slice4 unit prove bench check-pins \
+	check-block test clean
 
 all: layouts models
 
@@ -70,7 +72,7 @@ build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=out/t16/%.mag) $(T
 
 # EXTRACTION AND CHARACTERISATION
 # signoff extract writes the netlist that its own checks simulate, so the Liberty is characterised on exactly that.
-models: $(T16_LIBS) $(TRZ_LIBS) $(T16_MODELS) $(TRZ_MODELS)
+models: $(T16_LIBS) $(TRZ_LIBS) $(T16_MODELS) $(TRZ_MODELS) $(MACRO_MODELS)
 
 build/extracted/trz16_%.spice: build/gds/trz16_%.gds signoff/trz16.toml
 	$(SIGNOFF) extract signoff/trz16.toml trz16_$*
@@ -85,10 +87,41 @@ $(TRZ_LIBS) $(TRZ_MODELS) &: $(TRZ_CELLS:%=build/extracted/%.spice) signoff/trz.
 	$(TRENZA) views src/hd --lib --verilog --template $(HD) -o build/views
 
 # COMMITTED VIEWS
-views: build/lef/trz16.lef build/lef/trz.lef models
-	cp build/lef/trz16.lef build/lef/trz16_site.lef build/lef/trz.lef lef/
+views: build/lef/trz16.lef build/lef/trz.lef models macros
+	cp build/lef/trz16.lef build/lef/trz16_site.lef build/lef/trz.lef $(MACROS:%=build/lef/%.lef) lef/
 	cp $(T16_LIBS) $(TRZ_LIBS) lib/
-	cp $(T16_MODELS) $(TRZ_MODELS) verilog/
+	cp $(T16_MODELS) $(TRZ_MODELS) $(MACRO_MODELS) verilog/
+
+# COMPRESSOR MACROS
+# Each macro is placed where its plan's rows say and routed by OpenROAD-flow-scripts on platform/trz16. Its layout of
+# record is the flow's GDS with the macro's outline added, and its LEF is the flow's abstract.
+macros: $(MACROS:%=build/macros/%.gds) $(MACROS:%=build/lef/%.lef)
+
+block/trz16_cmp42_%.v block/trz16_cmp42_%.place.tcl build/views/trz16_cmp42_%.v &: block/trz16_cmp42_%.toml \
+		trenza/block.py trenza/equations.py trenza/views/verilog.py lef/trz16.lef $(VENV)
+	$(PYTHON) -m trenza.block $< --lef lef/trz16.lef -o block/trz16_cmp42_$*.v --placement block/trz16_cmp42_$*.place.tcl \
+		--model build/views/trz16_cmp42_$*.v
+
+# macro_flow NAME: the flow of block/NAME.mk, its abstract, and the finished GDS and LEF
+define macro_flow
+	$(call flow,$(1),trz16)
+	$(FLOW) DESIGN_CONFIG=$(CURDIR)/block/$(1).mk generate_abstract >> build/block/$(1).flow.log 2>&1 || \
+		{ tail -n 20 build/block/$(1).flow.log; exit 1; }
+	$(PYTHON) -m trenza.macro build/block/results/trz16/$(1)/base/6_final.gds build/block/results/trz16/$(1)/base/$(1).lef \
+		--gds build/macros/$(1).gds --lef build/lef/$(1).lef
+endef
+
+MACRO_INPUTS = block/macro.mk block/macro.sdc block/macro_supplies.tcl block/macro_pdn.tcl block/keep.tcl \
+	block/no_repair.tcl $(wildcard platform/trz16/*) lef/trz16.lef lef/trz16_site.lef $(CORNERS:%=lib/trz16__%.lib) \
+	$(T16_CELLS:%=build/gds/%.gds) $(VENV)
+
+build/macros/trz16_cmp42_opt.gds build/lef/trz16_cmp42_opt.lef &: block/trz16_cmp42_opt.v block/trz16_cmp42_opt.place.tcl \
+		block/trz16_cmp42_opt.mk $(MACRO_INPUTS)
+	$(call macro_flow,trz16_cmp42_opt)
+
+build/macros/trz16_cmp42_orig.gds build/lef/trz16_cmp42_orig.lef &: block/trz16_cmp42_orig.v \
+		block/trz16_cmp42_orig.place.tcl block/trz16_cmp42_orig.mk $(MACRO_INPUTS)
+	$(call macro_flow,trz16_cmp42_orig)
 
 # PLACED AND ROUTED SLICES
 # OpenROAD-flow-scripts runs in build/block, from a clean folder of each design each time, so that a block always
@@ -179,6 +212,7 @@ test: $(VENV)
 	@$(call step,layouts and LEF,$(MAKE) layouts)
 	@$(call step,characterisation,$(MAKE) models)
 	@$(call step,check-pins,$(MAKE) check-pins)
+	@$(call step,macros,$(MAKE) macros)
 	@$(call step,slice4 flow,$(MAKE) block-slice4)
 	@$(call step,trz_slice4 flow,$(MAKE) block-trz_slice4)
 	@$(call step,check-block,$(MAKE) check-block)
@@ -187,4 +221,4 @@ test: $(VENV)
 
 clean:
 	rm -rf out build/source build/gds build/lef build/log build/signoff build/extracted build/characterise build/views \
-		build/block build/check-block
+		build/block build/check-block build/macros

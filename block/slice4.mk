@@ -8,6 +8,7 @@ export PLATFORM_DIR = $(TRENZA_ROOT)/platform/trz16
 export SYNTH_NETLIST_FILES = $(TRENZA_ROOT)/block/slice4.v
 export SDC_FILE = $(TRENZA_ROOT)/block/slice4.sdc
 export PRE_SYNTH_TCL = $(TRENZA_ROOT)/block/keep.tcl
+export SUPPLIES_TCL = $(TRENZA_ROOT)/platform/trz16/global_connect.tcl
 export PRE_FLOORPLAN_TCL = $(TRENZA_ROOT)/block/no_repair.tcl
 export PRE_RESIZE_TCL = $(TRENZA_ROOT)/block/no_repair.tcl
 export PRE_CTS_TCL = $(TRENZA_ROOT)/block/no_repair.tcl

@@ -14,6 +14,8 @@ export ADDITIONAL_GDS = $(wildcard $(TRENZA_ROOT)/build/gds/trz_*.gds)
 export SYNTH_NETLIST_FILES = $(TRENZA_ROOT)/block/trz_slice4.v
 export SDC_FILE = $(TRENZA_ROOT)/block/trz_slice4.sdc
 export PRE_SYNTH_TCL = $(TRENZA_ROOT)/block/keep.tcl
+# The kit's hd cells have the same four supply pins as ours, so the trz16 platform's connections serve.
+export SUPPLIES_TCL = $(TRENZA_ROOT)/platform/trz16/global_connect.tcl
 export DONT_BUFFER_PORTS = 1
 export SKIP_PIN_SWAP = 1
 export SKIP_GATE_CLONING = 1

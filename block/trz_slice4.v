@@ -35,15 +35,17 @@ module trz_slice4 (
   // COLUMN C2, ORIGINAL FORM
   input c2_x1, c2_x2, c2_x3, c2_x4;
   output c2_sum, c2_carry;
-  wire c2_x1_n, c2_x2_n, c2_x3_n, c2_x4_n, c2_carry_unbuffered, c2_xnor12, c2_xnor12_n, c2_xnor34, c2_xnor34_n, c2_sum_unbuffered;
+  wire c2_x1_n, c2_x2_n, c2_x3_n, c2_x4_n, c2_nor12, c2_nor12_n, c2_xnor12, c2_xnor12_n, c2_nor34, c2_nor34_n, c2_xnor34, c2_xnor34_n, c2_carry_unbuffered, c2_sum_unbuffered;
   sky130_fd_sc_hd__inv_2 c2_inv1 (.A(c2_x1), .Y(c2_x1_n));
   sky130_fd_sc_hd__inv_2 c2_inv2 (.A(c2_x2), .Y(c2_x2_n));
   sky130_fd_sc_hd__inv_2 c2_inv3 (.A(c2_x3), .Y(c2_x3_n));
   sky130_fd_sc_hd__inv_2 c2_inv4 (.A(c2_x4), .Y(c2_x4_n));
-  trz_dcvs_oa22_1 c2_oa22_carry (.A1(c2_x1), .A1_N(c2_x1_n), .A2(c2_x2), .A2_N(c2_x2_n), .B1(c2_x3), .B1_N(c2_x3_n), .B2(c2_x4), .B2_N(c2_x4_n), .X(c2_carry_unbuffered), .X_N());
+  trz_dcvs_nor2_1 c2_nor2_12 (.A(c2_x1), .A_N(c2_x1_n), .B(c2_x2), .B_N(c2_x2_n), .Y(c2_nor12), .Y_N(c2_nor12_n));
   trz_dcvs_xnor2_1 c2_xnor2_12 (.A(c2_x1), .A_N(c2_x1_n), .B(c2_x2), .B_N(c2_x2_n), .Y(c2_xnor12), .Y_N(c2_xnor12_n));
+  trz_dcvs_nor2_1 c2_nor2_34 (.A(c2_x3), .A_N(c2_x3_n), .B(c2_x4), .B_N(c2_x4_n), .Y(c2_nor34), .Y_N(c2_nor34_n));
   trz_dcvs_xnor2_1 c2_xnor2_34 (.A(c2_x3), .A_N(c2_x3_n), .B(c2_x4), .B_N(c2_x4_n), .Y(c2_xnor34), .Y_N(c2_xnor34_n));
-  trz_dcvs_oa22_1 c2_oa22_sum (.A1(c2_xnor12), .A1_N(c2_xnor12_n), .A2(c2_xnor34), .A2_N(c2_xnor34_n), .B1(c2_xnor12), .B1_N(c2_xnor12_n), .B2(c2_xnor34), .B2_N(c2_xnor34_n), .X(c2_sum_unbuffered), .X_N());
+  trz_dcvs_nor2_1 c2_nor2_carry (.A(c2_nor12), .A_N(c2_nor12_n), .B(c2_nor34), .B_N(c2_nor34_n), .Y(c2_carry_unbuffered), .Y_N());
+  trz_dcvs_nor2_1 c2_nor2_sum (.A(c2_xnor12), .A_N(c2_xnor12_n), .B(c2_xnor34), .B_N(c2_xnor34_n), .Y_N(c2_sum_unbuffered), .Y());
   sky130_fd_sc_hd__buf_2 c2_buf_sum (.A(c2_sum_unbuffered), .X(c2_sum));
   sky130_fd_sc_hd__buf_2 c2_buf_carry (.A(c2_carry_unbuffered), .X(c2_carry));
 

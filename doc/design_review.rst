@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, row 20 from the first place and route of the dense cells, and rows 21 and 22 from the first place and route of trz_slice4. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, row 20 from the first place and route of the dense cells, rows 21 and 22 from the first place and route of trz_slice4, and rows 23 to 26 from the nor2 cells, the compressor macros and their first sign-off. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The plan was reviewed before any design work against the brief and the plan alon
    * - 9
      - The compressor macros with no tap fail Magic's latch-up rules (a tap within 15 um of every diffusion).
      - moderate
-     - Each macro holds a trz16_tap_1.
-     - Not covered yet: drc of both macros (brief:macro:trz16_cmp42_opt, brief:macro:trz16_cmp42_orig).
+     - Each macro holds a trz16_tap_1 in its row, trz16_cmp42_orig one in each half of its 30.36 um row.
+     - drc of trz16_cmp42_opt and trz16_cmp42_orig in ``signoff run signoff/trz16.toml``.
    * - 10
      - ``trenza check`` on a cell outside the library reads or overwrites the library's extracted netlist.
      - moderate
@@ -122,3 +122,23 @@ The plan was reviewed before any design work against the brief and the plan alon
      - serious
      - B1_N and B2_N rise in li1 to track 5, where a via pad fits between M2 on track 4 and Q_N on track 6. ``make check-pins`` asks of every landing a via pad to metal2 on it or one metal1 track above or below it.
      - ``make check-pins``, with tests just inside and just past the spacing above and below and the layout of this run as the failing case (B1_N). The check finds a way up for B2_N along its li1 on track 3, where the router also kept two faults, so it may pass a pin that the router still fails on.
+   * - 23
+     - trz16_dcvs_nor2_2 in the Liberty: the complement of Y = !(A | B) was written as ``!!(A | B)``, which OpenSTA refuses (STA-1131), so every flow that reads lib/trz16__*.lib stopped at its first step.
+     - serious
+     - The Liberty writer puts a complement of a negated function in parentheses, ``!(!(A | B))``.
+     - tests/test_liberty_view.py reads a library with nor2 in OpenSTA, and the liberty check of ``signoff run signoff/trz16.toml``.
+   * - 24
+     - trz16_cmp42_orig on two rows of 33 sites: the flipped second row puts a VGND rail at each edge of the macro with nothing between them, and the flow's final report refuses the grid (PSM-0069, VGND not connected).
+     - moderate
+     - One row of 66 sites, the rails each one piece, with a tap in each half of the row.
+     - The macro flow in ``make macros`` and drc and lvs of the macro in ``signoff run signoff/trz16.toml``.
+   * - 25
+     - A macro one row high has a single row of global routing cells, so the global router finds no vertical resources and stops with congestion (GRT-0116) on a 14.26 um row with 12 nets.
+     - moderate
+     - The macros' global route may overflow (``-allow_congestion``, layer adjustment 0.1), and the detailed router clears every violation.
+     - The detailed router's count of violations in build/block/NAME.flow.log, and drc of both macros in ``signoff run signoff/trz16.toml``.
+   * - 26
+     - The source cells beside the kit's cells on hd rows: every kit hd cell carries HVTP from 1.25 um to its top edge over its whole width and ours carry none, so where a kit cell ends over one of ours and another kit cell starts under it at the same x, the two HVTP bands touch only at a corner (hvtp.1 and hvtp.2 in signoff's abutment array once nor2 joined the library and the sample changed).
+     - serious
+     - None yet. An HVTP band with holes over our pfet gates moves the same corners to the edges of the holes when rows stack, and pfet_01v8_hvt loads change the device of the brief's latch, so the fix goes through the plan's review first.
+     - Not covered yet: trz:abutment in signoff/pending.

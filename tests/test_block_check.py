@@ -51,7 +51,7 @@ def sections(output):
 def test_structural_against_itself_passes(tmp_path, capsys):
     status, output = run(capsys, tmp_path, STRUCTURAL)
     assert status == 0, output
-    assert "26 instances matched by name, 125 pin bits and 24 port bits compared" in output
+    assert "28 instances matched by name, 129 pin bits and 24 port bits compared" in output
     assert "65536 vectors" in output
     assert output.count("every state right") == 4
     assert output.rstrip().endswith("check-block: PASS")
@@ -76,8 +76,8 @@ def test_flow_additions_pass_and_are_listed(tmp_path, capsys):
      "c1_ao221_sum.B2_N is on net c2_x4_n, which is structural net c2_x4_n, not c1_x4_n"),
     ((".Y(c3_x2_n));", ".Y(c3_alone));"), "c3_inv2.Y is on net c3_alone, structural net c3_x2_n"),
     ((".C1_N(c0_carry), .X(c0_sum)", ".C1_N(), .X(c0_sum)"), "c0_ao221_sum.C1_N is open, structural net c0_carry"),
-    ((".X(c2_carry), .X_N())", ".X(c2_carry), .X_N(c2_spare))"),
-     "c2_oa22_carry.X_N is on net c2_spare, open in the structural netlist"),
+    ((".Y(c2_carry), .Y_N())", ".Y(c2_carry), .Y_N(c2_spare))"),
+     "c2_nor2_carry.Y_N is on net c2_spare, open in the structural netlist"),
 ])
 def test_moved_pin_fails_naming_it(tmp_path, capsys, edit, message):
     status, output = run(capsys, tmp_path, netlist(tmp_path, edit))
@@ -194,7 +194,7 @@ def test_trz_slice4_against_itself_passes_with_the_kit_models(tmp_path, capsys):
     routed = netlist(tmp_path, ("endmodule", KIT_TAPS), structural=TRZ["structural"])
     status, output = run(capsys, tmp_path, routed, **TRZ)
     assert status == 0, output
-    assert "34 instances matched by name, 141 pin bits and 24 port bits compared" in output
+    assert "36 instances matched by name, 145 pin bits and 24 port bits compared" in output
     assert output.count("every state right") == 4
     assert "added by the flow: 1 sky130_fd_sc_hd__fill_2: FILLER_0_7" in output
     assert "added by the flow: 1 sky130_fd_sc_hd__tapvpwrvgnd_1: TAP_TAPCELL_ROW_0_0" in output

@@ -103,7 +103,7 @@ def test_second_make_redraws_nothing(tmp_path):
 
     first = run(["make", "build/lef/trz.lef", *settings], folder)
     assert first.returncode == 0, first.stdout + first.stderr
-    assert first.stdout.count("trenza.cli source") == 3
+    assert first.stdout.count("trenza.cli source") == 4
     assert {path: path.stat().st_mtime_ns for path in drawn} == drawn
     second = run(["make", "build/lef/trz.lef", *settings], folder)
     assert second.returncode == 0
@@ -113,7 +113,7 @@ def test_second_make_redraws_nothing(tmp_path):
     (folder / "src" / "hd" / "trz.tcl").touch()
     third = run(["make", "build/lef/trz.lef", *settings], folder)
     assert third.returncode == 0
-    assert third.stdout.count("trenza.cli source") == 3
+    assert third.stdout.count("trenza.cli source") == 4
     assert "trenza.cli views" not in third.stdout
 
 

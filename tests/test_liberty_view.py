@@ -15,9 +15,10 @@ from trenza.views.verilog import SPECIFY_ENTRY, VerilogError
 
 CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 LIBRARY = "trz16__tt_025C_1v80"
-CELLS = ("trz16_dcvs_oa22_2", "trz16_dcvs_xnor2_2", "trz16_inv_4")
+CELLS = ("trz16_dcvs_oa22_2", "trz16_dcvs_xnor2_2", "trz16_dcvs_nor2_2", "trz16_inv_4")
 TAP = "trz16_tap_1"
-AREAS = {"trz16_dcvs_oa22_2": 16.56, "trz16_dcvs_xnor2_2": 11.04, "trz16_inv_4": 3.68, TAP: 2.5024}
+AREAS = {"trz16_dcvs_oa22_2": 16.56, "trz16_dcvs_xnor2_2": 11.04, "trz16_dcvs_nor2_2": 25.02, "trz16_inv_4": 3.68,
+         TAP: 2.5024}
 KINDS = {"delay_ns": 0.0, "slew_ns": 0.3, "energy_pj": -0.1}
 
 
@@ -142,6 +143,18 @@ def test_library_parses_back(parsed):
     assert sorted(bare(cell.args[0]) for cell in parsed.get_groups("cell")) == sorted([*CELLS, TAP])
     for cell in CELLS:
         assert cell_of(parsed, cell)["area"] == pytest.approx(AREAS[cell])
+
+
+def test_opensta_reads_the_library(tmp_path):
+    # The complement of nor2's function once read as two negations in a row, which OpenSTA refuses.
+    path = tmp_path / f"{LIBRARY}.lib"
+    path.write_text(written())
+    done = subprocess.run(["sta", "-no_init", "-exit"], input=f"read_liberty {path}\n", capture_output=True, text=True)
+    assert done.returncode == 0 and "Error" not in done.stdout + done.stderr, done.stdout + done.stderr
+    functions = {bare(pin.args[0]): bare(pin["function"])
+                 for pin in cell_of(parse_liberty(path.read_text()), "trz16_dcvs_nor2_2").get_groups("pin")
+                 if pin["function"] is not None}
+    assert functions == {"Y": "!(A | B)", "Y_N": "!(!(A | B))"}
 
 
 @pytest.mark.parametrize("cell", CELLS)

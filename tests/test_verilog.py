@@ -7,8 +7,9 @@ import pytest
 from conftest import ROOT
 from trenza import equations
 
-ALL_MODELS = sorted((ROOT / "verilog").glob("*.v"))
+ALL_MODELS = sorted(model for model in (ROOT / "verilog").glob("*.v") if "_cmp42_" not in model.name)
 MODELS = [model for model in ALL_MODELS if "_dcvs_" in model.name]
+MACRO_MODELS = sorted((ROOT / "verilog").glob("*_cmp42_*.v"))
 
 
 def ports(text):
@@ -39,7 +40,7 @@ def simulate(tmp_path, model, vectors):
     return [line.split() for line in done.stdout.splitlines() if line.strip()], inputs, outputs
 
 
-@pytest.mark.parametrize("model", MODELS, ids=[model.stem for model in MODELS])
+@pytest.mark.parametrize("model", MODELS + MACRO_MODELS, ids=[model.stem for model in MODELS + MACRO_MODELS])
 def test_equal_pair_gives_x(tmp_path, model):
     inputs, _ = ports(model.read_text())
     pairs = [name for name in inputs if not name.endswith("_N")]
@@ -78,8 +79,9 @@ def function_of(model):
 
 def test_models_found():
     assert {model.stem for model in ALL_MODELS} >= {"trz16_dcvs_ao221_2", "trz16_dcvs_oa22_2", "trz16_dcvs_xnor2_2",
-                                                 "trz16_inv_4", "trz_dcvs_ao221_1", "trz_dcvs_oa22_1",
-                                                 "trz_dcvs_xnor2_1"}
+                                                 "trz16_dcvs_nor2_2", "trz16_inv_4", "trz_dcvs_ao221_1",
+                                                 "trz_dcvs_oa22_1", "trz_dcvs_xnor2_1", "trz_dcvs_nor2_1"}
+    assert [model.stem for model in MACRO_MODELS] == ["trz16_cmp42_opt", "trz16_cmp42_orig"]
 
 
 @pytest.mark.parametrize("model", ALL_MODELS, ids=[model.stem for model in ALL_MODELS])
@@ -105,4 +107,26 @@ def test_model_computes_its_function(tmp_path, model):
         wanted = {outputs[0]: str(expected)}
         if dual:
             wanted[outputs[1]] = str(1 - expected)
+        assert dict(zip(order, values)) == wanted, vector
+
+
+# COMPRESSOR MACROS
+MACRO_FORMS = {"trz16_cmp42_opt": (equations.carry_eq7, equations.sum_eq8),
+               "trz16_cmp42_orig": (equations.carry_form4, equations.sum_form5)}
+
+
+@pytest.mark.parametrize("model", MACRO_MODELS, ids=[model.stem for model in MACRO_MODELS])
+def test_macro_model_computes_its_forms(tmp_path, model):
+    carry, total = MACRO_FORMS[model.stem]
+    vectors = []
+    for levels in itertools.product((0, 1), repeat=4):
+        vectors.append({pin: str(level if rail == "" else 1 - level)
+                        for name, level in zip(("X1", "X2", "X3", "X4"), levels) for rail in ("", "_N")
+                        for pin in [f"{name}{rail}"]})
+    results, _, order = simulate(tmp_path, model, vectors)
+    assert len(results) == 16
+    for vector, values in zip(vectors, results):
+        levels = [int(vector[name]) for name in ("X1", "X2", "X3", "X4")]
+        c, t = carry(*levels, equations.BITS), total(*levels, equations.BITS)
+        wanted = {"Carry": str(c), "Carry_N": str(1 - c), "Sum": str(t), "Sum_N": str(1 - t)}
         assert dict(zip(order, values)) == wanted, vector

@@ -61,7 +61,10 @@ class CellFunction:
 
     def liberty(self, output):
         true = self.text(LIBERTY)
-        return true if output == self.outputs[0] else f"!{true}"
+        if output == self.outputs[0]:
+            return true
+        # OpenSTA refuses two negations in a row, which nor2's complement would give.
+        return f"!({true})" if true.startswith("!") else f"!{true}"
 
 
 FAMILIES = {

@@ -2,6 +2,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from trenza import equations
 from trenza.functions import VERILOG, cell_function
 
 # Verilog takes the middle entry of each delay table, slew index 3 and load index 3.
@@ -78,4 +79,27 @@ def module(cell, delays, source, drive):
             rise, fall = delays[pin, output]
             lines.append(f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
     lines += ["    endspecify", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+# COMPRESSOR MACROS
+MACRO_FORMS = {"optimized": ("Optimized Momeni 4:2 compressor, eqs. (7) and (8)", equations.carry_eq7, equations.sum_eq8),
+               "original": ("Momeni 4:2 compressor, forms (4) and (5)", equations.carry_form4, equations.sum_form5)}
+
+
+def macro_module(name, form, source):
+    """A functional model of a compressor macro; every output goes to x while an input pair is equal."""
+    kind, carry, total = MACRO_FORMS[form]
+    inputs = ("X1", "X2", "X3", "X4")
+    lines = [f"// {kind}, a macro of the trz16 library, written by python -m trenza.block from {source}.",
+             "`timescale 1ns / 1ps", "", f"module {name} ("]
+    ports = [f"    input  {pin}" for base in inputs for pin in (base, f"{base}_N")]
+    ports += [f"    output {pin}" for pin in ("Carry", "Carry_N", "Sum", "Sum_N")]
+    lines += [",\n".join(ports), "`ifdef USE_POWER_PINS", "    ,", "    inout  VPWR,", "    inout  VGND", "`endif", ");", ""]
+    legal = " & ".join(f"({pin} ^ {pin}_N)" for pin in inputs)
+    lines += [f"    wire legal = {legal};", f"    wire carry_value = {carry(*inputs, VERILOG)};",
+              f"    wire sum_value = {total(*inputs, VERILOG)};", "",
+              "    assign Carry   = legal ?  carry_value : 1'bx;", "    assign Carry_N = legal ? ~carry_value : 1'bx;",
+              "    assign Sum     = legal ?  sum_value : 1'bx;", "    assign Sum_N   = legal ? ~sum_value : 1'bx;", "",
+              "endmodule", ""]
     return "\n".join(lines)

@@ -20,13 +20,17 @@ The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts th
 | trz_dcvs_oa22_1 | X = (A1 \| A2) & (B1 \| B2), X_N = !X | 8.28 x 2.72 | src/hd/trz_dcvs_oa22_1.tcl |
 | trz_dcvs_ao221_1 | X = A1 & A2 \| B1 & B2 \| C1, X_N = !X | 13.80 x 2.72 | src/hd/trz_dcvs_ao221_1.tcl |
 | trz_dcvs_xnor2_1 | Y = !(A ^ B), Y_N = !Y | 7.36 x 2.72 | src/hd/trz_dcvs_xnor2_1.tcl |
+| trz_dcvs_nor2_1 | Y = !(A \| B), Y_N = !Y | 6.44 x 2.72 | src/hd/trz_dcvs_nor2_1.tcl |
 | trz16_dcvs_oa22_2 | as trz_dcvs_oa22_1, drive 2 | 5.52 x 5.44 | `trenza retarget --fold 2 --match-rails` |
 | trz16_dcvs_ao221_2 | as trz_dcvs_ao221_1, drive 2 | 8.28 x 5.44 | `trenza retarget --fold 2 --match-rails` |
 | trz16_dcvs_xnor2_2 | as trz_dcvs_xnor2_1, drive 2 | 5.52 x 5.44 | `trenza retarget --fold 2 --match-rails` |
+| trz16_dcvs_nor2_2 | as trz_dcvs_nor2_1, drive 2 | 4.60 x 5.44 | `trenza retarget --fold 2 --match-rails` |
 | trz16_inv_4 | Y = !A | 1.84 x 5.44 | `trenza draw` |
 | trz16_tap_1 | substrate and well ties | 0.46 x 5.44 | `trenza draw` |
+| trz16_cmp42_opt | Carry and Sum of eqs. (7) and (8), both rails | 14.26 x 5.44 | block/trz16_cmp42_opt.toml, OpenROAD |
+| trz16_cmp42_orig | Carry and Sum of forms (4) and (5), both rails | 30.36 x 5.44 | block/trz16_cmp42_orig.toml, OpenROAD |
 
-Every cell above passes drc, abutment, lvs, pex, lef, liberty and arcs in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. lvs leaves a tap's ties to VPB and VNB to the routed check, which compares each transistor's body in slice4, where trz16_tap_1 is every row's only tie and also its filler, and in trz_slice4, where the kit's tap cell ties the rows of the source cells. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, nor2, buf_8, tie_1, fill_1, the compressor macros and the plan's other slice4 columns are not built yet, and signoff/pending lists each of them.
+Every row cell above passes drc, abutment, lvs, pex, lef, liberty and arcs in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. The two compressor macros are blocks (`row = false`), with no Liberty, and pass drc, lvs, pex, lef, original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. lvs leaves a tap's ties to VPB and VNB to the routed check, which compares each transistor's body in slice4, where trz16_tap_1 is every row's only tie and also its filler, and in trz_slice4, where the kit's tap cell ties the rows of the source cells. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, buf_8, tie_1, fill_1 and the plan's other slice4 columns are not built yet, and signoff/pending lists each of them.
 
 A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um at drive 1) drive X = !Q_N and X_N = !Q. The tree fingers of oa22 and xnor2 are 0.65 um. Every tree device of ao221 is two 0.5 um fingers, so that its three-high complementary path holds its node under the specification's contention limit with the slow-nfet models. Drive 2 doubles every device. The cells in cells/dcvs_*.cdl hold one device-level subcircuit and the wrappers trz_* and trz16_*, so that the source and every retargeted form of a drive match one schematic.
 
@@ -156,6 +160,8 @@ make layouts      # only the layouts, their GDS and the LEF (the build of the la
 make prove        # z3: eq. (7) equals form (4) and eq. (8) equals form (5)
 make check-pins   # every pin of every built cell on the track grid with room for an mcon and a via to metal2, and for
                   # the trz16 cells, partners and gates mirrored
+make macros       # places and routes trz16_cmp42_opt and trz16_cmp42_orig with OpenROAD-flow-scripts, and writes their
+                  # GDS under build/macros and their LEF under build/lef
 make block        # places and routes slice4 and trz_slice4 with OpenROAD-flow-scripts in build/block (doc/slice4.md)
 make check-block  # every pin of both routed blocks on its net, and an Icarus run of every column
 make models       # extraction, characterisation, Liberty and Verilog under build/
@@ -201,6 +207,7 @@ The faults are patches under tests/faults/ that signoff applies to a copy of the
 | a pin label half a track off the grid | `make check-pins`, which says "off grid" |
 | the Q and Q_N latch drain diffusions merged below the latch gates | lvs |
 | A1 and C1 (Carry_N) of ao221 swapped by the pin mapping | lvs |
+| Carry and Carry_N crossed into C1 and C1_N of the optimized macro by the netlist writer, with its CDL left right | the spec row opt_mismatches |
 | the !Carry term dropped from eq. (8) | `make prove`, which prints the counterexample |
 
 ## Tools
