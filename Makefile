@@ -57,18 +57,18 @@ build/gds/trz_%.gds: src/hd/trz_%.mag $(HD) $(SOURCES) $(VENV)
 build/lef/trz.lef: $(TRZ_CELLS:%=src/hd/%.mag) $(HD) $(SOURCES) $(VENV)
 	$(TRENZA) views src/hd --lef --template $(HD) -o build/lef
 
-out/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES) $(VENV)
-	$(TRENZA) draw $* --template $(T16) -o out/t16
+build/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES) $(VENV)
+	$(TRENZA) draw $* --template $(T16) -o build/t16
 
 # Drive 2 of the target comes from drive 1 of the source, folded twice.
-out/t16/trz16_dcvs_%_2.mag: src/hd/trz_dcvs_%_1.mag $(T16) $(SOURCES) $(VENV)
-	$(TRENZA) retarget $< --template $(T16) --fold 2 --match-rails -o out/t16
+build/t16/trz16_dcvs_%_2.mag: src/hd/trz_dcvs_%_1.mag $(T16) $(SOURCES) $(VENV)
+	$(TRENZA) retarget $< --template $(T16) --fold 2 --match-rails -o build/t16
 
-build/gds/%.gds: out/t16/%.mag $(T16) $(SOURCES) $(VENV)
+build/gds/%.gds: build/t16/%.mag $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) gds $< --template $(T16) -o $@ --log build/log/$*.gds.log
 
-build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=out/t16/%.mag) $(T16) $(SOURCES) $(VENV)
-	$(TRENZA) views out/t16 --lef --template $(T16) -o build/lef
+build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=build/t16/%.mag) $(T16) $(SOURCES) $(VENV)
+	$(TRENZA) views build/t16 --lef --template $(T16) -o build/lef
 
 # EXTRACTION AND CHARACTERISATION
 # signoff extract writes the netlist that its own checks simulate, so the Liberty is characterised on exactly that.
@@ -81,10 +81,11 @@ build/extracted/trz_%.spice: build/gds/trz_%.gds signoff/trz.toml
 	$(SIGNOFF) extract signoff/trz.toml trz_$*
 
 $(T16_LIBS) $(T16_MODELS) &: $(T16_TIMED:%=build/extracted/%.spice) signoff/trz16.limits.toml $(SOURCES) $(VENV)
-	$(TRENZA) views out/t16 --lib --verilog -o build/views
+	$(TRENZA) views build/t16 --lib --verilog --netlists build/extracted --work build/characterise -o build/views
 
 $(TRZ_LIBS) $(TRZ_MODELS) &: $(TRZ_CELLS:%=build/extracted/%.spice) signoff/trz.limits.toml $(SOURCES) $(VENV)
-	$(TRENZA) views src/hd --lib --verilog --template $(HD) -o build/views
+	$(TRENZA) views src/hd --lib --verilog --template $(HD) --netlists build/extracted --work build/characterise \
+		-o build/views
 
 # COMMITTED VIEWS
 views: build/lef/trz16.lef build/lef/trz.lef models macros
@@ -218,7 +219,8 @@ test: $(VENV)
 	@$(call step,check-block,$(MAKE) check-block)
 	@$(call step,signoff run trz16,$(SIGNOFF) run signoff/trz16.toml)
 	@$(call step,signoff run trz,$(SIGNOFF) run signoff/trz.toml)
+	@$(call step,tests of the build,$(PYTEST) -m built)
 
 clean:
-	rm -rf out build/source build/gds build/lef build/log build/signoff build/extracted build/characterise build/views \
+	rm -rf build/t16 build/source build/gds build/lef build/log build/signoff build/extracted build/characterise build/views \
 		build/block build/check-block build/macros

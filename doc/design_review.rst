@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, row 20 from the first place and route of the dense cells, rows 21 and 22 from the first place and route of trz_slice4, and rows 23 to 26 from the nor2 cells, the compressor macros and their first sign-off. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, row 20 from the first place and route of the dense cells, rows 21 and 22 from the first place and route of trz_slice4, rows 23 to 26 from the nor2 cells, the compressor macros and their first sign-off, and rows 27 and 28 from a trial of trenza on a fresh clone as a new user would run it. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - A patched retargeter with no fault build keeps the clean build, and with ``make`` as the build the merged-diffusion cell crashes extraction before LVS is judged.
      - moderate
      - ``make layouts`` remakes only the layouts, their GDS and the LEF, and is the build of every layout fault. The pin check reads build/.
-     - ``signoff run signoff/trz16.toml``, check faults: pin_off_grid (caught by ``make check-pins``), merged_diffusion and ao221_pin_swap (caught by lvs), each built with ``make layouts``.
+     - ``signoff run signoff/trz16.toml``, check faults: pin_off_grid, merged_diffusion and ao221_pin_swap. Since the retargeter reads back every cell before it writes it (row 27), it refuses all three itself, so ``make layouts`` is the command that catches each, with the words of its refusal.
    * - 8
      - ngspice 45 here is built with OpenMP, so one unpinned run uses more than one core.
      - moderate
@@ -61,12 +61,12 @@ The plan was reviewed before any design work against the brief and the plan alon
      - ``trenza check`` on a cell outside the library reads or overwrites the library's extracted netlist.
      - moderate
      - ``trenza check`` extracts in a scratch folder with its own configuration, and refuses a netlist of another layout.
-     - Not covered yet: brief:tool:check.
+     - tests/test_check.py: ``trenza check`` on a retargeted cell outside the library passes at tt and ss and leaves build/ unchanged, a pin moved half a track by a patch makes it FAIL, and a netlist is refused where its layout is newer, its GDS changed, it is older than the GDS, it came from another file or it holds another cell.
    * - 11
      - ``trenza views out/alt --lib`` after ``retarget ... --fold 1 --drive 2 -o out/alt`` characterises build/extracted/CELL.spice, which the library build extracted from the ``--fold 2`` layout, so the Liberty belongs to another layout of the same name.
      - moderate
      - ``trenza views`` extracts the layouts of its folder through the same scratch configuration as ``trenza check``, and refuses to characterise a netlist whose layout is not the one in the folder.
-     - Not covered yet: brief:tool:views_scratch.
+     - tests/test_cli.py: ``trenza views`` with ``--lib`` on a folder of its own characterises a netlist extracted in its scratch folder and leaves build/ unchanged, and the README's ``trenza views out/t16 --lef --lib --verilog`` runs as written. The library build passes ``--netlists build/extracted``.
    * - 12
      - The mirror test compares only pins. A retargeter error that puts the right-hand load pfet and output inverter two columns from their mirrored places passes LVS, DRC and rails_balanced.
      - moderate
@@ -142,3 +142,13 @@ The plan was reviewed before any design work against the brief and the plan alon
      - serious
      - None yet. An HVTP band with holes over our pfet gates moves the same corners to the edges of the holes when rows stack, and pfet_01v8_hvt loads change the device of the brief's latch, so the fix goes through the plan's review first.
      - Not covered yet: trz:abutment in signoff/pending.
+   * - 27
+     - A tree whose halves end on different nets (the true tree of an AND2, a series stack from Q_N to VGND) nests at drive 4 with its diffusion break on one side only: six tree gates stand left of the centre and two right, and ``trenza retarget`` exits 0.
+     - serious
+     - The copies are nested with a break on both sides at once wherever one side needs it, every other copy reversed where that saves breaks. Before it writes a cell, the retargeter reads it back and refuses it where a pin or a gate has no partner at its mirror image, by the rule of ``make check-pins``.
+     - tests/test_retarget.py: the AND2 at drive 4 passes the rule and ``make check-pins``, the nesting as it was is refused with nothing written, and the read-back finds the pins and gates of a source cell, whose halves stand in sequence.
+   * - 28
+     - The README's own example, ``trenza retarget src/hd/trz_dcvs_ao221_1.mag --template templates/t16.toml --fold 2 -o out/t16``, overwrote the library's trz16_dcvs_ao221_2.mag (built with ``--match-rails``), and the next ``make`` took it as up to date, so its GDS, LEF and Liberty carried a latch 5.6 % out of balance.
+     - serious
+     - The library build keeps its layouts in build/t16, where no command line of the README writes, and ``make`` never reads out/.
+     - tests/test_cli.py: the README's retarget example, and one that writes a cell of the library's name, leave a built layout and its GDS byte for byte as they were, and ``make`` runs nothing after them.

@@ -45,23 +45,54 @@ def test_api_line_of_the_readme(tmp_path):
 
 
 # THE README'S COMMANDS
+# Every line runs as written in a copy of the project, characterisation and the check of ao221 included, and no line
+# writes under build/: the extractions and ngspice runs of check and views go to temporary folders.
 @pytest.mark.slow
 def test_command_lines_of_the_readme(tmp_path):
     lines = [line for block in blocks() for line in block.splitlines() if line.startswith("trenza ")]
     assert len(lines) >= 6
+    assert "trenza check out/t16/trz16_dcvs_ao221_2 --corners tt,ss" in lines
+    assert "trenza views out/t16 --lef --lib --verilog" in lines
 
-    # Characterisation takes minutes and the extracted netlists, so make models runs that line, as written.
-    characterising = [line for line in lines if "--lib" in line]
-    recipes = (ROOT / "Makefile").read_text().replace("$(TRENZA) ", "trenza ")
-    assert characterising and all(f"\t{line}\n" in recipes for line in characterising)
-
-    folder = project_copy(tmp_path / "project")
-    for line in [line for line in lines if line not in characterising]:
+    folder = project_copy(tmp_path / "project", ("cells", "plans", "src", "templates", "signoff"))
+    for line in lines:
         done = run(line.split(), folder)
-        assert done.returncode == 0, f"{line}\n{done.stderr}"
+        assert done.returncode == 0, f"{line}\n{done.stdout}\n{done.stderr}"
+        if line.startswith("trenza check"):
+            assert done.stdout.rstrip().endswith("check: PASS"), done.stdout
     assert (folder / "out" / "t16" / "trz16_dcvs_ao221_2.mag").is_file()
-    assert (folder / "build" / "gds" / "trz16_inv_4.gds").is_file()
+    assert (folder / "out" / "gds" / "trz16_inv_4.gds").is_file()
     assert sorted(path.name for path in (folder / "out" / "t16").glob("*.lef")) == ["trz16.lef", "trz16_site.lef"]
+    assert sorted(path.name for path in (folder / "out" / "t16").glob("*.lib")) == \
+        ["trz16__ss_100C_1v60.lib", "trz16__tt_025C_1v80.lib"]
+    assert sorted(path.name for path in (folder / "out" / "t16").glob("*.v")) == \
+        ["trz16_dcvs_ao221_2.v", "trz16_inv_4.v"]
+    assert not (folder / "build").exists()
+
+
+# THE LIBRARY BUILD
+def test_readme_retarget_never_reaches_the_library(tmp_path):
+    folder = project_copy(tmp_path / "project", ("cells", "plans", "src", "templates", "trenza"))
+    shutil.copy2(ROOT / "Makefile", folder)
+    shutil.copy2(ROOT / "pyproject.toml", folder)
+    installed = folder / "build" / "venv_installed"
+    installed.parent.mkdir()
+    installed.touch()
+    settings = [f"VENV={installed}", f"PYTHON={sys.executable}"]
+    target = "build/gds/trz16_dcvs_xnor2_2.gds"
+    first = run(["make", target, *settings], folder)
+    assert first.returncode == 0, first.stdout + first.stderr
+    built = {path: path.read_bytes() for path in (folder / "build").rglob("*") if path.is_file()}
+
+    example = next(line for block in blocks() for line in block.splitlines() if line.startswith("trenza retarget"))
+    for line in (example, example.replace("ao221", "xnor2")):
+        done = run(line.split(), folder)
+        assert done.returncode == 0, done.stderr
+    assert (folder / "out" / "t16" / "trz16_dcvs_xnor2_2.mag").is_file()
+    second = run(["make", target, *settings], folder)
+    assert second.returncode == 0
+    assert "trenza" not in second.stdout, second.stdout
+    assert {path: path.read_bytes() for path in (folder / "build").rglob("*") if path.is_file()} == built
 
 
 def test_make_targets_of_the_readme():
@@ -88,6 +119,19 @@ def test_views_write_into_their_folder(tmp_path):
     elsewhere = tmp_path / "views"
     assert main(["views", str(folder), "--lef", "-o", str(elsewhere)]) == 0
     assert (elsewhere / "trz16.lef").read_text() == (folder / "trz16.lef").read_text()
+
+
+@pytest.mark.slow
+def test_views_characterise_the_layouts_of_their_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = tmp_path / "cells"
+    assert main(["draw", "trz16_inv_4", "--template", "t16", "-o", str(folder)]) == 0
+    before = {path: path.stat().st_mtime_ns for path in (ROOT / "build").rglob("*") if path.is_file()}
+    assert main(["views", str(folder), "--lib", "--scratch", str(tmp_path / "scratch"), "--work",
+                 str(tmp_path / "work")]) == 0
+    assert (tmp_path / "scratch" / "build" / "extracted" / "trz16_inv_4.spice").is_file()
+    assert "trz16_inv_4" in (folder / "trz16__tt_025C_1v80.lib").read_text()
+    assert {path: path.stat().st_mtime_ns for path in (ROOT / "build").rglob("*") if path.is_file()} == before
 
 
 # MAKE
@@ -168,7 +212,7 @@ def test_size_below_one(tmp_path, capsys, option, value):
 def test_every_option_has_help():
     top = parser()
     commands = next(action for action in top._actions if action.dest == "command").choices
-    assert set(commands) == {"draw", "retarget", "gds", "source", "views"}
+    assert set(commands) == {"draw", "retarget", "gds", "source", "views", "check"}
     for name, command in commands.items():
         for action in command._actions:
             assert action.help, f"trenza {name} {action.dest} has no help"

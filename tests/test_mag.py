@@ -74,6 +74,7 @@ def test_round_trip(layouts, tmp_path, cell):
     ("nokit.mag", 2, "tech 'nokit', expected sky130A"),
     ("garbled_rect.mag", 7, "garbled rectangle 'rect 0 0 34 x34'"),
     ("unknown_layer.mag", 7, "unknown layer 'metal9'"),
+    ("with_subcell.mag", 7, "with_subcell places the subcell nand2_dec, expected one flat cell"),
 ])
 def test_refused(case, line, part):
     path = CASES / case
@@ -123,3 +124,13 @@ def test_label_on_no_layer_reads():
     assert (free.layer, free.text, free.rect) == ("space", "FOO", Rect(200, 200, 220, 220))
     assert (free.port.index, free.port.direction) == (1, "bidirectional")
     assert (attached.layer, attached.port) == ("locali", None)
+
+
+# A LAYOUT IN PYTHON
+def test_layout_prints_one_line():
+    layout = read_mag(ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag")
+    text = repr(layout)
+    assert "\n" not in text and len(text) < 120
+    assert text.startswith("Layout('trz_dcvs_xnor2_1', 7.36 x 2.72 um, ")
+    assert text.endswith(" layers, 10 labels)")
+    assert layout.source == ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag"

@@ -1,6 +1,8 @@
+import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +11,8 @@ from trenza.cli import main
 from trenza.finish import finish
 from trenza.mag import read_mag, write_mag
 from trenza.plan import PlanError, UnroutedError, build_dcvsl
-from trenza.retarget import MATCH_SHARE, latch_wiring, matched
+from trenza import plan as plan_module
+from trenza.retarget import MATCH_SHARE, latch_wiring, matched, unmirrored
 from trenza.template import Template
 from trenza.topology import topology
 
@@ -141,6 +144,55 @@ def test_other_source_folded_twice_matches(drawn, tmp_path, cell):
     assert code == 0, output
 
 
+# MIRROR OF THE DRAWN CELL
+# The AND2's true tree is a series stack from Q_N to VGND, so its two halves end on different nets. At drive 4 its
+# copies were once nested with the diffusion break on one side only.
+def test_tree_with_unequal_ends_nests_mirrored_at_drive_4(drawn, tmp_path):
+    template = Template.load("t16")
+    layout = read_mag(drawn / "trz_dcvs_and2_1.mag").retarget(template, fold=1, drive=4)
+    assert unmirrored(layout, template) == []
+    gds = finish(write_mag(layout, tmp_path / f"{layout.name}.mag"), tmp_path / f"{layout.name}.gds", template)
+    done = subprocess.run([sys.executable, "-m", "trenza.checks.pins", str(gds)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout
+
+
+def test_unmirrored_result_is_not_written(drawn, tmp_path, monkeypatch):
+    # The nesting as it was before the fix, written for this test: each side joins its halves alone, so the break
+    # falls on the left only.
+    def one_sided(slots, copies, single):
+        def renamed(part, copy):
+            return [f"{slot.rpartition('.')[0]}.{copy}" if slot in single else slot for slot in part]
+
+        def joined(pieces):
+            result = []
+            for piece in pieces:
+                if result and result[-1] == piece[0]:
+                    piece = piece[1:]
+                elif result:
+                    result.append(plan_module.BREAK)
+                result += piece
+            return result
+
+        middle = len(slots) // 2
+        left = [renamed(slots[:middle + 1], copy) for copy in copies]
+        right = [renamed(slots[middle:], copy) for copy in reversed(copies)]
+        return joined(left + right)
+
+    monkeypatch.setattr(plan_module, "_nested", one_sided)
+    output = tmp_path / "out"
+    code = main(["retarget", str(drawn / "trz_dcvs_and2_1.mag"), "--template", "t16", "--drive", "4", "-o", str(output)])
+    assert code == 1
+    assert not output.exists() or not list(output.iterdir())
+
+
+def test_self_check_sees_pins_and_gates_off_their_mirror_images():
+    # The source rows put the halves in sequence, so the rule that t16 keeps finds them on every side.
+    found = unmirrored(read_mag(ROOT / "src" / "hd" / "trz_dcvs_xnor2_1.mag"), Template.load("hd"))
+    assert "trz_dcvs_xnor2_1 A_N is -5.520, 0.680 um from the mirror image of A (limit 0.460 um in x, the same y " \
+           "track)" in found
+    assert sum("has no mirror partner" in offender for offender in found) == 8
+
+
 def test_taps_of_the_source_are_dropped(drawn, tmp_path):
     source = read_mag(drawn / "trz_dcvs_and2_tap_1.mag")
     assert sorted(kind for kind, _ in topology(source).taps) == ["ntap", "ptap"]
@@ -174,6 +226,13 @@ def test_bad_source_leaves_output_alone(tmp_path, capsys, source, message):
     assert message in capsys.readouterr().err
     assert sorted(path.name for path in output.iterdir()) == [kept.name]
     assert kept.read_text() == "kept\n"
+
+
+def test_kit_cell_is_refused_naming_its_file(tmp_path, capsys):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "mag" / \
+        "sky130_fd_sc_hd__inv_1.mag"
+    assert main(["retarget", str(kit), "--template", "t16", "-o", str(tmp_path / "out")]) == 1
+    assert f"{kit}: sky130_fd_sc_hd__inv_1: input A (gate of MN1, MP1) has no partner A_N" in capsys.readouterr().err
 
 
 def test_template_with_missing_key(tmp_path, capsys):

@@ -1,9 +1,11 @@
 import argparse
 import sys
+import tempfile
 from importlib import metadata
 from pathlib import Path
 
 from trenza import progress
+from trenza import check
 from trenza.characterise import CharacteriseError
 from trenza.draw import DrawError, draw
 from trenza.finish import FinishError, finish
@@ -12,6 +14,7 @@ from trenza.magic import MagicError, run_script
 from trenza.placement import PlacementError, load_placement
 from trenza.plan import PlanError
 from trenza.route import RouteError
+from trenza.scratch import ScratchError
 from trenza.symmetry import SymmetryError
 from trenza.template import Template, TemplateError
 from trenza.topology import TopologyError, count_transistors, read_cdl
@@ -22,7 +25,8 @@ from trenza.views.liberty import LibertyError
 from trenza.views.verilog import VerilogError
 
 ERRORS = (DrawError, FinishError, MagError, MagicError, PlacementError, TemplateError, TopologyError, LefError,
-          PlanError, RouteError, SymmetryError, CharacteriseError, SpiceError, LibertyError, VerilogError)
+          PlanError, RouteError, SymmetryError, CharacteriseError, SpiceError, LibertyError, VerilogError,
+          check.CheckError, ScratchError)
 
 
 class UsageError(ValueError):
@@ -128,12 +132,22 @@ def command_views(arguments):
         print(f"wrote LEF of {len(names)} cells to {output}")
     limits = Path(arguments.limits or f"signoff/{library}.limits.toml")
     if arguments.lib:
-        written = write_liberty(folder, template, library, limits, Path(arguments.netlists), output,
-                                Path(arguments.work), arguments.workers)
+        netlists = Path(arguments.netlists) if arguments.netlists else None
+        work = Path(arguments.work) if arguments.work else Path(tempfile.mkdtemp(prefix="trenza-characterise-"))
+        written = write_liberty(folder, template, library, limits, netlists, output, work, arguments.workers,
+                                arguments.scratch)
         print(f"wrote {', '.join(str(path) for path in written)}")
     if arguments.verilog:
         written = write_verilog(folder, template, library, limits, Path(arguments.lib_dir or output), output)
         print(f"wrote Verilog of {len(written)} cells to {output}")
+
+
+def command_check(arguments):
+    corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
+    lines, passed, _ = check.run(arguments.cell, corners, arguments.template, arguments.schematic, arguments.limits,
+                                 arguments.scratch)
+    print("\n".join(lines))
+    return 0 if passed else 1
 
 
 # PARSER
@@ -196,13 +210,28 @@ def parser():
     views_command.add_argument("-o", "--output", help="folder for the views (default: FOLDER itself)")
     views_command.add_argument("--limits", help="sign-off limits file whose corners are characterised "
                                "(default signoff/LIBRARY.limits.toml)")
-    views_command.add_argument("--netlists", default="build/extracted",
-                               help="folder of CELL.spice written by signoff extract (default build/extracted)")
-    views_command.add_argument("--work", default="build/characterise",
-                               help="folder for the ngspice runs, one folder each (default build/characterise)")
+    views_command.add_argument("--netlists",
+                               help="folder of CELL.spice written by signoff extract, as the library build keeps them "
+                                    "(default: extract the layouts of FOLDER in a scratch folder of their own)")
+    views_command.add_argument("--scratch", help="folder for the scratch extraction (default: a temporary folder)")
+    views_command.add_argument("--work", help="folder for the ngspice runs, one folder each (default: a temporary "
+                                              "folder)")
     views_command.add_argument("--workers", type=int, help="ngspice runs at once (default: every core)")
     views_command.add_argument("--lib-dir", help="folder of the Liberty that --verilog reads (default: the output)")
     views_command.set_defaults(run=command_views)
+
+    check_command = commands.add_parser("check", help="the project's own checks on one cell, extracted apart from "
+                                                      "the library's build")
+    check_command.add_argument("cell", help="FOLDER/CELL, the cell's .mag without its extension")
+    check_command.add_argument("--corners", default="tt,ss",
+                               help="corners of the specification, by name or process, with commas (default tt,ss)")
+    check_command.add_argument("--template", default="t16", help=f"{template_help} (default t16)")
+    check_command.add_argument("--schematic", help="CDL of the cell (default: that of the library cell of the same "
+                                                   "family and drive under cells/)")
+    check_command.add_argument("--limits", help="sign-off limits file (default signoff/LIBRARY.limits.toml)")
+    check_command.add_argument("--scratch", help="folder for the extraction and the benches (default: a temporary "
+                                                 "folder)")
+    check_command.set_defaults(run=command_check)
     return top
 
 
@@ -210,13 +239,13 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     progress.enable(sys.stderr)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except (*ERRORS, UsageError) as error:
         print(f"trenza: {error}", file=sys.stderr)
         return 1
     finally:
         progress.disable()
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

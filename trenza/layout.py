@@ -27,6 +27,14 @@ class Layout:
     shapes: dict = field(default_factory=lambda: defaultdict(list))
     labels: list = field(default_factory=list)
     properties: dict = field(default_factory=dict)
+    source: object = None           # the file it was read from
+
+    def __repr__(self):
+        box = self.bbox
+        size = f"{box.width / 200:g} x {box.height / 200:g} um" if box else "empty"
+        count = sum(len(rects) for rects in self.shapes.values())
+        return (f"Layout({self.name!r}, {size}, {count} rectangles on {len(self.shapes)} layers, "
+                f"{len(self.labels)} labels)")
 
     def add(self, layer, rect):
         if rect.width <= 0 or rect.height <= 0:

@@ -129,7 +129,7 @@ def read_mag(path):
     lines = text.splitlines()
     if not lines or lines[0].strip() != "magic":
         raise MagError(f"{path}:1: expected the line 'magic'")
-    layout = Layout(name=path.stem)
+    layout = Layout(name=path.stem, source=path)
 
     # Without a magscale line Magic writes lambda, two of our 5 nm units.
     scale = 2
@@ -200,6 +200,9 @@ def read_mag(path):
             continue
 
         # RECTANGLES
+        if words[0] == "use":
+            raise MagError(f"{where}: {layout.name} places the subcell {words[1] if len(words) > 1 else '?'}, "
+                           f"expected one flat cell")
         if words[0] != "rect" or len(words) != 5:
             raise MagError(f"{where}: garbled line {line!r}, expected 'rect x1 y1 x2 y2'")
         try:

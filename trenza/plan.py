@@ -87,6 +87,7 @@ class Builder:
         self.topology = topology
         self.repeat = repeat            # order one copy of a folded tree and nest its copies
         self.copied = False
+        self.copies = 1
         self.template = template
         self.fold = fold
         self.source_drive = source_drive(topology.name)
@@ -297,6 +298,7 @@ class Builder:
         if not self.repeat or len(single) * len(copies) != len(self.devices):
             single, copies = self.devices, {""}
         self.copied = len(copies) > 1
+        self.copies = len(copies)
         view = _TreeView(self.topology.name, self.topology.pairs, single)
         try:
             loose = arrange(view, sorted(single))
@@ -618,7 +620,12 @@ class Builder:
                 return
             if all(session["order"] is False for session in sessions):
                 break
-        raise UnroutedError(f"{self.topology.name} -> {self.name}: no net order routes the cell ({failures[-1]})")
+        hint = ""
+        if self.copied:
+            hint = (f"; each tree device stands in {self.copies} columns at drive {self.drive}, and --drive "
+                    f"{self.drive // self.copies} keeps every device in one column")
+        raise UnroutedError(f"{self.topology.name} -> {self.name}: no net order of {len(failures)} tried routes the "
+                            f"cell ({failures[-1]}){hint}")
 
     def match_latch_nodes(self):
         """Matched stubs on the lighter latch node, for the difference in wiring capacitance estimated from the kit's
@@ -741,14 +748,17 @@ def _promoted(nets, first, net, tried):
 def _nested(slots, copies, single):
     """The copies of a mirror-symmetric order, nested: the left halves of all copies stand left of the centre,
     outermost first, and the right halves mirror them, so that the copies of a device stand a quarter of the tree
-    apart and every gate keeps its mirror partner. A break joins halves whose ends differ. An order whose centre
-    is a gate or a break is repeated whole instead."""
+    apart and every gate keeps its mirror partner. Halves whose ends differ are joined by a break on both sides at
+    once, and every other copy may stand reversed where that saves breaks. An order whose centre is a gate or a break
+    is repeated whole instead."""
     def renamed(part, copy):
         return [f"{slot.rpartition('.')[0]}.{copy}" if slot in single else slot for slot in part]
 
-    def joined(pieces):
+    middle = len(slots) // 2
+    if not (len(slots) % 2 and slots[middle] is not BREAK and slots[middle] not in single):
         result = []
-        for piece in pieces:
+        for copy in copies:
+            piece = renamed(slots, copy)
             if result and result[-1] == piece[0]:
                 piece = piece[1:]
             elif result:
@@ -756,12 +766,26 @@ def _nested(slots, copies, single):
             result += piece
         return result
 
-    middle = len(slots) // 2
-    if len(slots) % 2 and slots[middle] is not BREAK and slots[middle] not in single:
-        left = [renamed(slots[:middle + 1], copy) for copy in copies]
-        right = [renamed(slots[middle:], copy) for copy in reversed(copies)]
-        return joined(left + right)
-    return joined([renamed(slots, copy) for copy in copies])
+    # Each half is read from the outside in, so that position k of the left half mirrors position k of the right.
+    outside_in = (slots[:middle + 1], slots[middle:][::-1])
+    best = None
+    for flips in ([False] * len(copies), [index % 2 == 1 for index in range(len(copies))]):
+        halves = ([], [])
+        for copy, flip in zip(copies, flips):
+            pieces = [renamed(half[::-1] if flip else half, copy) for half in outside_in]
+            if halves[0]:
+                if all(built[-1] == piece[0] for built, piece in zip(halves, pieces)):
+                    pieces = [piece[1:] for piece in pieces]
+                else:
+                    for built in halves:
+                        built.append(BREAK)
+            for built, piece in zip(halves, pieces):
+                built += piece
+        left, right = halves
+        joined = left + right[::-1][1:] if left[-1] == right[-1] else left + [BREAK] + right[::-1]
+        if best is None or joined.count(BREAK) < best.count(BREAK):
+            best = joined
+    return best
 
 
 def _wiring_attofarads(shapes):

@@ -4,6 +4,7 @@ import tempfile
 from pathlib import Path
 
 from trenza import magic, progress
+from trenza.checks import pins
 from trenza.checks.balance import BalanceError, nets, wiring
 from trenza.checks.margin import MarginError, read_netlist
 from trenza.draw import paint_plan
@@ -26,9 +27,29 @@ def retarget(layout, template, fold=1, drive=None, match_rails=False):
     progress.say(f"{layout.name}: {len(found.devices)} devices, {len(found.pairs)} input pairs; planning for fold {fold}")
     plan, builder = build_dcvsl(found, template, fold, drive)
     progress.say(f"{plan.cell}: drawing {plan.sites} sites")
-    if match_rails:
-        return matched(builder, found, template)[0]
-    return paint_plan(plan, found, template)
+    drawn = matched(builder, found, template)[0] if match_rails else paint_plan(plan, found, template)
+    offenders = unmirrored(drawn, template)
+    if offenders:
+        raise PlanError(f"{drawn.name}: the drawn cell breaks the mirror rule, so it is not written: "
+                        f"{'; '.join(offenders)}")
+    return drawn
+
+
+def unmirrored(layout, template):
+    """What the pin check's mirror rule finds in a drawn cell: pins and gates without a partner at their mirror
+    image."""
+    import klayout.db as db
+
+    found = topology(layout)
+    frame = found.frame
+    cell = pins.Cell(layout.name, None, 1 / 200, 1, db.Box(frame.x1, frame.y1, frame.x2, frame.y2))
+    for name, rects in found.pins.items():
+        if rects and found.directions.get(name) in ("input", "output"):
+            rect = rects[0]
+            cell.pins[name] = db.Point((rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2)
+    cell.gates = [pins.Gate(kind, width, (rect.x1 + rect.x2) / 2, (rect.y1 + rect.y2) / 2)
+                  for kind, width, rect in found.gates]
+    return pins.unmirrored_pins(cell, template) + pins.unmirrored_gates(cell, template)
 
 
 def matched(builder, found, template):

@@ -108,6 +108,7 @@ class Topology:
     taps: list = field(default_factory=list)        # ("ptap" or "ntap", Rect)
     pins: dict = field(default_factory=dict)        # port -> label rectangles
     frame: Rect | None = None                       # (0, 0, width, height) between the rail centres
+    gates: list = field(default_factory=list)       # (kind, finger width, gate rectangle) of every finger
 
     def device(self, name):
         try:
@@ -334,7 +335,8 @@ class _Extraction:
             self.parent[max(first, second)] = min(first, second)
 
     def refuse(self, message):
-        raise TopologyError(f"{self.name}: {message}")
+        source = getattr(self.layout, "source", None)
+        raise TopologyError(f"{source}: {self.name}: {message}" if source else f"{self.name}: {message}")
 
     # CONDUCTORS
     def connect(self):
@@ -691,6 +693,7 @@ class _Extraction:
         for port in self.ports:
             result.pins[port] = tuple(sorted(self.place(label.rect) for label in self.layout.pin_labels(port)))
         result.frame = self.frame
+        result.gates = [(MODELS[finger.model], finger.width, self.place(finger.rect)) for finger in self.fingers]
         return result
 
 

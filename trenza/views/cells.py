@@ -4,6 +4,7 @@ from pathlib import Path
 from trenza import progress
 from trenza.characterise import CharacteriseError, characterise_all
 from trenza.mag import read_mag, write_atomically
+from trenza.scratch import extract, schematic_of
 from trenza.spice import load_corners
 from trenza.views import liberty, verilog
 
@@ -34,11 +35,19 @@ def netlist_of(cell, layout_path, netlists):
     return path
 
 
-def write_liberty(folder, template, library, limits, netlists, output, work, workers=None):
+def write_liberty(folder, template, library, limits, netlists, output, work, workers=None, scratch=None):
+    """Liberty of every cell of the folder, characterised on the netlists in netlists, or with none given, on
+    netlists extracted from the folder's own layouts in a scratch folder."""
     cells = library_cells(folder, template)
     corners = load_corners(limits)
     timed = [cell for cell, (_, signals, _) in cells.items() if signals]
-    jobs = [(netlist_of(cell, cells[cell][2], netlists), cell, corner) for cell in timed for corner in corners]
+    if netlists is None:
+        layouts = {cell: cells[cell][2] for cell in timed}
+        extracted = extract(layouts, template, {cell: schematic_of(cell) for cell in timed}, scratch)
+        found = {cell: extracted[cell].netlist for cell in timed}
+    else:
+        found = {cell: netlist_of(cell, cells[cell][2], netlists) for cell in timed}
+    jobs = [(found[cell], cell, corner) for cell in timed for corner in corners]
     results = characterise_all(jobs, work, workers)
 
     written = []

@@ -3,7 +3,7 @@
 On a fresh machine with the tools below, from the top of the repository:
 
 ```
-make              # installs the package in build/venv, then builds both libraries under out/ and build/
+make              # installs the package in build/venv, then builds both libraries under build/
 make test         # unit tests, make prove, the build and characterisation, make check-pins, slice4 and trz_slice4
                   # through the flow,
                   # make check-block, then signoff run on both configurations
@@ -51,7 +51,7 @@ At drives 1 and 2 every device of these cells takes one column, so `--fold 2` fr
 
 ## Measured figures
 
-From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the clean-clone CI run at commit e518ecb, on the extracted netlists, unless a line says otherwise.
+From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the clean-clone CI run at commit 40ac8b5, on the extracted netlists, unless a line says otherwise.
 
 ### Size
 
@@ -62,6 +62,7 @@ The dense planner draws one strip per device column, puts the latch pfets over t
 | trz16_dcvs_ao221_2 | 32 | 80.08 | 18 | 45.04 | 20 |
 | trz16_dcvs_oa22_2 | 18 | 45.04 | 12 | 30.03 | 16 |
 | trz16_dcvs_xnor2_2 | 18 | 45.04 | 12 | 30.03 | 13 |
+| trz16_dcvs_nor2_2 | | | 10 | 25.02 | none |
 
 ### Margin
 
@@ -72,9 +73,11 @@ The margin bench (trenza/checks/margin.py) finds the weakest single pull-down pa
 | trz16_dcvs_ao221_2 | ss | A2_N B2_N C1_N | 13.09 | 17.46 | 0.232 |
 | trz16_dcvs_oa22_2 | ss | B1_N B2_N | 14.37 | 19.35 | 0.185 |
 | trz16_dcvs_xnor2_2 | ss | A B | 14.37 | 19.35 | 0.196 |
-| trz_dcvs_ao221_1 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.361 |
-| trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.254 |
-| trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.275 |
+| trz16_dcvs_nor2_2 | ss | A_N B_N | 14.37 | 19.35 | 0.169 |
+| trz_dcvs_ao221_1 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.370 |
+| trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.270 |
+| trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.276 |
+| trz_dcvs_nor2_1 | ss | A_N B_N | 15.63 | 26.24 | 0.226 |
 
 The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 12.28 %. One full-height strip per tree device took the fs contention of ao221_2 from 27.24 % (four 0.5 um fingers in two columns, CI run at 349e502) to 17.46 %, and its flip from 0.387 ns to 0.232 ns.
 
@@ -87,8 +90,20 @@ The balance bench (trenza/checks/balance.py) compares the extracted wiring capac
 | trz16_dcvs_ao221_2 | 2.441 | 2.461 | 0.82 | 1.13 |
 | trz16_dcvs_oa22_2 | 1.719 | 1.728 | 0.53 | 1.17 |
 | trz16_dcvs_xnor2_2 | 1.999 | 1.964 | 1.73 | 5.95 |
+| trz16_dcvs_nor2_2 | 1.763 | 1.798 | 1.97 | 0.21 |
 
 The specification allows 10 %. With only the stubs from the estimate, ao221_2 came to 5.6 % (Q 2.321 fF, Q_N 2.458 fF) in the build's first extraction, and the extraction-matched stubs took it to 0.82 %.
+
+### Compressor macros
+
+The benches cmp42_opt and cmp42_orig (trenza/checks/compressor.py) walk all 16 inputs of an extracted macro in one ngspice run, 4 ns a vector in counting order, both rails of every pair ramping together in 0.1 ns, and each output pair driving X1 of another macro of its kind. They read every output rail 0.05 ns before the next vector and take the delay from the inputs' 50 % crossing to each output that changes. A level outside 10 % of its rail is a mismatch.
+
+| macro | cells | outline (um) | area (um2) | worst delay at tt (ns) | worst delay at ss (ns) | error vectors (X4 X3 X2 X1) | mismatches |
+|---|---|---|---|---|---|---|---|
+| trz16_cmp42_opt | oa22_2, ao221_2 and a tap | 14.26 x 5.44 | 77.57 | 0.466 | 0.713 | 0000 +1, 0011 -1, 1100 -1, 1111 -1 | 0 |
+| trz16_cmp42_orig | four nor2_2, two xnor2_2 and two taps | 30.36 x 5.44 | 165.16 | 0.316 | 0.471 | 0000 +1, 0011 -1, 1100 -1, 1111 -1 | 0 |
+
+Each outline is exactly its cells side by side, inside the bound of 10 % more. signoff's figures CELL.area_um2 for the macros, 86.67 and 181.98 um2, are their bounding boxes with the nwell overhang and the rail halves. The error vectors and their signs are those that trenza/equations.py gives and Table 1 of the optimized Momeni paper lists. The optimized macro is half the area of the original and 51 % slower at ss on this walk, because where only the !Carry term moves, its Sum waits for Carry to close the three-high stack of the ao221. The walk takes 15 of the 240 input changes, so the worst delay is over those only.
 
 ### Delay against the kit
 
@@ -172,20 +187,24 @@ make bench        # retarget times of the three DCVSL central cells beside bench
 
 .ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, runs `make venv` and then `make test`. doc/ci_times.md holds the step times of the last measured CI run.
 
-The command line (`trenza COMMAND --help` lists the options and their values):
+After `make`, the program is build/venv/bin/trenza; `. build/venv/bin/activate` puts it on PATH. The command line (`trenza COMMAND --help` lists the options and their values), from the top of the repository:
 
 ```
 trenza retarget src/hd/trz_dcvs_ao221_1.mag --template templates/t16.toml --fold 2 -o out/t16
 trenza draw trz16_inv_4 --template templates/t16.toml -o out/t16
-trenza gds out/t16/trz16_inv_4.mag --template templates/t16.toml -o build/gds/trz16_inv_4.gds
+trenza gds out/t16/trz16_inv_4.mag --template templates/t16.toml -o out/gds/trz16_inv_4.gds
 trenza source src/hd/trz_dcvs_oa22_1.tcl
-trenza views out/t16 --lef
-trenza views out/t16 --lib --verilog -o build/views
+trenza check out/t16/trz16_dcvs_ao221_2 --corners tt,ss
+trenza views out/t16 --lef --lib --verilog
 ```
 
-The last line, which characterises, is the one that `make models` runs.
+out/ is the user's. The library build keeps its layouts in build/t16 and its netlists in build/extracted, where no line above writes, and `make` never reads out/. `trenza source` redraws a source cell of the trz library in place, as `make` does, and rewrites its .mag only where the drawing changed.
 
-`trenza views` writes into its folder, or where `-o` says. Only `make views` copies views over the committed lef/, lib/ and verilog/. `trenza retarget` and `trenza draw` print what they wrote (cell, size in sites and um2, transistors, pins), and the retargeter reports its stages and routes on stderr as it goes.
+`trenza retarget` and `trenza draw` print what they wrote (cell, size in sites and um2, transistors, pins), and the retargeter reports its stages and routes on stderr as it goes. Before it writes a cell, the retargeter reads it back and refuses it where a pin or a gate has no partner at its mirror image, by the rule of `make check-pins`.
+
+`trenza check FOLDER/CELL` extracts that one layout with `signoff extract` in a scratch folder of its own, against the CDL of the library cell of the same family and drive (or `--schematic`), and runs the project's checks on it: the pin grid, mirror and landings, rail balance, and the margin bench at each named corner with both skews. It prints each figure beside the specification's limit, ends with PASS or FAIL, exits 1 on a FAIL, and names the configuration and command that sign the cell off. Mismatch samples, DRC, LVS and Liberty are left to `signoff run`.
+
+`trenza views` writes into its folder, or where `-o` says. With `--lib` it extracts the folder's own layouts in the same kind of scratch folder and characterises those netlists; the library build passes `--netlists build/extracted` instead, the netlists that `signoff extract` wrote for signoff's own checks. Only `make views` copies views over the committed lef/, lib/ and verilog/.
 
 The Python API follows the command line:
 
@@ -194,19 +213,17 @@ from trenza import Template, read_mag
 read_mag(p).retarget(Template.load('t16'), fold=2).write_mag(q)
 ```
 
-`trenza check` is not built yet.
-
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the routed block, our own benches and the planted faults. signoff/trz16.toml and signoff/trz.toml configure it for the two libraries, and each includes its locked specification (signoff/trz16.limits.toml, signoff/trz.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the best verdict is SIGNOFF OPEN and no release is cut.
 
-The faults are patches under tests/faults/ that signoff applies to a copy of the project:
+The faults are patches under tests/faults/ that signoff applies to a copy of the project. The retargeter reads back every cell that it draws before it writes it, so it refuses each of its own planted faults in the build, before `make check-pins` or lvs could see them:
 
 | fault | caught by |
 |---|---|
-| a pin label half a track off the grid | `make check-pins`, which says "off grid" |
-| the Q and Q_N latch drain diffusions merged below the latch gates | lvs |
-| A1 and C1 (Carry_N) of ao221 swapped by the pin mapping | lvs |
+| a pin label half a track off the grid | `make layouts`, whose retargeter says the label "touches 2 separate li1 shapes" |
+| the Q and Q_N latch drain diffusions merged below the latch gates | `make layouts`, whose retargeter says a gate "does not split its strip into two pieces" |
+| A1 and C1 (Carry_N) of ao221 swapped by the pin mapping | `make layouts`, whose retargeter says the cell "breaks the mirror rule" |
 | Carry and Carry_N crossed into C1 and C1_N of the optimized macro by the netlist writer, with its CDL left right | the spec row opt_mismatches |
 | the !Carry term dropped from eq. (8) | `make prove`, which prints the counterexample |
 

@@ -1,19 +1,21 @@
 # CI times
 
-Measured by .ci/run on 2026-12-20 on 8 cores, at commit e518ecb.
+Measured by .ci/run on 2026-12-20 on 8 cores, at commit 40ac8b5.
 
 | step | seconds |
 |---|---|
-| install | 57 |
-| unit tests | 64 |
+| install | 53 |
+| unit tests | 55 |
 | prove | 0 |
-| layouts and LEF | 50 |
-| characterisation | 433 |
-| check-pins | 1 |
-| slice4 flow | 64 |
-| check-block | 3 |
-| signoff run trz16 | 210 |
-| signoff run trz | 112 |
-| total | 994 |
+| layouts and LEF | 55 |
+| characterisation | 363 |
+| check-pins | 2 |
+| macros | 247 |
+| slice4 flow | 93 |
+| trz_slice4 flow | 108 |
+| check-block | 9 |
+| signoff run trz16 | 444 |
+| signoff run trz | 116 |
+| total | 1545 |
 
-The characterisation runs took 1092 s of ngspice in all, so on 2 cores that step would take about 546 s.
+The characterisation runs took 977 s of ngspice in all, so on 2 cores that step would take about 488 s.

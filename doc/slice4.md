@@ -1,17 +1,17 @@
 # slice4 and trz_slice4
 
-slice4 is four 4:2 compressor columns built from the trz16 row cells, placed and routed by OpenROAD-flow-scripts on our own platform, platform/trz16. Columns c0, c1 and c3 use the optimized form, eqs. (7) and (8). Column c2 takes the original form's Sum, form (5), so that the block uses trz16_dcvs_xnor2_2 too. trz_slice4 is the same four columns built from the trz source cells at drive 1 on the kit's hd rows, on the kit's own sky130hd platform, so that the source library has a routed block of its own. The column plans are block/slice4.toml and block/trz_slice4.toml, and `python -m trenza.block PLAN --lef LEF ... -o NETLIST` writes each structural netlist from its plan, after it has found every placed cell and pin in the LEF files.
+slice4 is four 4:2 compressor columns built from the trz16 row cells, placed and routed by OpenROAD-flow-scripts on our own platform, platform/trz16. Columns c0, c1 and c3 use the optimized form, eqs. (7) and (8). Column c2 takes the original forms (4) and (5), so that the block uses trz16_dcvs_nor2_2 and trz16_dcvs_xnor2_2 too. trz_slice4 is the same four columns built from the trz source cells at drive 1 on the kit's hd rows, on the kit's own sky130hd platform, so that the source library has a routed block of its own. The column plans are block/slice4.toml and block/trz_slice4.toml, and `python -m trenza.block PLAN --lef LEF ... -o NETLIST` writes each structural netlist from its plan, after it has found every placed cell and pin in the LEF files.
 
 ## Columns
 
 | column | form | Carry | Sum |
 |---|---|---|---|
 | c0, c1, c3 | optimized | trz16_dcvs_oa22_2 with A1, A2, B1, B2 = X1, X2, X3, X4 | trz16_dcvs_ao221_2 with the same inputs and C1 = Carry_N, C1_N = Carry |
-| c2 | original | the same oa22, since form (4) equals eq. (7) | two trz16_dcvs_xnor2_2 on (X1, X2) and (X3, X4), and an oa22 with A1 = B1 and A2 = B2 as their OR |
+| c2 | original | trz16_dcvs_nor2_2 of the nor2 of (X1, X2) and the nor2 of (X3, X4) | two trz16_dcvs_xnor2_2 on (X1, X2) and (X3, X4), and a nor2 of the two, read from its Y_N |
 
-Each partial product enters single-rail, and a trz16_inv_4 makes its complementary rail. An optimized column holds 6 instances and the original one 8, 26 in all. The complementary output rails that nothing reads stay open: X_N of every Sum cell and X_N of the Carry in c2.
+Each partial product enters single-rail, and a trz16_inv_4 makes its complementary rail. An optimized column holds 6 instances and the original one 10, 28 in all. The rails that nothing reads stay open: X_N of every Sum cell, Y_N of the Carry nor2 in c2 and Y of its Sum nor2.
 
-trz_slice4 takes trz_dcvs_oa22_1, trz_dcvs_ao221_1 and trz_dcvs_xnor2_1 in the same places, sky130_fd_sc_hd__inv_2 for the complementary rails, and a sky130_fd_sc_hd__buf_2 on each output, which the cell drives through the net of the port's name with _unbuffered. An optimized column holds 8 instances and the original one 10, 34 in all.
+trz_slice4 takes trz_dcvs_oa22_1, trz_dcvs_ao221_1, trz_dcvs_nor2_1 and trz_dcvs_xnor2_1 in the same places, sky130_fd_sc_hd__inv_2 for the complementary rails, and a sky130_fd_sc_hd__buf_2 on each output, which the cell drives through the net of the port's name with _unbuffered. An optimized column holds 8 instances and the original one 12, 36 in all.
 
 ## Ports
 
@@ -41,20 +41,20 @@ Each output load is the tt input load of a column's X1: inv_4 A, oa22 A1 and ao2
 
 ## Figures
 
-From `make block` in the CI run that doc/ci_times.md records (commit e518ecb). The flow took 64 s from floorplan to the final GDS. The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/timing.rpt.
+From `make block` in the clean-clone CI run at commit 40ac8b5, whose step times doc/ci_times.md records (93 s for slice4 and 108 s for trz_slice4, each from floorplan to the final GDS and its timing). The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/DESIGN.timing.rpt.
 
-| figure | value |
-|---|---|
-| die | 39.55 x 39.55 um |
-| core | 950.9 um2, 5 rows of 76 sites |
-| logic | 26 instances, 505.5 um2 |
-| utilisation | 53.2 % |
-| taps and fill | 178 trz16_tap_1, 445.4 um2 |
-| wire length | 824 um routed (met1 254 um, met2 330 um, met3 238 um) |
-| worst path at tt | c3_x4 to c3_sum, 0.619 ns |
-| worst path at ss | c3_x4 to c3_sum, 0.944 ns |
+| figure | slice4 | trz_slice4 |
+|---|---|---|
+| die | 40.93 x 40.93 um | 35.24 x 35.24 um |
+| core | 1186.1 um2 | 922.1 um2 |
+| logic | 28 instances, 545.5 um2 | 36 instances, 390.4 um2 |
+| utilisation | 46.0 % | 42.3 % |
+| taps and fill | 256 trz16_tap_1, 640.6 um2 | 105 of the kit's taps and fills, 531.8 um2 |
+| wire length | 791 um (met1 252, met2 336, met3 200, met4 3) | 602 um (met1 175, met2 389, met3 38) |
+| worst path at tt | c1_x4 to c1_sum, 0.616 ns | c3_x4 to c3_sum, 0.895 ns |
+| worst path at ss | c1_x4 to c1_sum, 0.940 ns | c3_x4 to c3_sum, 1.522 ns |
 
-The worst path at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.367 ns in the oa22 and 0.517 ns in the ao221. With the cells before the dense planner (CI run at commit 349e502) the die was 46.30 um square with 715.7 um2 of logic, and the worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes the block in DRC (Magic and KLayout) and LVS, and `make check-block` passes it.
+The worst path of both blocks at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.365 ns in the oa22 and 0.516 ns in the ao221 of slice4, and 0.512 ns, 0.676 ns and 0.254 ns in the oa22, ao221 and output buffer of trz_slice4. The drive-1 sources on hd rows take 28 % less logic area than the drive-2 cells on t16 rows and are 62 % slower at ss, 44 % of the difference in the output buffer that slice4 does not have. With the cells before the dense planner (CI run at commit 349e502) slice4's die was 46.30 um square with 715.7 um2 of logic, and its worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes both blocks in DRC (Magic and KLayout) and LVS, and `make check-block` passes both.
 
 ## Pin access
 
