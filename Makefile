@@ -198,8 +198,12 @@ unit: $(VENV)
 prove: $(VENV)
 	$(PYTHON) -m trenza.prove
 
+# The kit bench runs under signoff sim, which extracts the kit's cells as it extracts ours.
 bench: $(T16_TIMED:%=build/extracted/%.spice) $(VENV)
 	$(PYTHON) -m trenza.bench --cell trz16_dcvs_oa22_2 --corner tt_025C_1v80
+	$(SIGNOFF) sim signoff/trz16.toml kit
+	@for corner in $(CORNERS); do echo; echo "kit bench at $$corner"; \
+		cat build/signoff/trz16.sim.kit/spec/kit/$$corner/command.log; done
 
 # Reads what the build left in build/gds and rebuilds nothing, so a missing cell fails the check.
 check-pins: $(VENV)

@@ -181,8 +181,8 @@ make block        # places and routes slice4 and trz_slice4 with OpenROAD-flow-s
 make check-block  # every pin of both routed blocks on its net, and an Icarus run of every column
 make models       # extraction, characterisation, Liberty and Verilog under build/
 make views        # copies the rebuilt LEF, Liberty and Verilog over the committed ones
-make bench        # retarget times of the three DCVSL central cells beside bench/retarget_before.toml, and the
-                  # characterisation time of trz16_dcvs_oa22_2 at tt, each on one core
+make bench        # retarget times of the three DCVSL central cells beside bench/retarget_before.toml, the
+                  # characterisation time of trz16_dcvs_oa22_2 at tt, each on one core, and the kit bench's tables
 ```
 
 .ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, runs `make venv` and then `make test`. doc/ci_times.md holds the step times of the last measured CI run.
