@@ -63,6 +63,6 @@ if { $routed } {
   utl::redirectFileEnd
 }
 foreach corner {tt ss} {
-  report_checks -corner $corner -path_delay max -fields {slew cap} -digits 3 >> $scratch
+  report_checks -corner $corner -path_delay max -fields {input_pin slew cap} -digits 3 >> $scratch
 }
 file rename -force $scratch $report

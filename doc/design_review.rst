@@ -23,7 +23,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - templates/t16.toml holds an implant map for each cell class. The tap class has PSDM over the substrate tap and NSDM over the well tap, and both classes meet the cell sides at the same heights.
      - ``signoff run signoff/trz16.toml``: drc of trz16_tap_1 and abutment of trz16_tap_1 with trz16_inv_4 in every flip. tests/test_finish.py checks the bands of each class in the finished GDS.
    * - 3
-     - ao221's complementary path (three 0.42 um nfets in series) against a 0.42 um load pfet at ss holds Q at 1.01 V and escapes only after 2.8 ns, and the planned bench could not see it.
+     - ao221's complementary path (three 0.42 um nfets in series) against a 0.42 um load pfet at ss holds Q at 1.01 V and escapes only after 2.8 ns, and the planned bench could not see it. The figures are the plan review's (its row 3); we did not re-run them.
      - serious
      - Series paths of three started at 0.65 um, which row 13 found too narrow at the fs skew; every tree device of ao221 is now 1.0 um as two 0.5 um fingers. The margin bench also judges the contention level and the flip time of the weakest path, at both skews and with mismatch.
      - The margin bench (trenza/checks/margin.py) in both configurations: spec rows pulldown_flips, latch_rail_gap, pulldown_contention, pulldown_skew_contention, pulldown_flip_time and, for trz16, pulldown_mismatch.
@@ -33,7 +33,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - Every instance dont_touch, SKIP_PIN_SWAP=1, DONT_BUFFER_PORTS=1, no buffer removal, and Verilog models that drive x while a pair is equal.
      - block/slice4.mk and block/trz_slice4.mk set every instance and signal net dont_touch and turns pin swap, buffering, resizing and buffer removal off. ``make check-block`` compares every instance pin's net in each routed block with its structural netlist and runs the routed netlist in Icarus over every input of every column.
    * - 5
-     - One ngspice process per arc loads the models 212 times and runs 20,776 transients, far over the CI budget.
+     - One ngspice process per arc loads the models 212 times and runs 20,776 transients, far over the CI budget. The counts are the plan review's (its row 5), from the planned arcs and grid.
      - serious
      - One process per cell and corner, one transient per pair and edge, the slowest side state found at one grid point.
      - trenza/characterise.py: one ngspice process per cell and corner, the side states searched at one grid point, and doc/ci_times.md with the characterisation step of each clean-clone run.
@@ -73,7 +73,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - The mirror test also holds every tree gate, load pfet and output-inverter finger within one grid step of its partner's mirror image, with a test case just past that limit.
      - ``make check-pins`` (trenza/checks/pins.py) holds every transistor gate of a DCVSL cell within one grid step of a gate of the same type and width at its mirror image, and tests/test_pins.py has the cases just inside and just past that step.
    * - 13
-     - ao221's complementary path of three 0.65 um nfets against a 0.42 um load pfet with the fs models at 1.6 V and 100 C holds its node at 49.5 % of the supply, over the specification's 35 % limit of pulldown_skew_contention (schematic run of the margin bench). At 0.84 um it holds 28.0 %, and at 0.9 um the two-high true tree becomes the weakest path at 26.2 %.
+     - ao221's complementary path of three 0.65 um nfets against a 0.42 um load pfet with the fs models at 1.6 V and 100 C holds its node at 49.5 % of the supply, over the specification's 35 % limit of pulldown_skew_contention (schematic run of the margin bench at commit 70d939e). At 0.84 um it holds 28.0 %, and at 0.9 um the two-high true tree becomes the weakest path at 26.2 %.
      - serious
      - Every tree device of ao221 is 1.0 um for each step of drive, as two 0.5 um fingers, so that the true and complementary trees stay the same size and their gates can mirror. The fs section of the kit's combined library is the one with the slow nfet, so the bench runs both skews and keeps the worse.
      - The margin rows of trz_dcvs_ao221_1 and trz16_dcvs_ao221_2 in both configurations. Every tree device of ao221 is two 0.5 um fingers for each step of drive.
@@ -93,7 +93,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - Bounds of 20, 16 and 13 sites, the geometric mirror rule, and no fixed VGND centre. The order search (trenza/symmetry.py) lets a gate mirror any gate of the same type and size, takes the fewest breaks and then the most input pairs opposite, and lets the tree's VGND ends share the output nfets' VGND contacts where the strips are equal.
      - The LEF sizes and signoff's area figures of the three cells, and ``make check-pins``.
    * - 17
-     - At 16 or 17 sites every arrangement of ao221_2 gives Q_N two contact columns and Q one, the split that measured 27.6 % against rails_balanced's 10 %.
+     - At 16 or 17 sites every arrangement of ao221_2 gives Q_N two contact columns and Q one, the split that measured 27.6 % against rails_balanced's 10 % in the plan review (its row 13).
      - moderate
      - Equal column counts from 18 sites, or a matched stub on the lighter node. The cells now take 18, 12 and 12 sites, the cross-coupling of the latch is drawn by the planner, and the router adds straight li1 stubs to the lighter latch node until the two match in wiring capacitance estimated from the kit's area and fringe values.
      - rails_balanced in ``signoff run signoff/trz16.toml``.
@@ -103,7 +103,7 @@ The plan was reviewed before any design work against the brief and the plan alon
      - A drive-4 case with its own CDL folds the trees into two columns per device, and is matched in ``signoff extract``.
      - tests/test_retarget.py matches ``--fold 1 --drive 4`` of oa22 with tests/cases/dcvs_oa22_4.cdl. The same test of ao221 with tests/cases/dcvs_ao221_4.cdl is a listed miss, because no net order routes ao221 at drive 4 (brief:tool:retarget_drive_4).
    * - 19
-     - The 5 s a cell bound had no support: the retarget of ao221 took 36 s, 71 % of it in the A* router.
+     - The 5 s a cell bound had no support: the retarget of ao221 took 36 s, 71 % of it in the A* router, in the plan review (its row 15), at a commit it does not name. Our own measurement at commit e7f5271, with /usr/bin/time on one cell at a time, took 66.56 s (bench/retarget_before.toml); we have no run that gives 36 s.
      - moderate
      - The time is a benchmark with a goal, measured before and after in ``make bench``, never a timed test.
      - ``make bench`` prints the retarget time of each central DCVSL cell beside the one recorded at commit e7f5271 (bench/retarget_before.toml).

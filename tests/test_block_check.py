@@ -1,4 +1,7 @@
+import math
 import os
+import re
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -6,7 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from trenza.block import load_plan
-from trenza.checks.block import BlockCheckError, Report, judge, main, read_models, simulate, vector_count
+from trenza.checks.block import BlockCheckError, Report, judge, main, read_models, settle_ns, simulate, vector_count
 
 STRUCTURAL = ROOT / "block" / "slice4.v"
 PLAN = ROOT / "block" / "slice4.toml"
@@ -112,6 +115,23 @@ def test_renamed_instance_fails(tmp_path, capsys):
     assert "FAIL instance c3_inv5 (trz16_inv_4) is not in the structural netlist" in output
 
 
+@pytest.mark.parametrize("edits, message", [
+    ((("c3_x4, c3_sum, c3_carry\n", "c3_x4, c3_sum\n"), ("output c3_sum, c3_carry;", "output c3_sum;\n  wire c3_carry;")),
+     "port c3_carry is missing"),
+    ((("c3_x4, c3_sum, c3_carry\n", "c3_x4, c3_sum, c3_carry, c3_spare\n"),
+      ("output c3_sum, c3_carry;", "output c3_sum, c3_carry, c3_spare;")),
+     "port c3_spare is not in the structural netlist"),
+    ((("output c2_sum, c2_carry;", "output c2_sum;\n  inout c2_carry;"),), "port c2_carry is an inout, structural output"),
+    ((("output c1_sum, c1_carry;", "output c1_sum;\n  output [1:0] c1_carry;"),),
+     "port c1_carry is 2 bits wide, structural 1"),
+], ids=["missing", "extra", "direction", "width"])
+def test_edited_port_fails_naming_it(tmp_path, capsys, edits, message):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, *edits))
+    assert status == 1
+    pins, _ = sections(output)
+    assert f"FAIL {message}" in pins, pins
+
+
 # FUNCTION
 @pytest.mark.parametrize("edits, column", [
     ((("trz16_dcvs_ao221_2 c1_ao221_sum", "trz16_dcvs_oa22_2 c1_ao221_sum"),
@@ -121,9 +141,11 @@ def test_renamed_instance_fails(tmp_path, capsys):
 def test_swapped_cell_fails_the_simulation(tmp_path, capsys, edits, column):
     status, output = run(capsys, tmp_path, netlist(tmp_path, *edits))
     assert status == 1
-    _, function = sections(output)
+    pins, function = sections(output)
     assert f"FAIL {column} sum is " in function
     assert "FAIL" not in function.replace(f"FAIL {column} sum is ", "")
+    if column == "c1":
+        assert "FAIL instance c1_ao221_sum is trz16_dcvs_oa22_2, structural trz16_dcvs_ao221_2" in pins
 
 
 def test_x_output_fails(tmp_path, capsys):
@@ -131,6 +153,53 @@ def test_x_output_fails(tmp_path, capsys):
     assert status == 1
     _, function = sections(output)
     assert "FAIL c0 sum is x, expected 1, at x1 x2 x3 x4 = 0 0 0 0 (4096 vectors)" in function
+
+
+# SETTLING
+def test_hold_is_the_sum_of_the_largest_delays_plus_one(tmp_path, capsys):
+    # The largest specify delay of each model, read here with a pattern of the test's own, summed over the instances.
+    largest = {path.stem: max(float(value) for value in re.findall(r"\(\s*([\d.]+)\s*,\s*([\d.]+)\s*\)",
+                                                                   path.read_text()) for value in value)
+               for path in (ROOT / "verilog").glob("trz16_*.v") if "specify" in path.read_text()}
+    cells = re.findall(r"^\s*(trz16_\w+) \w+ \(", STRUCTURAL.read_text(), re.M)
+    expected = math.ceil(sum(largest[cell] for cell in cells)) + 1
+    status, output = run(capsys, tmp_path, STRUCTURAL)
+    assert status == 0
+    assert f"held {expected} ns and sampled twice, {expected} ns apart" in output
+
+
+@pytest.mark.parametrize("delays, settle", [((1.0, 2.0), 4), ((1.0, 2.001), 5), ((3.0,), 4), ((0.0,), 1)])
+def test_hold_just_past_a_whole_nanosecond(delays, settle):
+    netlist = SimpleNamespace(instances={f"i{k}": SimpleNamespace(cell=f"cell_{k}") for k in range(len(delays))})
+    models = {f"cell_{k}": (None, value) for k, value in enumerate(delays)}
+    assert settle_ns(netlist, models) == settle
+
+
+def test_output_still_moving_at_the_first_sample_is_unsettled(tmp_path):
+    # The inverter's model switches 1.5 holds after its input, later than its specify delays say, so the first sample
+    # of every column reads the old level and the second the new one.
+    plan = load_plan(PLAN)
+    models = tmp_path / "models"
+    shutil.copytree(ROOT / "verilog", models)
+    inverter = models / "trz16_inv_4.v"
+    inverter.write_text(inverter.read_text().replace("assign Y = ~A;", "assign #(3) Y = ~A;"))
+    (tmp_path / "run").mkdir()
+    rows = simulate(STRUCTURAL, plan, sorted(models.glob("trz16_*.v")), None, 2, tmp_path / "run")
+    report = Report()
+    judge(plan, rows, report)
+    assert any("unsettled, " in line for line in report.lines)
+    assert not any(" is x, " in line for line in report.lines)
+
+
+def test_simulation_that_stops_early_fails(tmp_path):
+    plan = load_plan(PLAN)
+    models = tmp_path / "models"
+    shutil.copytree(ROOT / "verilog", models)
+    inverter = models / "trz16_inv_4.v"
+    inverter.write_text(inverter.read_text().replace("assign Y = ~A;", "assign Y = ~A;\n    initial #100 $finish;"))
+    with pytest.raises(BlockCheckError, match=r"vvp printed \d+ result lines, not 65536"):
+        (tmp_path / "run").mkdir()
+        simulate(STRUCTURAL, plan, sorted(models.glob("trz16_*.v")), None, 2, tmp_path / "run")
 
 
 def test_short_hold_fails(tmp_path):
@@ -230,11 +299,32 @@ def test_missing_model_file_cannot_run(tmp_path, capsys):
 
 
 def test_library_file_of_many_models(tmp_path):
+    # A library is compiled with FUNCTIONAL, as the kit's is, so its models take no specify delay and none is read.
     library = tmp_path / "cells.v"
-    library.write_text("module cell_1 (input A, output Y);\n  specify\n    (A => Y) = (0.1:0.2:0.4, 0.3);\n"
-                       "  endspecify\nendmodule\nmodule cell_2 (input A, output Y);\nendmodule\n")
-    assert read_models([library], {"cell_1", "cell_2", "cell_3"}) == {"cell_1": (library, 0.4),
-                                                                      "cell_2": (library, 0.4)}
+    library.write_text("module cell_1 (input A, output Y);\n  specify\n    $width(posedge A, 1.0);\n  endspecify\n"
+                       "endmodule\nmodule cell_2 (input A, output Y);\nendmodule\n")
+    assert read_models([library], {"cell_1", "cell_2", "cell_3"}) == {"cell_1": (library, 0.0),
+                                                                      "cell_2": (library, 0.0)}
+
+
+@pytest.mark.parametrize("statement, largest", [
+    ("(A, B *> Y) = (0.9, 0.8)", 0.9),
+    ("(A +=> Y) = (0.1:0.2:0.3, 0.25)", 0.3),
+    ("(A[0] => Y) = (0.4, 0.5) // slowest", 0.5),
+])
+def test_every_path_form_is_read(tmp_path, statement, largest):
+    (tmp_path / "cell_1.v").write_text(f"module cell_1 (input A, B, output Y);\n  specify\n    {statement};\n"
+                                       "  endspecify\nendmodule\n")
+    assert read_models([tmp_path], {"cell_1"}) == {"cell_1": (tmp_path / "cell_1.v", largest)}
+
+
+@pytest.mark.parametrize("statement", ["$setup(A, posedge B, 0.1)", "if (B) (A => Y) = (0.1, 0.2)",
+                                       "specparam t = 0.3"])
+def test_statement_the_check_cannot_read_fails_with_its_text(tmp_path, statement):
+    (tmp_path / "cell_1.v").write_text(f"module cell_1 (input A, B, output Y);\n  specify\n    {statement};\n"
+                                       "  endspecify\nendmodule\n")
+    with pytest.raises(BlockCheckError, match=re.escape(f"specify statement {statement!r} is not a path delay")):
+        read_models([tmp_path], {"cell_1"})
 
 
 def test_garbled_delay_cannot_be_read(tmp_path):

@@ -1,3 +1,4 @@
+import json
 import re
 
 import pytest
@@ -98,3 +99,173 @@ def test_kit_bench_arc_against_a_deck_of_its_own(tmp_path, cell):
     load = 10e-15 * VDD ** 2 * 1e15
     assert load == pytest.approx(32.4)
     assert bench_energy > load
+
+
+# CHARACTERISATION OF A TWO-RAIL CELL
+# B1 of ao221_2 rising with A1, A2 and C1 low and B2 high drops X_N, the watched output, and raises X, which a slot of
+# its own times in another side state. The energy of the slot must still take off the C V^2 of X's load.
+AO221 = ROOT / "build" / "extracted" / "trz16_dcvs_ao221_2.spice"
+AO221_RESULT = ROOT / "build" / "characterise" / "tt_025C_1v80" / "trz16_dcvs_ao221_2.json"
+SIDE = {"A1": 0, "A2": 0, "B2": 1, "C1": 0}
+ORDER = ("A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "B2", "B2_N", "C1", "C1_N", "VGND", "VNB", "VPB", "VPWR", "X", "X_N")
+
+
+def ao221_slot(point, folder):
+    """Delay of X_N and the supply's energy beyond leakage, from a deck written here, with and without the C V^2 of
+    X's load taken off."""
+    from trenza.characterise import EDGE_START_NS, SLEW_HIGH, SLEW_LOW, window_ns
+
+    result = json.loads(AO221_RESULT.read_text())
+    corner = next(corner for corner in spice.load_corners(ROOT / "signoff" / "trz16.limits.toml")
+                  if corner.name == result["corner"])
+    vdd = corner.vdd
+    slew, load = result["slews_ns"][point[0]], result["loads_pf"][point[1]]
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    end = window_ns(slew, load, result["drive"])
+    nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "X": "x", "X_N": "xn"}
+    lines = ["* trz16_dcvs_ao221_2, one slot, written for the test", *spice.corner_header(corner), f'.include "{AO221}"',
+             f"vpwr vpwr 0 {vdd:g}", f"cx x 0 {load:g}p", f"cxn xn 0 {load:g}p"]
+    for pin in ("A1", "A2", "B2", "C1"):
+        nodes[pin], nodes[f"{pin}_N"] = ("vpwr", "0") if SIDE[pin] else ("0", "vpwr")
+    nodes["B1"], nodes["B1_N"] = "b1", "b1n"
+    lines += [f"vb1 b1 0 pwl(0 0 {EDGE_START_NS:g}n 0 {EDGE_START_NS + ramp:.6g}n {vdd:g})",
+              f"vb1n b1n 0 pwl(0 {vdd:g} {EDGE_START_NS:g}n {vdd:g} {EDGE_START_NS + ramp:.6g}n 0)",
+              f"xdut {' '.join(nodes[port] for port in ORDER)} trz16_dcvs_ao221_2"]
+    middle = EDGE_START_NS + ramp / 2
+    control = ["op", "let before = i(vpwr)", "print before",
+               f"tran 0.1p {end:.6g}n 0 1p",
+               f"meas tran cross when v(xn)={vdd / 2:g} fall=1",
+               f"meas tran supply integ i(vpwr) from=0 to={end:.6g}n",
+               f"meas tran after find i(vpwr) at={end * 0.999:.6g}n", "echo slot finished"]
+    text = "\n".join([*lines, ".control", *control, ".endc", ".end", ""])
+    values = spice.read_log(spice.run(text, folder, "slot"), ["before", "cross", "supply", "after"], (), "slot",
+                            "slot finished")
+    leaked = -vdd * (values["before"] * middle + values["after"] * (end - middle)) * 1e-9
+    drawn = -vdd * values["supply"]
+    charged = load * 1e-12 * vdd ** 2
+    delay = values["cross"] * 1e9 - middle
+    return result, delay, (drawn - leaked - charged) * 1e12, (drawn - leaked) * 1e12
+
+
+# A listed miss: at grid point [3][3] the characteriser gives 0.104 pJ where a deck with a 1 ps step gives 0.092 pJ,
+# 12.6 % more, outside the 10 % that the test asks; its transient takes a twentieth of the window as its largest step.
+MID_GRID_MISS = pytest.mark.xfail(strict=True, reason="the characteriser's energy at [3][3] is 12.6 % over a 1 ps deck")
+
+
+@pytest.mark.parametrize("point", [pytest.param((3, 3), marks=MID_GRID_MISS), (6, 6)])
+def test_energy_of_a_slot_whose_other_output_also_moves(tmp_path, point):
+    result, delay, energy, uncorrected = ao221_slot(point, tmp_path)
+    arc = next(arc for arc in result["arcs"] if arc["input"] == "B1" and arc["rising"] and arc["output"] == "X_N")
+    assert arc["side"] == SIDE
+    table = arc["table"]
+    assert table["delay_ns"][point[0]][point[1]] == pytest.approx(delay, rel=0.05)
+    assert table["energy_pj"][point[0]][point[1]] == pytest.approx(energy, rel=0.1, abs=0.005)
+    assert table["energy_pj"][point[0]][point[1]] != pytest.approx(uncorrected, rel=0.1, abs=0.005)
+
+
+# SLICE4 AGAINST THE LIBERTY
+TIMING_REPORT = ROOT / "build" / "block" / "slice4.timing.rpt"
+PIN_LINE = re.compile(r"^\s*(?:(?P<cap>\d+\.\d+)\s+)?(?P<slew>\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)\s+(?P<time>\d+\.\d+)\s+"
+                      r"(?P<edge>[\^v])\s+(?P<instance>\w+)/(?P<pin>\w+)\s+\((?P<cell>\w+)\)\s*$")
+
+
+def timing_report():
+    if not TIMING_REPORT.is_file():
+        pytest.fail(f"{TIMING_REPORT}: no timing report; run make block first")
+    return TIMING_REPORT.read_text()
+
+
+def worst_path(text, corner):
+    """(cell, input pin, output pin, output edge, input slew, load, delay, arrival) of each cell on the worst path."""
+    sections = text.split("Startpoint:")
+    found = [section for section in sections if re.search(rf"^Corner: {corner}$", section, re.M)]
+    assert len(found) == 1, f"{corner}: {len(found)} paths in the report"
+    lines = [PIN_LINE.match(line) for line in found[0].splitlines()]
+    lines = [line for line in lines if line]
+    stages = []
+    for entry, exit in zip(lines, lines[1:]):
+        if entry["instance"] == exit["instance"] and entry["cap"] is None and exit["cap"] is not None:
+            stages.append((exit["cell"], entry["pin"], exit["pin"], exit["edge"], float(entry["slew"]),
+                           float(exit["cap"]), float(exit["delay"]), float(exit["time"])))
+    assert stages, f"{corner}: no cell with its input and output pins in the report"
+    return stages
+
+
+def interpolate(indices, values, x, y):
+    """OpenSTA's table model: bilinear between the nearest two points of each index, extrapolated at the ends."""
+    def bracket(index, value):
+        k = min(max(sum(1 for point in index if point <= value) - 1, 0), len(index) - 2)
+        return k, (value - index[k]) / (index[k + 1] - index[k])
+
+    i, u = bracket(indices[0], x)
+    j, v = bracket(indices[1], y)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] + (1 - u) * v * values[i][j + 1]
+            + u * v * values[i + 1][j + 1])
+
+
+def liberty_delay(library, cell, related, output, edge, slew, load):
+    from liberty.parser import parse_liberty
+
+    parsed = library if not isinstance(library, str) else parse_liberty(library)
+    group = parsed.get_groups("cell", cell)[0]
+    timings = [timing for timing in group.get_groups("pin", output)[0].get_groups("timing")
+               if str(timing["related_pin"]).strip('"') == related]
+    assert len(timings) == 1, (cell, output, related)
+    table = timings[0].get_groups("cell_rise" if edge == "^" else "cell_fall")[0]
+    template = parsed.get_groups("lu_table_template", table.args[0])[0]
+    assert str(template["variable_1"]) == "input_net_transition"
+    assert str(template["variable_2"]) == "total_output_net_capacitance"
+    indices = [[float(value) for value in template.get_array(name)[0]] for name in ("index_1", "index_2")]
+    values = [[float(value) for value in row] for row in table.get_array("values")]
+    return interpolate(indices, values, slew, load)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_slice4_worst_path_against_the_liberty(corner):
+    from liberty.parser import parse_liberty
+
+    library = parse_liberty((ROOT / "lib" / f"trz16__{dict(tt='tt_025C_1v80', ss='ss_100C_1v60')[corner]}.lib")
+                            .read_text())
+    stages = worst_path(timing_report(), corner)
+    assert len(stages) == 3
+    # The report gives slew, load and delay to 0.001, so the table is read over the square of slews and loads that
+    # round to the printed ones.
+    for cell, related, output, edge, slew, load, delay, _ in stages:
+        reach = [liberty_delay(library, cell, related, output, edge, slew + ds, load + dc)
+                 for ds in (-0.0005, 0.0005) for dc in (-0.0005, 0.0005)]
+        assert min(reach) - 0.0005 <= delay <= max(reach) + 0.0005, (cell, related, output, edge, reach)
+    assert sum(stage[6] for stage in stages) == pytest.approx(stages[-1][7], abs=0.003)
+
+
+def test_interpolation_between_and_past_the_points():
+    indices = ([0.0, 1.0, 3.0], [0.0, 2.0])
+    values = [[0.0, 2.0], [1.0, 3.0], [3.0, 5.0]]
+    assert interpolate(indices, values, 0.5, 1.0) == pytest.approx(1.5)
+    assert interpolate(indices, values, 2.0, 0.0) == pytest.approx(2.0)
+    assert interpolate(indices, values, 4.0, 3.0) == pytest.approx(7.0)
+    assert interpolate(indices, values, -1.0, 0.0) == pytest.approx(-1.0)
+
+
+# SLICE4 AREAS BY HAND
+def test_slice4_areas_by_hand():
+    # Core from the flow's rule: a square of logic area / 0.40 at a margin of 2 um, rows of whole sites that start
+    # on the site grid. Logic from the LEF sizes of the instances of block/slice4.v.
+    sizes = {name: float(width) * float(height) for name, width, height in
+             re.findall(r"^MACRO (\w+).*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", (ROOT / "lef" / "trz16.lef").read_text(),
+                        re.M | re.S)}
+    cells = re.findall(r"^\s*(trz16_\w+) \w+ \(", (ROOT / "block" / "slice4.v").read_text(), re.M)
+    logic = sum(sizes[cell] for cell in cells)
+    side = (logic / 0.40) ** 0.5
+    die = side + 2 * 2.0
+    first_site = -(-2.0 // 0.46) * 0.46
+    sites = int((2.0 + side - first_site + 1e-9) // 0.46)
+    rows = int(side // 5.44)
+    core = rows * sites * 0.46 * 5.44
+    report = timing_report()
+    figures = re.search(r"die ([\d.]+) x ([\d.]+) um, core ([\d.]+) um2\nlogic (\d+) instances, ([\d.]+) um2, "
+                        r"([\d.]+) % of the core\ntaps and fills (\d+) instances, ([\d.]+) um2", report)
+    assert figures, f"{TIMING_REPORT}: no area lines"
+    assert (len(cells), f"{logic:.1f}") == (int(figures[4]), figures[5])
+    assert (f"{die:.2f}", f"{die:.2f}", f"{core:.1f}") == figures.group(1, 2, 3)
+    assert f"{100 * logic / core:.1f}" == figures[6]
+    assert f"{int(figures[7]) * sizes['trz16_tap_1']:.1f}" == figures[8]

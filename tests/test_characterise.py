@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from conftest import CASES, ROOT
 from trenza import spice
 from trenza.characterise import (EDGE_START_NS, SLEWS_NS, CharacteriseError, Slot, characterise, choose, edge_timing,
-                                 leakage_of, slowest)
+                                 internal_energy, leakage_of, slowest)
 from trenza.functions import cell_function
 from trenza.views import liberty
 
@@ -140,6 +140,19 @@ def test_choose_with_a_missing_delay_fails():
     slot = Slot("A", True, OUTPUTS, tuple(STATES.values()), OUTPUTS)
     with pytest.raises(CharacteriseError, match="has no delay"):
         choose(slot, {"X": [0.1, 0.09], "X_N": [math.nan, 0.1]})
+
+
+# INTERNAL ENERGY
+# A slot that watches X_N falling while X, timed in a slot of its own, rises: the supply charges X's load too.
+@pytest.mark.parametrize("watched, unwatched", [(("X_N", False), ("X", True)), (("X", True), ("X_N", False))])
+def test_energy_takes_off_every_rising_load_watched_or_not(watched, unwatched):
+    slot = Slot("B1", True, (watched,), ((("A1", 0),),), (("X", True), ("X_N", False)))
+    load_pf, vdd = 0.256, VDD
+    charged = load_pf * 1e-12 * vdd ** 2
+    drawn = 0.164e-12 + charged
+    values = {"g_supply": -drawn / vdd}
+    energy = internal_energy(values, "g", slot, vdd, 2, 0.122474, load_pf, 0.0)
+    assert energy == pytest.approx(0.164, rel=1e-6)
 
 
 # LEAKAGE

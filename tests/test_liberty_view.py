@@ -157,6 +157,43 @@ def test_opensta_reads_the_library(tmp_path):
     assert functions == {"Y": "!(A | B)", "Y_N": "!(!(A | B))"}
 
 
+# TEMPLATES, STATES AND LIMITS
+def numbers(value):
+    text = str(value[0] if isinstance(value, list) else value).strip('[]"')
+    return [float(item.strip(' "')) for item in text.split(",")]
+
+
+@pytest.mark.parametrize("group, first", [("lu_table_template", "input_net_transition"),
+                                          ("power_lut_template", "input_transition_time")])
+def test_templates_hold_the_grid_in_its_order(parsed, results, group, first):
+    found = parsed.get_groups(group)
+    assert found
+    for template in found:
+        drive = int(bare(template.args[0]).rsplit("drive", 1)[1])
+        result = next(result for result in results.values() if result["drive"] == drive)
+        assert (str(template["variable_1"]), str(template["variable_2"])) == (first, "total_output_net_capacitance")
+        assert numbers(template["index_1"]) == pytest.approx(result["slews_ns"])
+        assert numbers(template["index_2"]) == pytest.approx(result["loads_pf"])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_leakage_states_are_the_inputs_as_they_are(parsed, results, cell):
+    groups = cell_of(parsed, cell).get_groups("leakage_power")
+    expected = {"&".join(name if level else f"!{name}" for name, level in state.items()): nanowatts
+                for state, nanowatts in results[cell]["leakage_nw"]}
+    assert {bare(group["when"]): float(group["value"]) for group in groups} == pytest.approx(expected)
+    values = [nanowatts for _, nanowatts in results[cell]["leakage_nw"]]
+    assert float(cell_of(parsed, cell)["cell_leakage_power"]) == pytest.approx(sum(values) / len(values))
+    assert float(cell_of(parsed, cell)["cell_leakage_power"]) != pytest.approx(max(values))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_outputs_may_drive_the_heaviest_load_of_the_grid(parsed, results, cell):
+    for output in cell_function(cell).outputs:
+        pin = cell_of(parsed, cell).get_groups("pin", output)[0]
+        assert float(pin["max_capacitance"]) == pytest.approx(results[cell]["loads_pf"][-1])
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_input_pin_has_its_capacitance(parsed, results, cell):
     pins = {bare(pin.args[0]): pin for pin in cell_of(parsed, cell).get_groups("pin")}

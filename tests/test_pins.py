@@ -16,21 +16,29 @@ OUTLINE = ((0, 0, WIDTH, 5.44),)
 
 
 def write_cell(folder, pins=(), gates=(), name="trz16_test_2", outline=OUTLINE, labels=True, label_layer=(67, 5),
-               pin_shapes=True, pin_shift=0, shapes=(), texts=()):
+               pin_shapes=True, pin_shift=0, shapes=(), texts=(), child_shapes=(), dbu=0.001):
     """A small cell: pins as (name, x, y), gates as (kind, x, bottom, width), the outline as boxes
     (x1, y1, x2, y2) and further shapes as (layer, x1, y1, x2, y2), in um. Each pin has a 0.17 um square of li1
-    and of li1 pin under it, moved right by pin_shift um from its label. texts are (layer, label, x, y)."""
+    and of li1 pin under it, moved right by pin_shift um from its label. texts are (layer, label, x, y).
+    child_shapes go into a subcell placed at the origin. A gate of kind "p" or "n" has its implant; "well" has
+    none and stands in nwell, "bare" has neither."""
     import klayout.db as db
 
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = dbu
     top = layout.create_cell(name)
 
-    def box(layer, x1, y1, x2, y2):
-        top.shapes(layout.layer(*layer)).insert(db.Box(*(round(value * 1000) for value in (x1, y1, x2, y2))))
+    def box(layer, x1, y1, x2, y2, cell=top):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*(round(value / dbu) for value in (x1, y1, x2, y2))))
 
     def text(layer, label, x, y):
-        top.shapes(layout.layer(*layer)).insert(db.Text(label, round(x * 1000), round(y * 1000)))
+        top.shapes(layout.layer(*layer)).insert(db.Text(label, round(x / dbu), round(y / dbu)))
+
+    if child_shapes:
+        child = layout.create_cell(f"{name}_part")
+        for layer, *corners in child_shapes:
+            box(layer, *corners, cell=child)
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
 
     for corners in outline:
         box((235, 4), *corners)
@@ -51,7 +59,10 @@ def write_cell(folder, pins=(), gates=(), name="trz16_test_2", outline=OUTLINE, 
         top_edge = bottom + width
         box((65, 20), x - 0.3, bottom, x + 0.3, top_edge)
         box((66, 20), x - 0.075, bottom - 0.13, x + 0.075, top_edge + 0.13)
-        box((93, 44) if kind == "n" else (94, 20), x - 0.43, bottom - 0.13, x + 0.43, top_edge + 0.13)
+        if kind in ("n", "p"):
+            box((93, 44) if kind == "n" else (94, 20), x - 0.43, bottom - 0.13, x + 0.43, top_edge + 0.13)
+        elif kind == "well":
+            box((64, 20), x - 0.6, bottom - 0.4, x + 0.6, top_edge + 0.4)
     folder.mkdir(parents=True, exist_ok=True)
     layout.write(str(folder / f"{name}.gds"))
     return folder
@@ -161,6 +172,20 @@ def test_gate_type(tmp_path, capsys):
     assert "(nearest mirror image of its type and width 2.300 um)" in output
 
 
+@pytest.mark.parametrize("left, right, passes", [
+    ("p", "well", True),
+    ("well", "p", True),
+    ("n", "bare", True),
+    ("n", "well", False),
+    ("well", "n", False),
+    ("p", "bare", False),
+])
+def test_gate_without_implant_takes_its_type_from_the_well(tmp_path, capsys, left, right, passes):
+    gates = [(left, 1.15, 1.2, 0.65), (right, WIDTH - 1.15, 1.2, 0.65)]
+    status, output = run(capsys, write_cell(tmp_path, PAIR, gates))
+    assert (status == 0) == passes, output
+
+
 def test_gates_share_no_image(tmp_path, capsys):
     gates = [("n", 1.15, 1.2, 0.65), ("n", 1.61, 1.2, 0.65), ("n", WIDTH - 1.38, 1.2, 0.65)]
     status, output = run(capsys, write_cell(tmp_path, PAIR, gates))
@@ -212,6 +237,13 @@ def test_pin_labelled_twice_in_one_place(tmp_path, capsys):
 
 
 # OUTLINE
+@pytest.mark.parametrize("x, dx", [(WIDTH + 0.23, 0.46), (WIDTH + 0.69, 0.92), (-0.23, -0.46)])
+def test_pin_past_the_last_track(tmp_path, capsys, x, dx):
+    status, output = run(capsys, write_cell(tmp_path, [("A", x, Y[7])]))
+    assert status != 0
+    assert f"trz16_test_2 A off grid by {dx:.3f}, 0.000 um" in output
+
+
 @pytest.mark.parametrize("height", [5.445, 5.435, 2.72])
 def test_wrong_height(tmp_path, capsys, height):
     status, output = run(capsys, write_cell(tmp_path, outline=((0, 0, WIDTH, height),)))
@@ -246,6 +278,41 @@ def test_no_cells(tmp_path, capsys):
     status, output = run(capsys, tmp_path)
     assert status != 0
     assert "no trz16_*.gds to check" in output
+
+
+@pytest.mark.parametrize("dbu, passes", [(0.001, True), (0.0005, True), (0.005, True), (0.002, False),
+                                         (0.003, False)])
+def test_database_unit(tmp_path, capsys, dbu, passes):
+    status, output = run(capsys, write_cell(tmp_path, [("A", X[3], Y[7])], dbu=dbu))
+    assert (status == 0) == passes, output
+    if not passes:
+        assert f"database unit {dbu} um does not divide the 5 nm grid" in output
+
+
+def test_metal1_in_a_subcell_is_checked(tmp_path, capsys):
+    shapes = [((68, 20), 1.0, 2.0, 2.0, 2.3)]
+    status, output = run(capsys, write_cell(tmp_path, [("A", X[3], Y[7])], child_shapes=shapes))
+    assert status != 0
+    assert "trz16_test_2 A has no mcon place" in output, output
+
+
+def test_extraction_of_part_of_the_metal1_cannot_be_checked(tmp_path, capsys, monkeypatch):
+    # The cell is flattened before extraction, so no drawn layout leaves metal1 without a net; the test halves
+    # what extraction gives for each net instead.
+    import klayout.db as db
+
+    shapes_of_net = db.LayoutToNetlist.shapes_of_net
+
+    def half(self, net, layer, recursive):
+        region = shapes_of_net(self, net, layer, recursive)
+        box = region.bbox()
+        return region & db.Region(db.Box(box.left, box.bottom, box.center().x, box.top))
+
+    monkeypatch.setattr(db.LayoutToNetlist, "shapes_of_net", half)
+    shapes = [((68, 20), 1.0, 2.0, 2.0, 2.3)]
+    status, output = run(capsys, write_cell(tmp_path, [("A", X[3], Y[7])], shapes=shapes))
+    assert status != 0
+    assert "extraction gave a net to only part of the metal1 of trz16_test_2" in output
 
 
 def test_garbled_gds(tmp_path, capsys):

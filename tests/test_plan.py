@@ -72,3 +72,20 @@ def test_drive_not_a_whole_number_refused(no_search, template, drive):
 def test_fold_under_one_refused(no_search, template, fold):
     with pytest.raises(PlanError, match=f"fold {fold}, expected a whole number of 1 or more"):
         retarget("trz_dcvs_oa22_1", template, fold=fold)
+
+
+# WIRING CAPACITANCE
+def test_wiring_capacitance_of_one_shape_by_hand():
+    from trenza.geometry import Rect
+    from trenza.route import LI1, MET1
+
+    # li1 L of a 1.0 x 0.17 um bar and a 0.17 x 0.83 um leg: 0.3111 um2 and 4.0 um of edge; metal1 0.5 x 0.3 um.
+    # Kit values: locali 36.99 aF/um2 and 40.70 aF/um, metal1 25.78 aF/um2 and 40.57 aF/um.
+    shapes = [(LI1, Rect(0, 0, 200, 34)), (LI1, Rect(0, 34, 34, 200)), (MET1, Rect(400, 0, 500, 60))]
+    by_hand = 0.3111 * 36.99 + 4.0 * 40.70 + 0.15 * 25.78 + 1.6 * 40.57
+    assert plan._wiring_attofarads(shapes) == pytest.approx(by_hand, abs=0.01)
+    assert plan._wiring_attofarads(shapes[:2]) == pytest.approx(0.3111 * 36.99 + 4.0 * 40.70, abs=0.01)
+    assert plan._wiring_attofarads(list(reversed(shapes))) == pytest.approx(by_hand, abs=0.01)
+    # a cross of the same bar and leg lengths has the same area and edge
+    cross = [(LI1, Rect(0, 50, 200, 84)), (LI1, Rect(83, 0, 117, 200))]
+    assert plan._wiring_attofarads(cross) == pytest.approx(0.3111 * 36.99 + 4.0 * 40.70, abs=0.01)

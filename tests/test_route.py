@@ -82,6 +82,7 @@ def test_corners(dx, dy, faulty, mirrored):
 
 def test_corners_that_meet():
     assert notches([Rect(0, 0, 50, 50), Rect(50, 50, 100, 100)], 34) == [Rect(50, 50, 50, 50)]
+    assert notches([Rect(0, 50, 50, 100), Rect(50, 0, 100, 50)], 34) == [Rect(50, 50, 50, 50)]
 
 
 def test_pieces_that_join_leave_no_notch():

@@ -1,4 +1,6 @@
 import argparse
+import math
+import os
 import sys
 import tempfile
 import time
@@ -26,10 +28,11 @@ def characterisation_time(netlist, cell, corner):
 
 
 def retarget_time(source, template, fold=2):
+    """Name of the retargeted cell, and the wall and CPU seconds of the retarget."""
     layout = read_mag(source)
-    started = time.monotonic()
+    started, used = time.monotonic(), time.process_time()
     retargeted = layout.retarget(template, fold=fold)
-    return retargeted.name, time.monotonic() - started
+    return retargeted.name, time.monotonic() - started, time.process_time() - used
 
 
 def earlier_times(path, cells):
@@ -44,19 +47,33 @@ def earlier_times(path, cells):
     commit = table.get("commit")
     if not isinstance(seconds, dict) or not isinstance(commit, str):
         raise BenchError(f"{path}: expected commit = \"...\" and a [seconds] table")
-    missing = [cell for cell in cells if not isinstance(seconds.get(cell), (int, float)) or seconds[cell] <= 0]
+    missing = [cell for cell in cells if not is_time(seconds.get(cell))]
     if missing:
         raise BenchError(f"{path}: no time for {', '.join(missing)}")
     return commit, {cell: float(seconds[cell]) for cell in cells}
+
+
+def is_time(value):
+    # TOML's true is an int to Python, and nan and inf are floats.
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def pin_to_one_core():
+    """Bind this process and the ngspice it starts to the lowest core it may use, and return that core."""
+    core = min(os.sched_getaffinity(0))
+    os.sched_setaffinity(0, {core})
+    if os.sched_getaffinity(0) != {core}:
+        raise BenchError(f"cannot bind to core {core}")
+    return core
 
 
 def retarget_report(sources, before, template):
     commit, earlier = earlier_times(before, [Path(source).stem for source in sources])
     lines = []
     for source in sources:
-        name, seconds = retarget_time(source, template)
-        lines.append(f"retarget of {Path(source).stem} to {name}: {seconds:.1f} s on one core, "
-                     f"{earlier[Path(source).stem]:.1f} s at {commit}")
+        name, seconds, processor = retarget_time(source, template)
+        lines.append(f"retarget of {Path(source).stem} to {name}: {seconds:.1f} s on one core "
+                     f"({processor:.1f} s of CPU), {earlier[Path(source).stem]:.1f} s at {commit}")
     return lines
 
 
@@ -71,7 +88,10 @@ def main(argv=None):
     parser.add_argument("--before", default="bench/retarget_before.toml")
     parser.add_argument("--template", default="t16")
     arguments = parser.parse_args(argv)
+    cores = os.sched_getaffinity(0)
     try:
+        core = pin_to_one_core()
+        print(f"bound to core {core}", flush=True)
         sources = [Path(arguments.sources) / f"{cell}.mag" for cell in CENTRAL_SOURCES]
         for line in retarget_report(sources, arguments.before, Template.load(arguments.template)):
             print(line, flush=True)
@@ -85,7 +105,9 @@ def main(argv=None):
     except (BenchError, CharacteriseError, SpiceError, PlanError, TemplateError, OSError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
-    print(f"characterisation of {arguments.cell} at {arguments.corner}: {seconds:.1f} s on one core")
+    finally:
+        os.sched_setaffinity(0, cores)
+    print(f"characterisation of {arguments.cell} at {arguments.corner}: {seconds:.1f} s on core {core}")
     return 0
 
 

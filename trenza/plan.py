@@ -795,10 +795,9 @@ def _wiring_attofarads(shapes):
         pieces = merge([rect for shape_layer, rect in shapes if shape_layer == layer])
         area = sum(piece.width * piece.height for piece in pieces)
         perimeter = sum(2 * (piece.width + piece.height) for piece in pieces)
+        # merge() gives horizontal strips, so pieces share only top and bottom edges.
         for index, first in enumerate(pieces):
             for second in pieces[index + 1:]:
-                if first.x2 == second.x1 or second.x2 == first.x1:
-                    perimeter -= 2 * max(0, min(first.y2, second.y2) - max(first.y1, second.y1))
                 if first.y2 == second.y1 or second.y2 == first.y1:
                     perimeter -= 2 * max(0, min(first.x2, second.x2) - max(first.x1, second.x1))
         total += to_um(to_um(area)) * area_cap + to_um(perimeter) * fringe_cap

@@ -14,7 +14,9 @@ from trenza.block import INPUTS, OUTPUTS, BlockError, load_plan
 
 SUPPLY_USES = ("POWER", "GROUND")
 VECTOR_LIMIT = 16 ** 4      # every input state of four columns at once
-DELAY = re.compile(r"\(\s*[\w\[\]]+\s*[=*]>\s*[\w\[\]]+\s*\)\s*=\s*\(([^)]*)\)")
+SPECIFY = re.compile(r"\bspecify\b(.*?)\bendspecify\b", re.S)
+TERMINALS = r"[\w\[\]:]+(?:\s*,\s*[\w\[\]:]+)*"
+PATH = re.compile(rf"\(\s*{TERMINALS}\s*[+-]?[=*]>\s*{TERMINALS}\s*\)\s*=\s*\(([^()]*)\)", re.S)
 MODULE = re.compile(r"^\s*module\s+(\w+)", re.M)
 STUBS = "stubs.v"
 
@@ -109,14 +111,30 @@ def read_netlist(path, design, scratch):
 def delay(value, path):
     """A specify delay in ns, the largest of min:typ:max."""
     try:
-        return max(float(part) for part in value.split(":"))
+        return max(float(part) for part in value.strip().split(":"))
     except ValueError:
         raise BlockCheckError(f"{path}: specify delay {value.strip()!r} is not a number") from None
 
 
+def specify_delays(text, path):
+    """Every delay of every path in the specify blocks of a model; a statement that is not a path delay fails."""
+    found = []
+    for block in SPECIFY.findall(text):
+        for statement in block.split(";"):
+            statement = re.sub(r"//[^\n]*", "", statement).strip()
+            if not statement:
+                continue
+            path_delay = PATH.fullmatch(statement)
+            if not path_delay:
+                raise BlockCheckError(f"{path}: specify statement {statement!r} is not a path delay that the check reads")
+            found += [delay(value, path) for value in path_delay[1].split(",")]
+    return found
+
+
 def read_models(sources, cells):
     """Model file and largest specify delay (ns) of each cell that has a model in one of the sources. A folder holds
-    CELL.v for each cell; a file is a library of many modules, such as the kit's, and is compiled whole."""
+    CELL.v for each cell; a file is a library of many modules, such as the kit's, compiled whole with FUNCTIONAL set,
+    so that its models take no specify delay and none is read from it."""
     found = {}
     for source in map(Path, sources):
         if source.is_dir():
@@ -127,8 +145,7 @@ def read_models(sources, cells):
             raise BlockCheckError(f"{source}: no such model folder or file")
         for path in paths:
             text = path.read_text()
-            delays = [delay(value, path) for group in DELAY.findall(text) for value in group.split(",")
-                      if value.strip()]
+            delays = specify_delays(text, path) if source.is_dir() else []
             for cell in MODULE.findall(text) if path == source else [path.stem]:
                 if cell in cells:
                     found.setdefault(cell, (path, max(delays, default=0.0)))
@@ -313,6 +330,13 @@ def write_stubs(cells, library, path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def settle_ns(netlist, models):
+    """How long each vector is held before its first sample. Every path crosses an instance at most once, so the sum
+    of each instance's largest delay bounds it, and one nanosecond more keeps the sample off the last edge."""
+    delay = sum(models[instance.cell][1] for instance in netlist.instances.values() if instance.cell in models)
+    return math.ceil(delay) + 1
+
+
 def connects_supplies(netlist, library):
     return any(bits and library.get(instance.cell, {}).get(pin) in SUPPLY_USES
                for instance in netlist.instances.values() for pin, bits in instance.pins.items())
@@ -397,10 +421,7 @@ def check(routed_path, structural_path, plan_path, lef_paths, model_sources, run
     models = read_models(model_sources, cells)
     stubbed = sorted(cell for cell in cells - set(models) if cell in physical_cells(library))
     unknown = sorted(cells - set(models) - set(stubbed))
-    # Every path crosses an instance at most once, so the sum of each instance's largest delay bounds it, and one
-    # nanosecond more keeps the sample off the last edge.
-    delay = sum(models[instance.cell][1] for instance in routed.instances.values() if instance.cell in models)
-    settle = math.ceil(delay) + 1
+    settle = settle_ns(routed, models)
     try:
         count = vector_count(plan)
     except BlockCheckError as error:

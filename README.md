@@ -118,7 +118,7 @@ A one-off reading of the Liberty committed at e518ecb and the kit's, worst arc a
 
 ### Retarget time
 
-`make bench` times `read_mag(source).retarget(Template.load("t16"), fold=2)` of each central DCVSL cell in one process, on one core, and prints the time recorded at commit e7f5271 beside it. The goal is 5 s a cell.
+`make bench` times `read_mag(source).retarget(Template.load("t16"), fold=2)` of each central DCVSL cell in one process, bound to the lowest core that it may use, with the ngspice run that it starts, and prints its wall and CPU time with the time recorded at commit e7f5271 beside them. The goal is 5 s a cell. Repeated runs of ao221 on this machine took 3.0 to 4.9 s of CPU each, so a single figure is good to a factor of about 1.6.
 
 | cell | before (s) | after (s) |
 |---|---|---|
@@ -142,7 +142,7 @@ lib/ holds the Liberty of both libraries at the two locked corners, tt_025C_1v80
 - An input pair is driven as a DCVSL driver drives it, both rails ramping together and crossing at 50 %. One transient of a pair gives the tables of both rails and both outputs, and each rail has its own timing and internal_power groups with its own sense (A1 to X of oa22 is positive unate, A1_N to X negative unate). The inputs of xnor2 are non-unate, and their tables hold the slower of the two input edges.
 - The first run measures the leakage of every input state, checks each output against the cell's function there, and times every side state of each pair at one grid point (slew 122 ps, load index 3). The second run sweeps the grid in the slowest side state. One side state serves both outputs where it lies within 1 % of each output's slowest.
 - The grid is the kit's seven hd slews (10 ps to 1.5 ns, 20 to 80 %) by seven loads from 0.5 fF to 128 fF for each step of drive, in equal ratios. Delays are taken at 50 %, the kit's thresholds.
-- Internal energy is what the cell's supply delivers in a transition beyond leakage and the C V^2 of the loads that it charges. Both outputs of a DCVSL cell switch in every transition, so each takes half. Input capacitance is a pin's charge over its edges at the sharpest edge and lightest load, over the supply.
+- Internal energy is what the cell's supply delivers in a transition beyond leakage and the C V^2 of the loads that it charges. Both outputs of a DCVSL cell switch in every transition, so each takes half. A deck of its own with a 1 ps step gives the energy of trz16_dcvs_ao221_2's B1-rising slot, where X rises unwatched, within 10 % at grid point [6][6]; at [3][3] the characteriser's 0.104 pJ is 12.6 % over that deck's 0.092 pJ, a listed miss of tests/test_built.py (local run on the build of commit 011b04c). Input capacitance is a pin's charge over its edges at the sharpest edge and lightest load, over the supply.
 - The Verilog model gives the function in the true inputs, drives x on both outputs while a rail pair is equal, and holds a specify block with every path's rise and fall delay from the middle entry of the tt tables.
 
 The Liberty is written and read with liberty-parser from PyPI, which formats Liberty groups and parses them back, so that the writer builds groups rather than text and the Verilog writer reads its delays with the same parser.
@@ -185,7 +185,7 @@ make bench        # retarget times of the three DCVSL central cells beside bench
                   # characterisation time of trz16_dcvs_oa22_2 at tt, each on one core, and the kit bench's tables
 ```
 
-.ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, runs `make venv` and then `make test`. doc/ci_times.md holds the step times of the last measured CI run.
+.ci/run does the same on a clean clone: it installs make from Debian, checks that the tools below are on PATH, runs `make venv` and then `make test`. doc/ci_times.md holds the step times of the last measured CI run. A 2-core run of .ci/run on a clean clone at commit c68c617, under taskset on two cores, took 886 s, with characterisation 293 s and the two signoff runs 397 s; that commit had no trz_slice4 and no macros.
 
 After `make`, the program is build/venv/bin/trenza; `. build/venv/bin/activate` puts it on PATH. The command line (`trenza COMMAND --help` lists the options and their values), from the top of the repository:
 
@@ -254,7 +254,7 @@ Every package that the brief names is served here, so nothing stands in for one.
 | plans/ | placement plans of the drawn trz16 cells |
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| tests/ | unit tests; our own inputs in tests/cases/, inputs from elsewhere in tests/fixtures/, fault patches in tests/faults/ |
+| tests/ | unit tests; our own inputs in tests/cases/, inputs from elsewhere in tests/fixtures/, fault patches in tests/faults/, the audit's mutations in tests/mutations/ |
 | platform/trz16/ | the OpenROAD-flow-scripts platform of trz16 rows |
 | block/ | the column plans of slice4 and trz_slice4, their generated netlists and flow configurations |
-| doc/ | design review table, the blocks and CI times |
+| doc/ | design review table, the blocks, CI times and the audit of our own checks |

@@ -54,18 +54,18 @@ From `make block` in the clean-clone CI run at commit 40ac8b5, whose step times 
 | worst path at tt | c1_x4 to c1_sum, 0.616 ns | c3_x4 to c3_sum, 0.895 ns |
 | worst path at ss | c1_x4 to c1_sum, 0.940 ns | c3_x4 to c3_sum, 1.522 ns |
 
-The worst path of both blocks at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.365 ns in the oa22 and 0.516 ns in the ao221 of slice4, and 0.512 ns, 0.676 ns and 0.254 ns in the oa22, ao221 and output buffer of trz_slice4. The drive-1 sources on hd rows take 28 % less logic area than the drive-2 cells on t16 rows and are 62 % slower at ss, 44 % of the difference in the output buffer that slice4 does not have. With the cells before the dense planner (CI run at commit 349e502) slice4's die was 46.30 um square with 715.7 um2 of logic, and its worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes both blocks in DRC (Magic and KLayout) and LVS, and `make check-block` passes both.
+The worst path of both blocks at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.365 ns in the oa22 and 0.516 ns in the ao221 of slice4, and 0.512 ns, 0.676 ns and 0.254 ns in the oa22, ao221 and output buffer of trz_slice4. The drive-1 sources on hd rows take 28 % less logic area than the drive-2 cells on t16 rows and are 62 % slower at ss, 44 % of the difference in the output buffer that slice4 does not have. With the cells before the dense planner (CI run at commit 349e502) slice4's die was 46.30 um square with 715.7 um2 of logic, and its worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes both blocks in DRC (Magic and KLayout) and LVS, and `make check-block` passes both. tests/test_built.py reads each cell's delay on slice4's worst path at both corners from the committed Liberty at the report's input slew and load, and works the die, core, logic and tap areas by hand from the LEF sizes and the flow's floorplan rule.
 
 ## Pin access
 
-The first run stopped in pin access with DRT-0073 on ten input pins (ao221 A1, A1_N, B1, B1_N, B2, C1, C1_N, oa22 A1_N, B1_N, xnor2 A). An mcon wholly on such a pin's li1, with a metal1 pad of 0.03 and 0.06 um enclosure and 0.083 um2 area, could not keep 0.14 um from the cell's own metal1. The LEF puts the cell's internal metal1 under OBS, so the router cannot tell a pin's own net from another, and every metal1 shape counts.
+The first run, made while building commit e6f2a55 on its cells as they stood before this fix, stopped in pin access with DRT-0073 on ten input pins (ao221 A1, A1_N, B1, B1_N, B2, C1, C1_N, oa22 A1_N, B1_N, xnor2 A). An mcon wholly on such a pin's li1, with a metal1 pad of 0.03 and 0.06 um enclosure and 0.083 um2 area, could not keep 0.14 um from the cell's own metal1. The LEF puts the cell's internal metal1 under OBS, so the router cannot tell a pin's own net from another, and every metal1 shape counts.
 
 The cell router now reserves a landing at every pin centre: a 0.29 um square metal1 pad and 0.14 um around it, which no metal1 of any net may enter, and 0.19 um from the cut for other mcons. `make check-pins` reports any pin of a built cell that has no place for such an mcon, and the GDS of the first run is kept as a test case in tests/cases/unreachable_pins.
 
-The first run with the dense cells stopped in pin access again, on B1_N of ao221, whose square landing kept 0.17 um from a via of Q_N 0.46 um away on the same row. The router lands with the kit's L1M1_PR via, whose metal1 is 0.29 x 0.23 um, and grows that pad along its horizontal metal1 track to the least area of 0.083 um2, which makes it 0.37 um long and leaves 0.13 um. The cell router now keeps the grown pad clear as well, against every drawn metal1, and `make check-pins` asks for the grown pad.
+The first run with the dense cells, made while building commit 6eda56d, stopped in pin access again, on B1_N of ao221, whose square landing kept 0.17 um from a via of Q_N 0.46 um away on the same row. The router lands with the kit's L1M1_PR via, whose metal1 is 0.29 x 0.23 um, and grows that pad along its horizontal metal1 track to the least area of 0.083 um2, which makes it 0.37 um long and leaves 0.13 um. The cell router now keeps the grown pad clear as well, against every drawn metal1, and `make check-pins` asks for the grown pad.
 
 The dense cells also shrank the die, so the met5 straps every 5 rows (27.2 um) no longer fitted in the core (PDN-0185); the straps now fall every 2 rows and the met4 straps every 30 sites.
 
 ## Fill
 
-trz16_fill_1 is not drawn yet, so trz16_tap_1 fills the gaps. Each cell's nwell reaches 0.19 um past its sides, so a gap under 1.65 um leaves less than the 1.27 um that nwell.2a asks. The placed slice4, streamed out and checked with the kit's KLayout deck (FEOL, BEOL and off-grid), gave six nwell.2a errors without fill and none with 328 taps as fill. The tap is one site wide and abuts every row cell in every flip in signoff's abutment check.
+trz16_fill_1 is not drawn yet, so trz16_tap_1 fills the gaps. Each cell's nwell reaches 0.19 um past its sides, so a gap under 1.65 um leaves less than the 1.27 um that nwell.2a asks. The placed slice4 of commit e6f2a55, before the dense cells, streamed out and checked with the kit's KLayout deck (FEOL, BEOL and off-grid), gave six nwell.2a errors without fill and none with 328 taps as fill. The block of the CI run at 40ac8b5 holds 256 taps in all. The tap is one site wide and abuts every row cell in every flip in signoff's abutment check.
