@@ -8,17 +8,18 @@ PYTEST = $(PYTHON) -m pytest -q -n auto --dist worksteal
 
 T16 = templates/t16.toml
 HD = templates/hd.toml
-T16_DRAWN = trz16_inv_4 trz16_tap_1
-T16_RETARGETED = trz16_dcvs_ao221_2 trz16_dcvs_oa22_2 trz16_dcvs_xnor2_2 trz16_dcvs_nor2_2
+T16_DRAWN = trz16_inv_4 trz16_buf_8 trz16_tie_1 trz16_tap_1 trz16_fill_1
+T16_RETARGETED = trz16_dcvs_ao221_2 trz16_dcvs_oa22_2 trz16_dcvs_xnor2_2 trz16_dcvs_nor2_2 \
+	trz16_dcvs_ao221_1 trz16_dcvs_oa22_1 trz16_dcvs_xnor2_1 trz16_dcvs_nor2_1
 T16_CELLS = $(T16_DRAWN) $(T16_RETARGETED)
-T16_TIMED = trz16_inv_4 $(T16_RETARGETED)
+T16_TIMED = trz16_inv_4 trz16_buf_8 trz16_tie_1 $(T16_RETARGETED)
 TRZ_CELLS = trz_dcvs_oa22_1 trz_dcvs_xnor2_1 trz_dcvs_ao221_1 trz_dcvs_nor2_1
 MACROS = trz16_cmp42_opt trz16_cmp42_orig
 SOURCES = $(wildcard trenza/*.py trenza/views/*.py)
 CORNERS = tt_025C_1v80 ss_100C_1v60
 T16_LIBS = $(CORNERS:%=build/views/trz16__%.lib)
 TRZ_LIBS = $(CORNERS:%=build/views/trz__%.lib)
-T16_MODELS = $(T16_TIMED:%=build/views/%.v)
+T16_MODELS = $(T16_CELLS:%=build/views/%.v)
 TRZ_MODELS = $(TRZ_CELLS:%=build/views/%.v)
 MACRO_MODELS = $(MACROS:%=build/views/%.v)
 KIT_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -60,9 +61,12 @@ build/lef/trz.lef: $(TRZ_CELLS:%=src/hd/%.mag) $(HD) $(SOURCES) $(VENV)
 build/t16/%.mag: cells/%.cdl plans/%.toml $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) draw $* --template $(T16) -o build/t16
 
-# Drive 2 of the target comes from drive 1 of the source, folded twice.
+# Both drives of the target come from drive 1 of the source, drive 2 folded twice.
 build/t16/trz16_dcvs_%_2.mag: src/hd/trz_dcvs_%_1.mag $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) retarget $< --template $(T16) --fold 2 --match-rails -o build/t16
+
+build/t16/trz16_dcvs_%_1.mag: src/hd/trz_dcvs_%_1.mag $(T16) $(SOURCES) $(VENV)
+	$(TRENZA) retarget $< --template $(T16) --fold 1 --match-rails -o build/t16
 
 build/gds/%.gds: build/t16/%.mag $(T16) $(SOURCES) $(VENV)
 	$(TRENZA) gds $< --template $(T16) -o $@ --log build/log/$*.gds.log
@@ -113,7 +117,7 @@ define macro_flow
 endef
 
 MACRO_INPUTS = block/macro.mk block/macro.sdc block/macro_supplies.tcl block/macro_pdn.tcl block/keep.tcl \
-	block/no_repair.tcl $(wildcard platform/trz16/*) lef/trz16.lef lef/trz16_site.lef $(CORNERS:%=lib/trz16__%.lib) \
+	$(wildcard platform/trz16/*) lef/trz16.lef lef/trz16_site.lef $(CORNERS:%=lib/trz16__%.lib) \
 	$(T16_CELLS:%=build/gds/%.gds) $(VENV)
 
 build/macros/trz16_cmp42_opt.gds build/lef/trz16_cmp42_opt.lef &: block/trz16_cmp42_opt.v block/trz16_cmp42_opt.place.tcl \
@@ -131,7 +135,7 @@ build/macros/trz16_cmp42_orig.gds build/lef/trz16_cmp42_orig.lef &: block/trz16_
 SLICE4_RESULTS = build/block/results/trz16/slice4/base
 TRZ_SLICE4_RESULTS = build/block/results/sky130hd/trz_slice4/base
 FLOW = $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile NUM_CORES=$(shell nproc)
-SLICE4_INPUTS = block/slice4.v block/slice4.sdc block/slice4.mk block/keep.tcl block/no_repair.tcl \
+SLICE4_INPUTS = block/slice4.v block/slice4.sdc block/slice4.mk block/keep.tcl \
 	$(wildcard platform/trz16/*) lef/trz16.lef lef/trz16_site.lef $(CORNERS:%=lib/trz16__%.lib) \
 	$(T16_CELLS:%=build/gds/%.gds)
 TRZ_SLICE4_INPUTS = block/trz_slice4.v block/trz_slice4.sdc block/trz_slice4.mk block/keep.tcl \

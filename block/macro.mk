@@ -4,14 +4,12 @@ export TRENZA_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 export PLATFORM_DIR = $(TRENZA_ROOT)/platform/trz16
 
 # NETLIST
-# The netlist is placed as written, so synthesis, buffering, resizing and pin swaps are all off.
+# The netlist is placed as written. The repair steps run, but every instance and signal net is dont_touch and
+# pin swaps, port buffers and buffer removal are off.
 export SYNTH_NETLIST_FILES = $(TRENZA_ROOT)/block/$(DESIGN_NAME).v
 export SDC_FILE = $(TRENZA_ROOT)/block/macro.sdc
 export PRE_SYNTH_TCL = $(TRENZA_ROOT)/block/keep.tcl
 export SUPPLIES_TCL = $(TRENZA_ROOT)/block/macro_supplies.tcl
-export PRE_FLOORPLAN_TCL = $(TRENZA_ROOT)/block/no_repair.tcl
-export PRE_RESIZE_TCL = $(TRENZA_ROOT)/block/no_repair.tcl
-export PRE_CTS_TCL = $(TRENZA_ROOT)/block/no_repair.tcl
 export DONT_BUFFER_PORTS = 1
 export SKIP_PIN_SWAP = 1
 export SKIP_GATE_CLONING = 1

@@ -3,54 +3,62 @@ module slice4 (
     c0_x1, c0_x2, c0_x3, c0_x4, c0_sum, c0_carry,
     c1_x1, c1_x2, c1_x3, c1_x4, c1_sum, c1_carry,
     c2_x1, c2_x2, c2_x3, c2_x4, c2_sum, c2_carry,
-    c3_x1, c3_x2, c3_x3, c3_x4, c3_sum, c3_carry
+    c3_x1, c3_x2, c3_x3, c3_sum, c3_carry
 );
 
   // COLUMN C0, OPTIMIZED FORM
   input c0_x1, c0_x2, c0_x3, c0_x4;
   output c0_sum, c0_carry;
-  wire c0_x1_n, c0_x2_n, c0_x3_n, c0_x4_n, c0_carry_n;
+  wire c0_x1_n, c0_x2_n, c0_x3_n, c0_x4_n, c0_carry_unbuffered, c0_carry_n, c0_sum_unbuffered;
   trz16_inv_4 c0_inv1 (.A(c0_x1), .Y(c0_x1_n));
   trz16_inv_4 c0_inv2 (.A(c0_x2), .Y(c0_x2_n));
   trz16_inv_4 c0_inv3 (.A(c0_x3), .Y(c0_x3_n));
   trz16_inv_4 c0_inv4 (.A(c0_x4), .Y(c0_x4_n));
-  trz16_dcvs_oa22_2 c0_oa22_carry (.A1(c0_x1), .A1_N(c0_x1_n), .A2(c0_x2), .A2_N(c0_x2_n), .B1(c0_x3), .B1_N(c0_x3_n), .B2(c0_x4), .B2_N(c0_x4_n), .X(c0_carry), .X_N(c0_carry_n));
-  trz16_dcvs_ao221_2 c0_ao221_sum (.A1(c0_x1), .A1_N(c0_x1_n), .A2(c0_x2), .A2_N(c0_x2_n), .B1(c0_x3), .B1_N(c0_x3_n), .B2(c0_x4), .B2_N(c0_x4_n), .C1(c0_carry_n), .C1_N(c0_carry), .X(c0_sum), .X_N());
+  trz16_dcvs_oa22_1 c0_oa22_carry (.A1(c0_x1), .A1_N(c0_x1_n), .A2(c0_x2), .A2_N(c0_x2_n), .B1(c0_x3), .B1_N(c0_x3_n), .B2(c0_x4), .B2_N(c0_x4_n), .X(c0_carry_unbuffered), .X_N(c0_carry_n));
+  trz16_dcvs_ao221_1 c0_ao221_sum (.A1(c0_x1), .A1_N(c0_x1_n), .A2(c0_x2), .A2_N(c0_x2_n), .B1(c0_x3), .B1_N(c0_x3_n), .B2(c0_x4), .B2_N(c0_x4_n), .C1(c0_carry_n), .C1_N(c0_carry_unbuffered), .X(c0_sum_unbuffered), .X_N());
+  trz16_buf_8 c0_buf_sum (.A(c0_sum_unbuffered), .X(c0_sum));
+  trz16_buf_8 c0_buf_carry (.A(c0_carry_unbuffered), .X(c0_carry));
 
   // COLUMN C1, OPTIMIZED FORM
   input c1_x1, c1_x2, c1_x3, c1_x4;
   output c1_sum, c1_carry;
-  wire c1_x1_n, c1_x2_n, c1_x3_n, c1_x4_n, c1_carry_n;
+  wire c1_x1_n, c1_x2_n, c1_x3_n, c1_x4_n, c1_carry_unbuffered, c1_carry_n, c1_sum_unbuffered;
   trz16_inv_4 c1_inv1 (.A(c1_x1), .Y(c1_x1_n));
   trz16_inv_4 c1_inv2 (.A(c1_x2), .Y(c1_x2_n));
   trz16_inv_4 c1_inv3 (.A(c1_x3), .Y(c1_x3_n));
   trz16_inv_4 c1_inv4 (.A(c1_x4), .Y(c1_x4_n));
-  trz16_dcvs_oa22_2 c1_oa22_carry (.A1(c1_x1), .A1_N(c1_x1_n), .A2(c1_x2), .A2_N(c1_x2_n), .B1(c1_x3), .B1_N(c1_x3_n), .B2(c1_x4), .B2_N(c1_x4_n), .X(c1_carry), .X_N(c1_carry_n));
-  trz16_dcvs_ao221_2 c1_ao221_sum (.A1(c1_x1), .A1_N(c1_x1_n), .A2(c1_x2), .A2_N(c1_x2_n), .B1(c1_x3), .B1_N(c1_x3_n), .B2(c1_x4), .B2_N(c1_x4_n), .C1(c1_carry_n), .C1_N(c1_carry), .X(c1_sum), .X_N());
+  trz16_dcvs_oa22_2 c1_oa22_carry (.A1(c1_x1), .A1_N(c1_x1_n), .A2(c1_x2), .A2_N(c1_x2_n), .B1(c1_x3), .B1_N(c1_x3_n), .B2(c1_x4), .B2_N(c1_x4_n), .X(c1_carry_unbuffered), .X_N(c1_carry_n));
+  trz16_dcvs_ao221_2 c1_ao221_sum (.A1(c1_x1), .A1_N(c1_x1_n), .A2(c1_x2), .A2_N(c1_x2_n), .B1(c1_x3), .B1_N(c1_x3_n), .B2(c1_x4), .B2_N(c1_x4_n), .C1(c1_carry_n), .C1_N(c1_carry_unbuffered), .X(c1_sum_unbuffered), .X_N());
+  trz16_buf_8 c1_buf_sum (.A(c1_sum_unbuffered), .X(c1_sum));
+  trz16_buf_8 c1_buf_carry (.A(c1_carry_unbuffered), .X(c1_carry));
 
   // COLUMN C2, ORIGINAL FORM
   input c2_x1, c2_x2, c2_x3, c2_x4;
   output c2_sum, c2_carry;
-  wire c2_x1_n, c2_x2_n, c2_x3_n, c2_x4_n, c2_nor12, c2_nor12_n, c2_xnor12, c2_xnor12_n, c2_nor34, c2_nor34_n, c2_xnor34, c2_xnor34_n;
+  wire c2_x1_n, c2_x2_n, c2_x3_n, c2_x4_n, c2_nor12, c2_nor12_n, c2_xnor12, c2_xnor12_n, c2_nor34, c2_nor34_n, c2_xnor34, c2_xnor34_n, c2_carry_unbuffered, c2_sum_unbuffered;
   trz16_inv_4 c2_inv1 (.A(c2_x1), .Y(c2_x1_n));
   trz16_inv_4 c2_inv2 (.A(c2_x2), .Y(c2_x2_n));
   trz16_inv_4 c2_inv3 (.A(c2_x3), .Y(c2_x3_n));
   trz16_inv_4 c2_inv4 (.A(c2_x4), .Y(c2_x4_n));
-  trz16_dcvs_nor2_2 c2_nor2_12 (.A(c2_x1), .A_N(c2_x1_n), .B(c2_x2), .B_N(c2_x2_n), .Y(c2_nor12), .Y_N(c2_nor12_n));
-  trz16_dcvs_xnor2_2 c2_xnor2_12 (.A(c2_x1), .A_N(c2_x1_n), .B(c2_x2), .B_N(c2_x2_n), .Y(c2_xnor12), .Y_N(c2_xnor12_n));
-  trz16_dcvs_nor2_2 c2_nor2_34 (.A(c2_x3), .A_N(c2_x3_n), .B(c2_x4), .B_N(c2_x4_n), .Y(c2_nor34), .Y_N(c2_nor34_n));
+  trz16_dcvs_nor2_1 c2_nor2_12 (.A(c2_x1), .A_N(c2_x1_n), .B(c2_x2), .B_N(c2_x2_n), .Y(c2_nor12), .Y_N(c2_nor12_n));
+  trz16_dcvs_xnor2_1 c2_xnor2_12 (.A(c2_x1), .A_N(c2_x1_n), .B(c2_x2), .B_N(c2_x2_n), .Y(c2_xnor12), .Y_N(c2_xnor12_n));
+  trz16_dcvs_nor2_1 c2_nor2_34 (.A(c2_x3), .A_N(c2_x3_n), .B(c2_x4), .B_N(c2_x4_n), .Y(c2_nor34), .Y_N(c2_nor34_n));
   trz16_dcvs_xnor2_2 c2_xnor2_34 (.A(c2_x3), .A_N(c2_x3_n), .B(c2_x4), .B_N(c2_x4_n), .Y(c2_xnor34), .Y_N(c2_xnor34_n));
-  trz16_dcvs_nor2_2 c2_nor2_carry (.A(c2_nor12), .A_N(c2_nor12_n), .B(c2_nor34), .B_N(c2_nor34_n), .Y(c2_carry), .Y_N());
-  trz16_dcvs_nor2_2 c2_nor2_sum (.A(c2_xnor12), .A_N(c2_xnor12_n), .B(c2_xnor34), .B_N(c2_xnor34_n), .Y_N(c2_sum), .Y());
+  trz16_dcvs_nor2_2 c2_nor2_carry (.A(c2_nor12), .A_N(c2_nor12_n), .B(c2_nor34), .B_N(c2_nor34_n), .Y(c2_carry_unbuffered), .Y_N());
+  trz16_dcvs_nor2_2 c2_nor2_sum (.A(c2_xnor12), .A_N(c2_xnor12_n), .B(c2_xnor34), .B_N(c2_xnor34_n), .Y_N(c2_sum_unbuffered), .Y());
+  trz16_buf_8 c2_buf_sum (.A(c2_sum_unbuffered), .X(c2_sum));
+  trz16_buf_8 c2_buf_carry (.A(c2_carry_unbuffered), .X(c2_carry));
 
-  // COLUMN C3, OPTIMIZED FORM
-  input c3_x1, c3_x2, c3_x3, c3_x4;
+  // COLUMN C3, OPTIMIZED FORM, x4 TIED TO 0
+  input c3_x1, c3_x2, c3_x3;
   output c3_sum, c3_carry;
-  wire c3_x1_n, c3_x2_n, c3_x3_n, c3_x4_n, c3_carry_n;
+  wire c3_x1_n, c3_x2_n, c3_x3_n, c3_x4_n, c3_x4, c3_carry_unbuffered, c3_carry_n, c3_sum_unbuffered;
   trz16_inv_4 c3_inv1 (.A(c3_x1), .Y(c3_x1_n));
   trz16_inv_4 c3_inv2 (.A(c3_x2), .Y(c3_x2_n));
   trz16_inv_4 c3_inv3 (.A(c3_x3), .Y(c3_x3_n));
-  trz16_inv_4 c3_inv4 (.A(c3_x4), .Y(c3_x4_n));
-  trz16_dcvs_oa22_2 c3_oa22_carry (.A1(c3_x1), .A1_N(c3_x1_n), .A2(c3_x2), .A2_N(c3_x2_n), .B1(c3_x3), .B1_N(c3_x3_n), .B2(c3_x4), .B2_N(c3_x4_n), .X(c3_carry), .X_N(c3_carry_n));
-  trz16_dcvs_ao221_2 c3_ao221_sum (.A1(c3_x1), .A1_N(c3_x1_n), .A2(c3_x2), .A2_N(c3_x2_n), .B1(c3_x3), .B1_N(c3_x3_n), .B2(c3_x4), .B2_N(c3_x4_n), .C1(c3_carry_n), .C1_N(c3_carry), .X(c3_sum), .X_N());
+  trz16_tie_1 c3_tie (.HI(c3_x4_n), .LO(c3_x4));
+  trz16_dcvs_oa22_2 c3_oa22_carry (.A1(c3_x1), .A1_N(c3_x1_n), .A2(c3_x2), .A2_N(c3_x2_n), .B1(c3_x3), .B1_N(c3_x3_n), .B2(c3_x4), .B2_N(c3_x4_n), .X(c3_carry_unbuffered), .X_N(c3_carry_n));
+  trz16_dcvs_ao221_2 c3_ao221_sum (.A1(c3_x1), .A1_N(c3_x1_n), .A2(c3_x2), .A2_N(c3_x2_n), .B1(c3_x3), .B1_N(c3_x3_n), .B2(c3_x4), .B2_N(c3_x4_n), .C1(c3_carry_n), .C1_N(c3_carry_unbuffered), .X(c3_sum_unbuffered), .X_N());
+  trz16_buf_8 c3_buf_sum (.A(c3_sum_unbuffered), .X(c3_sum));
+  trz16_buf_8 c3_buf_carry (.A(c3_carry_unbuffered), .X(c3_carry));
 endmodule

@@ -42,8 +42,9 @@ FUNCTIONS = {
     "ao221": lambda v: rails("X", equations.ao221(v["A1"], v["A2"], v["B1"], v["B2"], v["C1"], BITS)),
     "xnor2": lambda v: rails("Y", equations.xnor2(v["A"], v["B"], BITS)),
     "nor2": lambda v: rails("Y", equations.nor2(v["A"], v["B"], BITS)),
+    "tie": lambda v: {"HI": 1, "LO": 0},
 }
-OUTPUT_PINS = ("X", "X_N", "Y", "Y_N")
+OUTPUT_PINS = ("X", "X_N", "Y", "Y_N", "HI", "LO")
 
 
 def simulate(found, inputs):
@@ -81,18 +82,60 @@ def test_column_computes_its_form(form, carry, total, buffered):
         assert values["c_sum"] == total(*x, BITS)
 
 
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("form, carry, total", [
+    ("optimized", equations.carry_eq7, equations.sum_eq8),
+    ("original", equations.carry_form4, equations.sum_form5),
+])
+def test_tied_column_computes_its_form_at_the_tie_level(form, carry, total, level):
+    column = block.Column("c", form, tied=(("x4", level),))
+    found = block.column_instances(column, True)
+    assert [i.name for i in found if i.role == "inverter"] == ["c_inv1", "c_inv2", "c_inv3"]
+    assert [i.pins for i in found if i.role == "tie"] == [{"HI": "c_x4", "LO": "c_x4_n"} if level else
+                                                          {"HI": "c_x4_n", "LO": "c_x4"}]
+    for x in itertools.product((0, 1), repeat=3):
+        values = simulate(found, {f"c_x{k}": bit for k, bit in enumerate(x, 1)})
+        assert values["c_carry"] == carry(*x, level, BITS)
+        assert values["c_sum"] == total(*x, level, BITS)
+
+
+def test_column_cells_by_role_and_by_instance():
+    plan = parse_plan(table(column=[
+        {"name": "c0", "form": "optimized", "cells": {"oa22": "trz16_dcvs_oa22_1"}},
+        {"name": "c1", "form": "original", "cells": {"nor2": "trz16_dcvs_nor2_1", "nor2_carry": "trz16_dcvs_nor2_2",
+                                                      "xnor2_34": "trz16_dcvs_xnor2_1"}}]))
+    cells = {i.name: i.cell for i in block.instances(plan)}
+    assert (cells["c0_oa22_carry"], cells["c0_ao221_sum"]) == ("trz16_dcvs_oa22_1", "trz16_dcvs_ao221_2")
+    assert [cells[f"c1_{name}"] for name in ("nor2_12", "nor2_34", "nor2_carry", "nor2_sum", "xnor2_12", "xnor2_34")] \
+        == ["trz16_dcvs_nor2_1", "trz16_dcvs_nor2_1", "trz16_dcvs_nor2_2", "trz16_dcvs_nor2_1", "trz16_dcvs_xnor2_2",
+            "trz16_dcvs_xnor2_1"]
+    assert cells["c0_inv1"] == "trz16_inv_4"
+
+
+def test_tied_input_is_no_port():
+    plan = parse_plan(table(cells=dict(table()["cells"], tie="trz16_tie_1"),
+                            column=[{"name": "c0", "form": "optimized", "tie": {"x4": 0}}]))
+    assert plan.inputs == ["c0_x1", "c0_x2", "c0_x3"]
+    text = write_verilog(plan, "plan")
+    assert "  // COLUMN C0, OPTIMIZED FORM, x4 TIED TO 0\n  input c0_x1, c0_x2, c0_x3;" in text
+    assert "  trz16_tie_1 c0_tie (.HI(c0_x4_n), .LO(c0_x4));" in text
+
+
 def test_slice4_uses_every_row_cell_with_logic_on_purpose():
     plan = load_plan(PLAN)
     assert [column.form for column in plan.columns].count("original") == 1
+    assert [column.tied for column in plan.columns].count((("x4", 0),)) == 1
     roles = {instance.role for instance in block.instances(plan)}
-    assert roles == set(plan.cells) == {"inverter", "oa22", "ao221", "xnor2", "nor2"}
-    assert {plan.cells[role] for role in roles} == {"trz16_inv_4", "trz16_dcvs_oa22_2", "trz16_dcvs_ao221_2",
-                                                    "trz16_dcvs_xnor2_2", "trz16_dcvs_nor2_2"}
+    assert roles == set(plan.cells) == {"inverter", "buffer", "tie", "oa22", "ao221", "xnor2", "nor2"}
+    library = block.read_library(LEFS[PLAN])
+    with_logic = {cell for cell, pins in library.items() if "SIGNAL" in pins.values()}
+    assert {instance.cell for instance in block.instances(plan)} == with_logic
 
 
 def test_trz_slice4_is_slice4_on_the_source_cells():
     plan, source = load_plan(TRZ_PLAN), load_plan(PLAN)
-    assert plan.columns == source.columns
+    assert [(column.name, column.form) for column in plan.columns] == [(column.name, column.form)
+                                                                       for column in source.columns]
     assert plan.cells == {"inverter": "sky130_fd_sc_hd__inv_2", "oa22": "trz_dcvs_oa22_1", "ao221": "trz_dcvs_ao221_1",
                           "xnor2": "trz_dcvs_xnor2_1", "nor2": "trz_dcvs_nor2_1", "buffer": "sky130_fd_sc_hd__buf_2"}
     found = block.instances(plan)
@@ -195,7 +238,8 @@ def test_macro_without_placement_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("path, instances, cells", [
-    (PLAN, 28, {"trz16_dcvs_xnor2_2": 2, "trz16_dcvs_nor2_2": 4, "trz16_inv_4": 16}),
+    (PLAN, 36, {"trz16_dcvs_xnor2_1": 1, "trz16_dcvs_xnor2_2": 1, "trz16_dcvs_nor2_1": 2, "trz16_dcvs_nor2_2": 2,
+                "trz16_dcvs_oa22_1": 1, "trz16_dcvs_oa22_2": 2, "trz16_inv_4": 15, "trz16_buf_8": 8, "trz16_tie_1": 1}),
     (TRZ_PLAN, 36, {"trz_dcvs_xnor2_1": 2, "trz_dcvs_nor2_1": 4, "sky130_fd_sc_hd__inv_2": 16,
                     "sky130_fd_sc_hd__buf_2": 8}),
 ], ids=["slice4", "trz_slice4"])
@@ -221,7 +265,7 @@ def test_cell_missing_from_the_library_fails_with_its_name(tmp_path, capsys, rol
     plan.write_text(TRZ_PLAN.read_text().replace(f'{role} = "{placed}"', f'{role} = "{cell}"'))
     output = tmp_path / "block.v"
     assert block.main([str(plan), *[f"--lef={lef}" for lef in LEFS[TRZ_PLAN]], "-o", str(output)]) == 1
-    assert f"cells.{role} names {cell}, which is not in" in capsys.readouterr().err
+    assert f"({role}) is {cell}, which is not in" in capsys.readouterr().err
     assert not output.exists()
 
 
@@ -229,13 +273,13 @@ def test_cell_lacking_a_pin_fails_with_its_name():
     plan = load_plan(TRZ_PLAN)
     library = block.read_library(LEFS[TRZ_PLAN])
     del library["trz_dcvs_ao221_1"]["C1_N"]
-    with pytest.raises(BlockError, match="cells.ao221 names trz_dcvs_ao221_1, which has no pin C1_N"):
+    with pytest.raises(BlockError, match=r"c0_ao221_sum \(ao221\) is trz_dcvs_ao221_1, which has no pin C1_N"):
         block.check_library(plan, library, LEFS[TRZ_PLAN])
 
 
 def test_slice4_cells_are_not_in_the_source_library():
     lefs = LEFS[TRZ_PLAN]
-    with pytest.raises(BlockError, match="cells.inverter names trz16_inv_4, which is not in"):
+    with pytest.raises(BlockError, match=r"c0_inv1 \(inverter\) is trz16_inv_4, which is not in"):
         block.check_library(load_plan(PLAN), block.read_library(lefs), lefs)
 
 
@@ -259,9 +303,22 @@ def test_missing_or_empty_lef_fails(tmp_path, text, message):
     ({"column": []}, r"no \[\[column\]\]"),
     ({"column": [{"name": "c0", "form": "exact"}]}, "form 'exact', not one of optimized, original"),
     ({"column": [{"name": "c0", "form": "optimized"}, {"name": "c0", "form": "original"}]}, "c0 appears twice"),
-    ({"column": [{"name": "c0"}]}, "column 1 needs exactly name and form"),
+    ({"column": [{"name": "c0"}]}, "column 1 needs name and form, and may have cells and tie"),
     ({"column": [{"name": "c", "form": "optimized"}, {"name": "c_oa22", "form": "optimized"}]},
      "columns c and c_oa22 both give the name c_oa22_carry"),
+    ({"column": [{"name": "c0", "form": "optimized", "drive": 1}]}, "column 1 needs name and form, and may have"),
+    ({"column": [{"name": "c0", "form": "optimized", "cells": {"nor2": "trz16_dcvs_nor2_1"}}]},
+     "column c0 cells.nor2 is neither a role nor an instance of the optimized form"),
+    ({"column": [{"name": "c0", "form": "original", "cells": {"nor2_56": "trz16_dcvs_nor2_1"}}]},
+     "column c0 cells.nor2_56 is neither"),
+    ({"column": [{"name": "c0", "form": "optimized", "cells": {"oa22": "oa22 1"}}]}, "column c0 cells.oa22 must name"),
+    ({"column": [{"name": "c0", "form": "optimized", "cells": "trz16_dcvs_oa22_1"}]}, "cells must be a table"),
+    ({"column": [{"name": "c0", "form": "optimized", "tie": {"x5": 0}}]}, "column c0 ties x5, which is not one of"),
+    ({"column": [{"name": "c0", "form": "optimized", "tie": {"x4": 2}}]}, "column c0 ties x4 to 2, not 0 or 1"),
+    ({"column": [{"name": "c0", "form": "optimized", "tie": {"x4": True}}]}, "column c0 ties x4 to True"),
+    ({"column": [{"name": "c0", "form": "optimized", "tie": {"x3": 0, "x4": 0}}]}, "ties 2 inputs"),
+    ({"column": [{"name": "c0", "form": "optimized", "tie": {"x4": 0}}]}, "cells.tie must name a cell"),
+    ({"column": [{"name": "c0", "form": "optimized", "tie": 0}]}, "tie must be a table"),
 ])
 def test_bad_plan_is_refused(changes, message):
     with pytest.raises(BlockError, match=message):

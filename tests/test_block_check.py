@@ -54,9 +54,10 @@ def sections(output):
 def test_structural_against_itself_passes(tmp_path, capsys):
     status, output = run(capsys, tmp_path, STRUCTURAL)
     assert status == 0, output
-    assert "28 instances matched by name, 129 pin bits and 24 port bits compared" in output
+    assert "36 instances matched by name, 145 pin bits and 23 port bits compared" in output
     assert "65536 vectors" in output
     assert output.count("every state right") == 4
+    assert "c3, optimized form, x4 tied to 0: every state right" in output
     assert output.rstrip().endswith("check-block: PASS")
 
 
@@ -67,19 +68,31 @@ def test_flow_additions_pass_and_are_listed(tmp_path, capsys):
     assert status == 0, output
     assert "added by the flow: 2 trz16_tap_1: TAP_TAPCELL_ROW_0_0 TAP_TAPCELL_ROW_1_1" in output
     assert "1 of them renamed" in output
+
+
+def test_cell_without_logic_or_model_gets_a_stub(tmp_path, capsys):
+    models = tmp_path / "models"
+    shutil.copytree(ROOT / "verilog", models)
+    (models / "trz16_tap_1.v").unlink()
+    routed = netlist(tmp_path, ("endmodule", TAPS))
+    status, output = run(capsys, tmp_path, routed, models=models)
+    assert status == 0, output
     assert f"empty stub module for trz16_tap_1, which has no model, written to {tmp_path / 'run' / 'stubs.v'}" in output
     assert (tmp_path / "run" / "stubs.v").is_file()
 
 
 # PIN NETS
 @pytest.mark.parametrize("edit, message", [
-    ((".C1(c0_carry_n), .C1_N(c0_carry)", ".C1(c0_carry), .C1_N(c0_carry)"),
-     "c0_ao221_sum.C1 is on net c0_carry, which is structural net c0_carry, not c0_carry_n"),
+    ((".C1(c0_carry_n), .C1_N(c0_carry_unbuffered)", ".C1(c0_carry_unbuffered), .C1_N(c0_carry_unbuffered)"),
+     "c0_ao221_sum.C1 is on net c0_carry_unbuffered, which is structural net c0_carry_unbuffered, not c0_carry_n"),
     ((".B2_N(c1_x4_n), .C1(c1_carry_n)", ".B2_N(c2_x4_n), .C1(c1_carry_n)"),
      "c1_ao221_sum.B2_N is on net c2_x4_n, which is structural net c2_x4_n, not c1_x4_n"),
     ((".Y(c3_x2_n));", ".Y(c3_alone));"), "c3_inv2.Y is on net c3_alone, structural net c3_x2_n"),
-    ((".C1_N(c0_carry), .X(c0_sum)", ".C1_N(), .X(c0_sum)"), "c0_ao221_sum.C1_N is open, structural net c0_carry"),
-    ((".Y(c2_carry), .Y_N())", ".Y(c2_carry), .Y_N(c2_spare))"),
+    ((".C1_N(c0_carry_unbuffered), .X(c0_sum_unbuffered)", ".C1_N(), .X(c0_sum_unbuffered)"),
+     "c0_ao221_sum.C1_N is open, structural net c0_carry_unbuffered"),
+    ((".HI(c3_x4_n), .LO(c3_x4))", ".HI(c3_x4_n), .LO(c3_x3))"),
+     "c3_tie.LO is on net c3_x3, which is structural net c3_x3, not c3_x4"),
+    ((".Y(c2_carry_unbuffered), .Y_N())", ".Y(c2_carry_unbuffered), .Y_N(c2_spare))"),
      "c2_nor2_carry.Y_N is on net c2_spare, open in the structural netlist"),
 ])
 def test_moved_pin_fails_naming_it(tmp_path, capsys, edit, message):
@@ -109,16 +122,16 @@ def test_missing_instance_fails(tmp_path, capsys):
 
 
 def test_renamed_instance_fails(tmp_path, capsys):
-    status, output = run(capsys, tmp_path, netlist(tmp_path, (" c3_inv4 (", " c3_inv5 (")))
+    status, output = run(capsys, tmp_path, netlist(tmp_path, (" c1_inv4 (", " c1_inv5 (")))
     assert status == 1
-    assert "FAIL instance c3_inv4 (trz16_inv_4) is missing" in output
-    assert "FAIL instance c3_inv5 (trz16_inv_4) is not in the structural netlist" in output
+    assert "FAIL instance c1_inv4 (trz16_inv_4) is missing" in output
+    assert "FAIL instance c1_inv5 (trz16_inv_4) is not in the structural netlist" in output
 
 
 @pytest.mark.parametrize("edits, message", [
-    ((("c3_x4, c3_sum, c3_carry\n", "c3_x4, c3_sum\n"), ("output c3_sum, c3_carry;", "output c3_sum;\n  wire c3_carry;")),
+    ((("c3_x3, c3_sum, c3_carry\n", "c3_x3, c3_sum\n"), ("output c3_sum, c3_carry;", "output c3_sum;\n  wire c3_carry;")),
      "port c3_carry is missing"),
-    ((("c3_x4, c3_sum, c3_carry\n", "c3_x4, c3_sum, c3_carry, c3_spare\n"),
+    ((("c3_x3, c3_sum, c3_carry\n", "c3_x3, c3_sum, c3_carry, c3_spare\n"),
       ("output c3_sum, c3_carry;", "output c3_sum, c3_carry, c3_spare;")),
      "port c3_spare is not in the structural netlist"),
     ((("output c2_sum, c2_carry;", "output c2_sum;\n  inout c2_carry;"),), "port c2_carry is an inout, structural output"),
@@ -135,8 +148,8 @@ def test_edited_port_fails_naming_it(tmp_path, capsys, edits, message):
 # FUNCTION
 @pytest.mark.parametrize("edits, column", [
     ((("trz16_dcvs_ao221_2 c1_ao221_sum", "trz16_dcvs_oa22_2 c1_ao221_sum"),
-      (", .C1(c1_carry_n), .C1_N(c1_carry)", "")), "c1"),
-    (((".C1(c3_carry_n), .C1_N(c3_carry)", ".C1(c3_carry), .C1_N(c3_carry_n)"),), "c3"),
+      (", .C1(c1_carry_n), .C1_N(c1_carry_unbuffered)", "")), "c1"),
+    (((".C1(c3_carry_n), .C1_N(c3_carry_unbuffered)", ".C1(c3_carry_unbuffered), .C1_N(c3_carry_n)"),), "c3"),
 ], ids=["ao221 as oa22", "C1 rails swapped"])
 def test_swapped_cell_fails_the_simulation(tmp_path, capsys, edits, column):
     status, output = run(capsys, tmp_path, netlist(tmp_path, *edits))
@@ -148,8 +161,19 @@ def test_swapped_cell_fails_the_simulation(tmp_path, capsys, edits, column):
         assert "FAIL instance c1_ao221_sum is trz16_dcvs_oa22_2, structural trz16_dcvs_ao221_2" in pins
 
 
+def test_tie_rails_swapped_fail_the_tied_column(tmp_path, capsys):
+    status, output = run(capsys, tmp_path, netlist(tmp_path, (".HI(c3_x4_n), .LO(c3_x4)", ".HI(c3_x4), .LO(c3_x4_n)")))
+    assert status == 1
+    _, function = sections(output)
+    # x4 at 1 changes Carry or Sum in five of the eight states of x1 to x3
+    assert "c3, optimized form, x4 tied to 0: wrong in 5 of 8 input states" in function
+    assert "FAIL c3 carry is 1, expected 0, at x1 x2 x3 x4 = 1 0 0 0 (8192 vectors)" in function
+    assert {line.split()[1] for line in function.splitlines() if line.strip().startswith("FAIL")} == {"c3"}
+
+
 def test_x_output_fails(tmp_path, capsys):
-    status, output = run(capsys, tmp_path, netlist(tmp_path, (".C1_N(c0_carry), .X(c0_sum)", ".C1_N(), .X(c0_sum)")))
+    status, output = run(capsys, tmp_path, netlist(tmp_path, (".C1_N(c0_carry_unbuffered), .X(c0_sum_unbuffered)",
+                                                                ".C1_N(), .X(c0_sum_unbuffered)")))
     assert status == 1
     _, function = sections(output)
     assert "FAIL c0 sum is x, expected 1, at x1 x2 x3 x4 = 0 0 0 0 (4096 vectors)" in function
@@ -162,7 +186,7 @@ def test_hold_is_the_sum_of_the_largest_delays_plus_one(tmp_path, capsys):
                                                                    path.read_text()) for value in value)
                for path in (ROOT / "verilog").glob("trz16_*.v") if "specify" in path.read_text()}
     cells = re.findall(r"^\s*(trz16_\w+) \w+ \(", STRUCTURAL.read_text(), re.M)
-    expected = math.ceil(sum(largest[cell] for cell in cells)) + 1
+    expected = math.ceil(sum(largest.get(cell, 0.0) for cell in cells)) + 1
     status, output = run(capsys, tmp_path, STRUCTURAL)
     assert status == 0
     assert f"held {expected} ns and sampled twice, {expected} ns apart" in output

@@ -227,7 +227,7 @@ def test_slice4_worst_path_against_the_liberty(corner):
     library = parse_liberty((ROOT / "lib" / f"trz16__{dict(tt='tt_025C_1v80', ss='ss_100C_1v60')[corner]}.lib")
                             .read_text())
     stages = worst_path(timing_report(), corner)
-    assert len(stages) == 3
+    assert len(stages) >= 3
     # The report gives slew, load and delay to 0.001, so the table is read over the square of slews and loads that
     # round to the printed ones.
     for cell, related, output, edge, slew, load, delay, _ in stages:
@@ -248,8 +248,8 @@ def test_interpolation_between_and_past_the_points():
 
 # SLICE4 AREAS BY HAND
 def test_slice4_areas_by_hand():
-    # Core from the flow's rule: a square of logic area / 0.40 at a margin of 2 um, rows of whole sites that start
-    # on the site grid. Logic from the LEF sizes of the instances of block/slice4.v.
+    # Core from the flow's rule: a square of logic area / 0.40 at a margin of 2 um, whose lower left corner the
+    # floorplan moves up to the next site and row. Logic from the LEF sizes of the instances of block/slice4.v.
     sizes = {name: float(width) * float(height) for name, width, height in
              re.findall(r"^MACRO (\w+).*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", (ROOT / "lef" / "trz16.lef").read_text(),
                         re.M | re.S)}
@@ -257,9 +257,9 @@ def test_slice4_areas_by_hand():
     logic = sum(sizes[cell] for cell in cells)
     side = (logic / 0.40) ** 0.5
     die = side + 2 * 2.0
-    first_site = -(-2.0 // 0.46) * 0.46
+    first_site, first_row = -(-2.0 // 0.46) * 0.46, -(-2.0 // 5.44) * 5.44
     sites = int((2.0 + side - first_site + 1e-9) // 0.46)
-    rows = int(side // 5.44)
+    rows = int((2.0 + side - first_row + 1e-9) // 5.44)
     core = rows * sites * 0.46 * 5.44
     report = timing_report()
     figures = re.search(r"die ([\d.]+) x ([\d.]+) um, core ([\d.]+) um2\nlogic (\d+) instances, ([\d.]+) um2, "
@@ -269,3 +269,81 @@ def test_slice4_areas_by_hand():
     assert (f"{die:.2f}", f"{die:.2f}", f"{core:.1f}") == figures.group(1, 2, 3)
     assert f"{100 * logic / core:.1f}" == figures[6]
     assert f"{int(figures[7]) * sizes['trz16_tap_1']:.1f}" == figures[8]
+
+
+# BUFFER AND TIE CELL AGAINST DECKS OF THEIR OWN
+TT = next(corner for corner in spice.load_corners(ROOT / "signoff" / "trz16.limits.toml") if corner.process == "tt")
+TT_LIBERTY = ROOT / "lib" / f"trz16__{TT.name}.lib"
+
+
+def extracted(cell):
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist}: no extracted netlist; run make models first")
+    return netlist
+
+
+def instance(cell, name, nodes):
+    """An instance line with nodes given by port, in the order of the extracted netlist."""
+    from trenza.characterise import read_ports
+
+    supplies = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+    return f"{name} {' '.join({**supplies, **nodes}[port] for port in read_ports(extracted(cell), cell))} {cell}"
+
+
+def own_deck(cell, lines, control, wanted, folder):
+    netlist = extracted(cell)
+    text = "\n".join([f"* {cell}, written for the test", *spice.corner_header(TT), f'.include "{netlist}"', *lines,
+                      ".control", *control, "echo deck finished", ".endc", ".end", ""])
+    return spice.read_log(spice.run(text, folder, "deck"), wanted, (), "deck", "deck finished")
+
+
+def test_buffer_delay_and_input_capacitance_against_a_deck_of_its_own(tmp_path):
+    from liberty.parser import parse_liberty
+    from trenza.characterise import SLEW_HIGH, SLEW_LOW, SLEWS_NS
+
+    library = parse_liberty(TT_LIBERTY.read_text())
+    result = json.loads((ROOT / "build" / "characterise" / TT.name / "trz16_buf_8.json").read_text())
+    slew, load = SLEWS_NS[3], result["loads_pf"][3]
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    vdd = TT.vdd
+
+    # A rises over the grid's fourth slew into the fourth load; a second instance takes a 1 ps edge each way on
+    # A with 0.5 fF on X, and the charge through its source gives the pin's capacitance.
+    lines = [f"vpwr vpwr 0 {vdd:g}", f"va a 0 pwl(0 0 0.1n 0 {0.1 + ramp:.6g}n {vdd:g})", f"cx x 0 {load:g}p",
+             instance("trz16_buf_8", "xdut", {"A": "a", "X": "x"}),
+             f"vb b 0 pwl(0 0 0.1n 0 0.101n {vdd:g} 2n {vdd:g} 2.001n 0)", "cy y 0 0.5f",
+             instance("trz16_buf_8", "xpin", {"A": "b", "X": "y"})]
+    control = ["tran 1p 4n 0 1p", f"meas tran cross when v(x)={vdd / 2:g} rise=1",
+               "meas tran rising integ i(vb) from=0.05n to=1.9n", "meas tran falling integ i(vb) from=1.95n to=3.9n"]
+    values = own_deck("trz16_buf_8", lines, control, ["cross", "rising", "falling"], tmp_path)
+    delay = values["cross"] * 1e9 - (0.1 + ramp / 2)
+    capacitance = (abs(values["rising"]) + abs(values["falling"])) / 2 / vdd * 1e12
+
+    cell = library.get_groups("cell", "trz16_buf_8")[0]
+    assert liberty_delay(library, "trz16_buf_8", "A", "X", "^", slew, load) == pytest.approx(delay, rel=0.05)
+    assert float(cell.get_groups("pin", "A")[0]["capacitance"]) == pytest.approx(capacitance, rel=0.05)
+
+
+def test_tie_levels_and_leakage_against_a_deck_of_its_own(tmp_path):
+    from liberty.parser import parse_liberty
+    from trenza.characterise import TIE_LOAD_UA
+
+    result = json.loads((ROOT / "build" / "characterise" / TT.name / "trz16_tie_1.json").read_text())
+    vdd = TT.vdd
+    lines = [f"vpwr vpwr 0 {vdd:g}", f"vload load 0 {vdd:g}", instance("trz16_tie_1", "xdut", {"HI": "hi", "LO": "lo"}),
+             f"ihi hi 0 {TIE_LOAD_UA:g}u", f"ilo load lo {TIE_LOAD_UA:g}u", f"vquiet quiet 0 {vdd:g}",
+             instance("trz16_tie_1", "xopen", {"HI": "open_hi", "LO": "open_lo", "VPWR": "quiet", "VPB": "quiet"})]
+    control = ["op", "let high = v(hi)", "let low = v(lo)", "let leak = i(vquiet)", "print high", "print low",
+               "print leak"]
+    values = own_deck("trz16_tie_1", lines, control, ["high", "low", "leak"], tmp_path)
+    assert result["loaded_v"]["HI"] == pytest.approx(values["high"], abs=0.005)
+    assert result["loaded_v"]["LO"] == pytest.approx(values["low"], abs=0.005)
+    assert values["high"] > 0.9 * vdd and values["low"] < 0.1 * vdd
+
+    library = parse_liberty(TT_LIBERTY.read_text())
+    # Each output device is on and its partner off, so no path joins the supplies and the leakage is junction
+    # current alone, under 1e-4 nW in both decks.
+    leakage = float(library.get_groups("cell", "trz16_tie_1")[0]["cell_leakage_power"])
+    assert leakage == pytest.approx(-vdd * values["leak"] * 1e9, abs=1e-4)
+    assert 0 < leakage < 1e-4

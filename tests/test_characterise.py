@@ -412,3 +412,18 @@ def test_inverter_liberty_takes_each_table_from_its_own_edge(inverter):
                                ("rise_transition", "rise", "slew"), ("fall_transition", "fall", "slew")):
         values = timing.get_groups(kind)[0].get_array("values")
         assert values[slew_index][load_index] == pytest.approx(characterised[edge][figure], rel=1e-5), kind
+
+
+# TIE CELL
+def test_tie_cell_holds_its_levels_under_load(tmp_path):
+    result = characterise(ROOT / "cells" / "trz16_tie_1.cdl", "trz16_tie_1", typical(), tmp_path)
+    assert result.arcs == [] and result.capacitance_pf == {}
+    assert result.loaded_v["HI"] > 0.95 * VDD and result.loaded_v["LO"] < 0.05 * VDD
+    assert [state for state, _ in result.leakage_nw] == [{}]
+    assert result.leakage_nw[0][1] > 0
+
+
+def test_tie_cell_whose_high_is_a_threshold_short_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match=r"trz16_tie_1 at tt_025C_1v80: HI is 1\.\d+ V with no load, but "
+                                                r"the cell holds it at 1"):
+        characterise(CASES / "tie_weak_high.cdl", "trz16_tie_1", typical(), tmp_path)

@@ -15,10 +15,10 @@ from trenza.views.verilog import SPECIFY_ENTRY, VerilogError
 
 CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 LIBRARY = "trz16__tt_025C_1v80"
-CELLS = ("trz16_dcvs_oa22_2", "trz16_dcvs_xnor2_2", "trz16_dcvs_nor2_2", "trz16_inv_4")
+CELLS = ("trz16_dcvs_oa22_2", "trz16_dcvs_xnor2_2", "trz16_dcvs_nor2_2", "trz16_inv_4", "trz16_buf_8", "trz16_tie_1")
 TAP = "trz16_tap_1"
 AREAS = {"trz16_dcvs_oa22_2": 16.56, "trz16_dcvs_xnor2_2": 11.04, "trz16_dcvs_nor2_2": 25.02, "trz16_inv_4": 3.68,
-         TAP: 2.5024}
+         "trz16_buf_8": 18.4, "trz16_tie_1": 5.52, TAP: 2.5024}
 KINDS = {"delay_ns": 0.0, "slew_ns": 0.3, "energy_pj": -0.1}
 
 
@@ -173,18 +173,20 @@ def test_templates_hold_the_grid_in_its_order(parsed, results, group, first):
         result = next(result for result in results.values() if result["drive"] == drive)
         assert (str(template["variable_1"]), str(template["variable_2"])) == (first, "total_output_net_capacitance")
         assert numbers(template["index_1"]) == pytest.approx(result["slews_ns"])
-        assert numbers(template["index_2"]) == pytest.approx(result["loads_pf"])
+        # Liberty keeps six significant figures
+        assert numbers(template["index_2"]) == pytest.approx(result["loads_pf"], rel=1e-5)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_leakage_states_are_the_inputs_as_they_are(parsed, results, cell):
     groups = cell_of(parsed, cell).get_groups("leakage_power")
     expected = {"&".join(name if level else f"!{name}" for name, level in state.items()): nanowatts
-                for state, nanowatts in results[cell]["leakage_nw"]}
+                for state, nanowatts in results[cell]["leakage_nw"] if state}
     assert {bare(group["when"]): float(group["value"]) for group in groups} == pytest.approx(expected)
     values = [nanowatts for _, nanowatts in results[cell]["leakage_nw"]]
     assert float(cell_of(parsed, cell)["cell_leakage_power"]) == pytest.approx(sum(values) / len(values))
-    assert float(cell_of(parsed, cell)["cell_leakage_power"]) != pytest.approx(max(values))
+    if len(values) > 1:
+        assert float(cell_of(parsed, cell)["cell_leakage_power"]) != pytest.approx(max(values))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -256,6 +258,9 @@ def test_worst_tables_of_the_xnor2_come_from_both_arcs(results):
 @pytest.mark.parametrize("cell", CELLS)
 def test_internal_power_is_the_mean_energy_shared_by_the_outputs(parsed, results, cell):
     function = cell_function(cell)
+    if function.constant:
+        assert all(pin.get_groups("internal_power") == [] for pin in cell_of(parsed, cell).get_groups("pin"))
+        return
     output, pin = function.outputs[0], function.pins[0]
     power = [group for group in cell_of(parsed, cell).get_groups("pin", output)[0].get_groups("internal_power")
              if bare(group["related_pin"]) == pin]
@@ -266,6 +271,21 @@ def test_internal_power_is_the_mean_energy_shared_by_the_outputs(parsed, results
         middle = [arc["table"]["energy_pj"][3][3] for arc in arcs]
         value = power[0].get_groups(kind)[0].get_array("values")[3][3]
         assert value == pytest.approx(sum(middle) / len(middle) / len(function.outputs), rel=1e-5), kind
+
+
+def test_tie_cell_outputs_are_constants_with_no_timing(parsed):
+    tie = cell_of(parsed, "trz16_tie_1")
+    pins = {bare(pin.args[0]): pin for pin in tie.get_groups("pin")}
+    assert sorted(pins) == ["HI", "LO"]
+    assert [bare(pins[name]["function"]) for name in ("HI", "LO")] == ["1", "0"]
+    assert all(str(pin["direction"]) == "output" and pin.get_groups("timing") == [] for pin in pins.values())
+    assert tie.get_groups("leakage_power") == []
+
+
+def test_buffer_is_positive_unate(parsed):
+    timing = timing_of(parsed, "trz16_buf_8", "X", "A")
+    assert str(timing["timing_sense"]) == "positive_unate"
+    assert bare(cell_of(parsed, "trz16_buf_8").get_groups("pin", "X")[0]["function"]) == "A"
 
 
 def test_tap_cell_has_area_and_supplies_but_no_pins(parsed):
@@ -397,3 +417,28 @@ def test_inverter_model_switches_after_its_delays(parsed, results, tmp_path):
     assert rise != pytest.approx(fall, abs=0.01)
     assert [(float(time), level) for time, level in changes[-2:]] == [
         (pytest.approx(10 + rise, abs=1e-3), "1"), (pytest.approx(20 + fall, abs=1e-3), "0")]
+
+
+def test_tie_model_holds_its_levels(parsed, tmp_path):
+    model = tmp_path / "trz16_tie_1.v"
+    model.write_text(model_of(parsed, "trz16_tie_1"))
+    assert "specify" not in model.read_text()
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(["module bench;", "    wire HI, LO;", "    trz16_tie_1 dut (.HI(HI), .LO(LO));",
+                                '    initial #1 $display("%b %b", HI, LO);', "endmodule", ""]))
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model), str(bench)], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    assert done.stdout.splitlines()[0] == "1 0"
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]], ids=["signals", "supplies"])
+def test_model_of_a_cell_without_logic_compiles(tmp_path, defines):
+    model = tmp_path / "trz16_fill_1.v"
+    model.write_text(verilog.bare_module("trz16_fill_1", "Filler"))
+    bench = tmp_path / "bench.v"
+    connections = ".VPWR(), .VGND(), .VPB(), .VNB()" if defines else ""
+    bench.write_text(f"module bench;\n    trz16_fill_1 dut ({connections});\nendmodule\n")
+    done = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(tmp_path / "bench.vvp"), str(model), str(bench)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr

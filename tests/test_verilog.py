@@ -8,6 +8,8 @@ from conftest import ROOT
 from trenza import equations
 
 ALL_MODELS = sorted(model for model in (ROOT / "verilog").glob("*.v") if "_cmp42_" not in model.name)
+BARE_MODELS = [model for model in ALL_MODELS if model.stem.split("_")[1] in ("tap", "fill")]
+ALL_MODELS = [model for model in ALL_MODELS if model not in BARE_MODELS]
 MODELS = [model for model in ALL_MODELS if "_dcvs_" in model.name]
 MACRO_MODELS = sorted((ROOT / "verilog").glob("*_cmp42_*.v"))
 
@@ -67,6 +69,8 @@ FUNCTIONS = {
     "dcvs_xnor2": (("A", "B"), ("Y", "Y_N"), equations.xnor2),
     "dcvs_nor2": (("A", "B"), ("Y", "Y_N"), equations.nor2),
     "inv": (("A",), ("Y",), lambda a, ops: ops[2](a)),
+    "buf": (("A",), ("X",), lambda a, ops: a),
+    "tie": ((), ("HI", "LO"), lambda ops: 1),
 }
 
 
@@ -82,6 +86,14 @@ def test_models_found():
                                                  "trz16_dcvs_nor2_2", "trz16_inv_4", "trz_dcvs_ao221_1",
                                                  "trz_dcvs_oa22_1", "trz_dcvs_xnor2_1", "trz_dcvs_nor2_1"}
     assert [model.stem for model in MACRO_MODELS] == ["trz16_cmp42_opt", "trz16_cmp42_orig"]
+    assert [model.stem for model in BARE_MODELS] == ["trz16_fill_1", "trz16_tap_1"]
+
+
+@pytest.mark.parametrize("model", BARE_MODELS, ids=[model.stem for model in BARE_MODELS])
+def test_cell_without_logic_has_only_its_supplies(model):
+    text = model.read_text()
+    assert ports(text) == ([], [])
+    assert re.findall(r"^\s*inout\s+(\w+)", text, re.M) == ["VPWR", "VGND", "VPB", "VNB"]
 
 
 @pytest.mark.parametrize("model", ALL_MODELS, ids=[model.stem for model in ALL_MODELS])

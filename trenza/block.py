@@ -2,14 +2,14 @@ import argparse
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from trenza.views.verilog import macro_module
 
 FORMS = ("optimized", "original")
 FORM_ROLES = {"optimized": ("oa22", "ao221"), "original": ("nor2", "xnor2")}
-BLOCK_ROLES = ("inverter", "buffer")    # a column's input rails and, where named, its output buffers
+BLOCK_ROLES = ("inverter", "buffer", "tie")    # input rails, output buffers where named, and tied inputs
 MACRO_ROLES = ("tap",)
 INPUTS = ("x1", "x2", "x3", "x4")
 OUTPUTS = ("sum", "carry")
@@ -26,6 +26,13 @@ class BlockError(ValueError):
 class Column:
     name: str
     form: str
+    cells: tuple = ()           # (role or instance name, cell) that this column takes instead of the plan's
+    tied: tuple = ()            # (input, level) held by a tie cell rather than a port
+
+    @property
+    def inputs(self):
+        held = dict(self.tied)
+        return [name for name in INPUTS if name not in held]
 
 
 @dataclass(frozen=True)
@@ -40,7 +47,7 @@ class Plan:
     def inputs(self):
         if self.form:
             return [rail for name in MACRO_INPUTS for rail in (name, f"{name}_N")]
-        return [f"{column.name}_{name}" for column in self.columns for name in INPUTS]
+        return [f"{column.name}_{name}" for column in self.columns for name in column.inputs]
 
     @property
     def buffered(self):
@@ -58,6 +65,7 @@ class Instance:
     role: str
     name: str
     pins: dict              # pin -> net, None where the pin is left open
+    cell: str = ""
 
 
 # READING THE PLAN
@@ -92,8 +100,8 @@ def parse_plan(table, path="plan"):
     if not isinstance(entries, list) or not entries:
         raise BlockError(f"{path}: no [[column]]")
     for number, entry in enumerate(entries, 1):
-        if not isinstance(entry, dict) or set(entry) != {"name", "form"}:
-            raise BlockError(f"{path}: column {number} needs exactly name and form")
+        if not isinstance(entry, dict) or not {"name", "form"} <= set(entry) <= {"name", "form", "cells", "tie"}:
+            raise BlockError(f"{path}: column {number} needs name and form, and may have cells and tie")
         name, kind = entry["name"], entry["form"]
         if not isinstance(name, str) or not IDENTIFIER.match(name):
             raise BlockError(f"{path}: column {number} name {name!r} is not a Verilog name")
@@ -101,7 +109,8 @@ def parse_plan(table, path="plan"):
             raise BlockError(f"{path}: column {name} has form {kind!r}, not one of {', '.join(FORMS)}")
         if name in {column.name for column in columns}:
             raise BlockError(f"{path}: column {name} appears twice")
-        columns.append(Column(name, kind))
+        columns.append(Column(name, kind, column_cells(entry.get("cells", {}), name, kind, path),
+                              column_ties(entry.get("tie", {}), name, path)))
 
     # CELLS OF EACH ROLE
     cells = table.get("cells")
@@ -113,6 +122,7 @@ def parse_plan(table, path="plan"):
         raise BlockError(f"{path}: unknown role cells.{extra[0]}")
     needed = {role for column in columns for role in FORM_ROLES[column.form]}
     needed |= set(MACRO_ROLES) if form else {"inverter"}
+    needed |= {"tie"} if any(column.tied for column in columns) else set()
     for role in sorted(needed | set(cells)):
         if not isinstance(cells.get(role), str) or not IDENTIFIER.match(cells[role]):
             raise BlockError(f"{path}: cells.{role} must name a cell")
@@ -125,11 +135,38 @@ def parse_plan(table, path="plan"):
     owner = {}
     buffered = "buffer" in cells
     for column in columns:
-        for instance in column_instances(column, buffered):
+        for instance in column_instances(column, buffered, cells):
             for label in (instance.name, *filter(None, instance.pins.values())):
                 if owner.setdefault(label, column.name) != column.name:
                     raise BlockError(f"{path}: columns {owner[label]} and {column.name} both give the name {label}")
     return Plan(design, dict(cells), tuple(columns))
+
+
+def column_cells(cells, column, form, path):
+    """A column's own cells, by role or by the name of one instance of its form."""
+    if not isinstance(cells, dict):
+        raise BlockError(f"{path}: column {column} cells must be a table")
+    names = {instance.name for instance in form_instances("", form, INPUTS, ("c", "c_n"), ("s", "s_n"),
+                                                          lambda net: f"{net}_n")}
+    for key, cell in cells.items():
+        if key not in FORM_ROLES[form] and key not in names:
+            raise BlockError(f"{path}: column {column} cells.{key} is neither a role nor an instance of the {form} form")
+        if not isinstance(cell, str) or not IDENTIFIER.match(cell):
+            raise BlockError(f"{path}: column {column} cells.{key} must name a cell")
+    return tuple(sorted(cells.items()))
+
+
+def column_ties(ties, column, path):
+    if not isinstance(ties, dict):
+        raise BlockError(f"{path}: column {column} tie must be a table")
+    for name, level in ties.items():
+        if name not in INPUTS:
+            raise BlockError(f"{path}: column {column} ties {name}, which is not one of {', '.join(INPUTS)}")
+        if level not in (0, 1) or isinstance(level, bool):
+            raise BlockError(f"{path}: column {column} ties {name} to {level!r}, not 0 or 1")
+    if len(ties) > 1:
+        raise BlockError(f"{path}: column {column} ties {len(ties)} inputs, and one tie cell holds one")
+    return tuple(sorted(ties.items()))
 
 
 def parse_rows(rows, form, path):
@@ -188,10 +225,19 @@ def form_instances(prefix, form, inputs, carry, total, complement):
     return found
 
 
-def column_instances(column, buffered=False):
+def column_instances(column, buffered=False, cells=None):
+    """The instances of one column, each with its cell where cells ({role: cell}) are given."""
     c = column.name
     inputs = [f"{c}_{name}" for name in INPUTS]
-    found = [Instance("inverter", f"{c}_inv{k}", {"A": net, "Y": f"{net}_n"}) for k, net in enumerate(inputs, 1)]
+    held = dict(column.tied)
+    found = [Instance("inverter", f"{c}_inv{k}", {"A": net, "Y": f"{net}_n"})
+             for k, (name, net) in enumerate(zip(INPUTS, inputs), 1) if name not in held]
+
+    # A tied input takes both rails from the tie cell, so it needs no inverter.
+    for name, level in column.tied:
+        net = f"{c}_{name}"
+        rails = {"HI": net, "LO": f"{net}_n"} if level else {"HI": f"{net}_n", "LO": net}
+        found.append(Instance("tie", f"{c}_tie", rails))
 
     # A buffered output port is driven from the cell's own net, which takes the port's name with _unbuffered.
     outputs = {name: f"{c}_{name}_unbuffered" if buffered else f"{c}_{name}" for name in OUTPUTS}
@@ -201,20 +247,25 @@ def column_instances(column, buffered=False):
     # OUTPUT BUFFERS
     if buffered:
         found += [Instance("buffer", f"{c}_buf_{name}", {"A": net, "X": f"{c}_{name}"}) for name, net in outputs.items()]
-    return found
+    if cells is None:
+        return found
+    own = dict(column.cells)
+    return [replace(instance, cell=own.get(instance.name[len(c) + 1:], own.get(instance.role, cells.get(instance.role))))
+            for instance in found]
 
 
 def macro_instances(plan):
     carry, total = (tuple(f"{name}{rail}" for rail in ("", "_N")) for name in MACRO_OUTPUTS)
     found = form_instances("", plan.form, MACRO_INPUTS, carry, total, lambda net: f"{net}_N")
     cells = {instance.name for instance in found}
-    return found + [Instance("tap", name, {}) for row in plan.rows for name in row if name not in cells]
+    found += [Instance("tap", name, {}) for row in plan.rows for name in row if name not in cells]
+    return [replace(instance, cell=plan.cells[instance.role]) for instance in found]
 
 
 def instances(plan):
     if plan.form:
         return macro_instances(plan)
-    return [instance for column in plan.columns for instance in column_instances(column, plan.buffered)]
+    return [instance for column in plan.columns for instance in column_instances(column, plan.buffered, plan.cells)]
 
 
 # LIBRARY
@@ -254,12 +305,12 @@ def read_sizes(paths):
 def check_library(plan, library, sources):
     """Every cell that the plan places is in the library, with every pin that the netlist connects."""
     for instance in instances(plan):
-        cell = plan.cells[instance.role]
+        cell = instance.cell
         if cell not in library:
-            raise BlockError(f"cells.{instance.role} names {cell}, which is not in {', '.join(map(str, sources))}")
+            raise BlockError(f"{instance.name} ({instance.role}) is {cell}, which is not in {', '.join(map(str, sources))}")
         missing = sorted(set(instance.pins) - set(library[cell]))
         if missing:
-            raise BlockError(f"cells.{instance.role} names {cell}, which has no pin {', '.join(missing)}")
+            raise BlockError(f"{instance.name} ({instance.role}) is {cell}, which has no pin {', '.join(missing)}")
 
 
 # VERILOG
@@ -269,7 +320,7 @@ def instance_lines(plan, found, ports):
     lines = [f"  wire {', '.join(wires)};"] if wires else []
     for instance in found:
         connections = ", ".join(f".{pin}({net or ''})" for pin, net in instance.pins.items())
-        lines.append(f"  {plan.cells[instance.role]} {instance.name} ({connections});")
+        lines.append(f"  {instance.cell} {instance.name} ({connections});")
     return lines
 
 
@@ -285,16 +336,17 @@ def write_verilog(plan, source):
         lines.append("endmodule")
         return "\n".join(lines) + "\n"
 
-    groups = [[f"{column.name}_{name}" for name in INPUTS + OUTPUTS] for column in plan.columns]
+    groups = [[f"{column.name}_{name}" for name in column.inputs + list(OUTPUTS)] for column in plan.columns]
     lines.append(f"module {plan.design} (")
     lines += [f"    {', '.join(group)}{',' if k < len(groups) - 1 else ''}" for k, group in enumerate(groups)]
     lines.append(");")
     for column in plan.columns:
-        ports = {f"{column.name}_{name}" for name in INPUTS + OUTPUTS}
-        lines += ["", f"  // COLUMN {column.name.upper()}, {column.form.upper()} FORM",
-                  f"  input {', '.join(f'{column.name}_{name}' for name in INPUTS)};",
+        ports = {f"{column.name}_{name}" for name in column.inputs + list(OUTPUTS)}
+        tied = "".join(f", {name} TIED TO {level}" for name, level in column.tied)
+        lines += ["", f"  // COLUMN {column.name.upper()}, {column.form.upper()} FORM{tied}",
+                  f"  input {', '.join(f'{column.name}_{name}' for name in column.inputs)};",
                   f"  output {', '.join(f'{column.name}_{name}' for name in OUTPUTS)};"]
-        lines += instance_lines(plan, column_instances(column, plan.buffered), ports)
+        lines += instance_lines(plan, column_instances(column, plan.buffered, plan.cells), ports)
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -303,7 +355,7 @@ def write_verilog(plan, source):
 def write_placement(plan, sizes, source):
     """OpenROAD commands that place every cell of a macro where its rows say, every other row flipped so that rows
     share their rails, and that stop the flow where the rows do not fill the core exactly."""
-    cells = {instance.name: plan.cells[instance.role] for instance in macro_instances(plan)}
+    cells = {instance.name: instance.cell for instance in macro_instances(plan)}
     missing = sorted({cell for cell in cells.values() if cell not in sizes})
     if missing:
         raise BlockError(f"no size for {', '.join(missing)} in the LEF files")

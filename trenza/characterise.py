@@ -21,6 +21,7 @@ MIDDLE = (3, 3)             # slew and load index of the side-state search
 DELAY_AT = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLED = 0.1               # share of the supply within which an output must end on its rail
+TIE_LOAD_UA = 10.0          # drawn from HI and sunk into LO for a tie cell's loaded levels
 
 # TIMING OF A RUN
 EDGE_START_NS = 0.05
@@ -293,6 +294,7 @@ class Result:
     capacitance_pf: dict
     leakage_nw: list            # (state of the true inputs, nW)
     seconds: float = 0.0
+    loaded_v: dict = field(default_factory=dict)    # a tie cell's outputs under TIE_LOAD_UA
 
 
 def edge_timing(values, name, output, rises, vdd, slew_ns, where):
@@ -335,6 +337,49 @@ def leakage_of(values, tag, states, function, vdd, where):
     return found
 
 
+# TIE CELL
+def tie_deck(cell, corner, netlist):
+    """Two instances: one with open outputs for leakage, and one whose HI sources and LO sinks TIE_LOAD_UA."""
+    lines = [f"* {cell.name} levels at {corner.name}", *spice.corner_header(corner),
+             f'.include "{Path(netlist).resolve()}"', OPTIONS, ""]
+    for index in (0, 1):
+        nodes = ["0" if port in ("VGND", "VNB") else node(index, "vpwr") if port in ("VPWR", "VPB")
+                 else node(index, port) for port in cell.ports]
+        lines += [f"x{index} {' '.join(nodes)} {cell.name}", f"vsupply{index} {node(index, 'vpwr')} 0 {corner.vdd:g}"]
+    high, low = cell.function.outputs
+    lines += [f"vload {node(1, 'load')} 0 {corner.vdd:g}",
+              f"iload_{high.lower()} {node(1, high)} 0 {TIE_LOAD_UA:g}u",
+              f"iload_{low.lower()} {node(1, 'load')} {node(1, low)} {TIE_LOAD_UA:g}u",
+              "", ".control", "op", "let leak = i(vsupply0)", "print leak"]
+    wanted = ["leak"]
+    for index, tag in ((0, "open"), (1, "loaded")):
+        for pin in cell.function.outputs:
+            name = f"{tag}_{pin.lower()}"
+            lines += [f"let {name} = v({node(index, pin)})", f"print {name}"]
+            wanted.append(name)
+    lines += [f"echo {DONE}", ".endc", ".end", ""]
+    return "\n".join(lines), wanted
+
+
+def characterise_tie(cell, netlist, corner, folder, started):
+    where = f"{cell.name} at {corner.name}"
+    text, wanted = tie_deck(cell, corner, netlist)
+    try:
+        output = spice.run(text, folder, "levels")
+        values = spice.read_log(output, wanted, (), Path(folder) / "levels.log", DONE)
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+    expected = cell.function.outputs_of({})
+    for pin, level in expected.items():
+        volts = values[f"open_{pin.lower()}"]
+        if abs(volts - corner.vdd * level) > SETTLED * corner.vdd:
+            raise CharacteriseError(f"{where}: {pin} is {volts:.3f} V with no load, but the cell holds it at {level}")
+    loaded = {pin: values[f"loaded_{pin.lower()}"] for pin in expected}
+    leakage = [({}, -corner.vdd * values["leak"] * 1e9)]
+    return Result(cell.name, corner.name, corner.vdd, corner.temp, cell.drive, SLEWS_NS, cell.loads_pf, [], {},
+                  leakage, time.monotonic() - started, loaded)
+
+
 # ONE CELL AT ONE CORNER
 def characterise(netlist, name, corner, folder):
     started = time.monotonic()
@@ -342,6 +387,8 @@ def characterise(netlist, name, corner, folder):
     function = cell.function
     folder = Path(folder)
     where = f"{name} at {corner.name}"
+    if function.constant:
+        return characterise_tie(cell, netlist, corner, folder, started)
     slews, loads = SLEWS_NS, cell.loads_pf
     searched_slots = plan_slots(function)
 

@@ -16,6 +16,7 @@ CONTACTS = {"ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont", "via
 DIFFUSION = {"n": ("ndiff", "ndiffc", "scnmos"), "p": ("pdiff", "pdiffc", "scpmos")}
 HALF_CONTACT = rules.LICON // 2
 HALF_GATE = rules.POLY_WIDTH // 2
+LEF_CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 class DrawError(ValueError):
@@ -294,6 +295,8 @@ class Drawing:
 
     def layout(self):
         t = self.template
+        if self.placement.cell_class == "fill" and self.topology.devices:
+            self.refuse(f"a fill cell holds no device, but the schematic has {', '.join(sorted(self.topology.devices))}")
         self.draw_frame()
         if self.placement.cell_class == "tap":
             self.draw_taps()
@@ -305,7 +308,7 @@ class Drawing:
             layout.shapes[layer].extend(rects)
         self.pin_labels(layout)
         layout.properties["FIXED_BBOX"] = f"0 0 {self.width} {self.height}"
-        layout.properties["LEFclass"] = "CORE WELLTAP" if self.placement.cell_class == "tap" else "CORE"
+        layout.properties["LEFclass"] = LEF_CLASSES[self.placement.cell_class]
         layout.properties["LEFsite"] = t.site_name
         layout.properties["LEFsymmetry"] = "X Y"
         return layout

@@ -26,7 +26,12 @@ class CellFunction:
 
     @property
     def dual(self):
-        return len(self.outputs) == 2
+        return self.family.startswith("dcvs_")
+
+    @property
+    def constant(self):
+        """A tie cell: no inputs, and outputs held at 1 and 0."""
+        return not self.inputs
 
     @property
     def pins(self):
@@ -41,7 +46,9 @@ class CellFunction:
 
     def outputs_of(self, levels):
         first = self.value(levels)
-        return dict(zip(self.outputs, (first, 1 - first)))
+        if self.dual or self.constant:
+            return dict(zip(self.outputs, (first, 1 - first)))
+        return {self.outputs[0]: first}
 
     def states(self):
         """Every legal input state as {true input: level}, counting up with the first input as the high bit."""
@@ -60,6 +67,8 @@ class CellFunction:
         return self.form(*self.inputs, operators)
 
     def liberty(self, output):
+        if self.constant:
+            return "1" if output == self.outputs[0] else "0"
         true = self.text(LIBERTY)
         if output == self.outputs[0]:
             return true
@@ -73,6 +82,8 @@ FAMILIES = {
     "dcvs_xnor2": (("A", "B"), ("Y", "Y_N"), equations.xnor2),
     "dcvs_nor2": (("A", "B"), ("Y", "Y_N"), equations.nor2),
     "inv": (("A",), ("Y",), lambda a, ops: ops[2](a)),
+    "buf": (("A",), ("X",), lambda a, ops: a),
+    "tie": ((), ("HI", "LO"), lambda ops: 1),
 }
 
 

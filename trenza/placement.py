@@ -54,6 +54,8 @@ class Placement:
 
 
 KEYS = {"cell", "class", "sites", "chain", "contact", "route", "pin", "tap"}
+CLASSES = ("logic", "tap", "fill")
+DRAWN = ("chain", "contact", "route", "pin", "tap")
 
 
 def load_placement(path):
@@ -71,9 +73,16 @@ def load_placement(path):
     for key in ("cell", "class", "sites"):
         if key not in raw:
             raise PlacementError(f"{path}: missing key {key}")
-    if raw["class"] not in ("logic", "tap"):
-        raise PlacementError(f"{path}: class {raw['class']!r}, expected logic or tap")
+    if raw["class"] not in CLASSES:
+        raise PlacementError(f"{path}: class {raw['class']!r}, expected logic, tap or fill")
     placement = Placement(raw["cell"], raw["class"], _count(raw["sites"], path, "sites"))
+
+    # FILLERS
+    # A filler is its frame alone, so a plan that draws anything in it is a mistake in the plan.
+    if placement.cell_class == "fill":
+        drawn = [key for key in DRAWN if key in raw]
+        if drawn:
+            raise PlacementError(f"{path}: a fill cell holds only rails and wells, so it takes no {drawn[0]}")
 
     def entries(key, fields):
         for index, entry in enumerate(raw.get(key, []), start=1):

@@ -18,9 +18,12 @@ export TT_LIB_FILES = $(TRZ16_ROOT)/lib/trz16__tt_025C_1v80.lib $(ADDITIONAL_LIB
 export SS_LIB_FILES = $(TRZ16_ROOT)/lib/trz16__ss_100C_1v60.lib
 export LIB_FILES = $(TT_LIB_FILES) $(SS_LIB_FILES)
 
-# The library has no tie, buffer or filler cell yet.
+# BUFFER AND TIE CELLS
 export DONT_USE_CELLS ?=
-export SKIP_REPAIR_TIE_FANOUT = 1
+export MIN_BUF_CELL_AND_PORTS = trz16_buf_8 A X
+export ABC_DRIVER_CELL = trz16_buf_8
+export TIEHI_CELL_AND_PORT = trz16_tie_1 HI
+export TIELO_CELL_AND_PORT = trz16_tie_1 LO
 
 # FLOORPLAN
 export PLACE_SITE = trz16
@@ -40,9 +43,7 @@ export MIN_CLK_ROUTING_LAYER ?= met3
 export MAX_ROUTING_LAYER ?= met5
 
 # FILL
-# trz16_fill_1 is not drawn yet. The tap is one site wide and abuts every row cell in every flip,
-# so it fills the gaps, and the nwell and implants run on across each row.
-export FILL_CELLS ?= trz16_tap_1
+export FILL_CELLS ?= trz16_fill_1
 
 # EXTRACTION AND STREAM-OUT
 export RCX_RULES = $(KIT_PLATFORM)/rcx_patterns.rules

@@ -281,6 +281,14 @@ def vector_count(plan):
     return count
 
 
+def held(state, column):
+    """A column's input state with each tied input at its level."""
+    for name, level in column.tied:
+        bit = 1 << INPUTS.index(name)
+        state = state | bit if level else state & ~bit
+    return state
+
+
 def expected(column, levels):
     """Carry and Sum of a column for its four inputs."""
     if column.form == "optimized":
@@ -291,11 +299,12 @@ def expected(column, levels):
 # SIMULATION
 def write_bench(plan, settle, count):
     """Column k takes its inputs x1 to x4 from bits 4k to 4k+3 of the vector and gives its Sum and Carry on bits
-    2k and 2k+1 of the outputs."""
+    2k and 2k+1 of the outputs. The bit of a tied input drives nothing."""
     width = 4 * len(plan.columns)
     connections = []
     for k, column in enumerate(plan.columns):
-        connections += [f".{column.name}_{name}(vector[{4 * k + j}])" for j, name in enumerate(INPUTS)]
+        connections += [f".{column.name}_{name}(vector[{4 * k + j}])" for j, name in enumerate(INPUTS)
+                        if name in column.inputs]
         connections += [f".{column.name}_{name}(outputs[{2 * k + j}])" for j, name in enumerate(OUTPUTS)]
     return "\n".join([
         "`timescale 1ns / 1ps",
@@ -376,7 +385,7 @@ def judge(plan, rows, report):
         vector = int(vector)
         first, late = first[::-1], late[::-1]
         for k, column in enumerate(plan.columns):
-            state = (vector >> (4 * k)) & 15
+            state = held((vector >> (4 * k)) & 15, column)
             carry, total = tables[k][state]
             for j, (name, value) in enumerate((("sum", total), ("carry", carry))):
                 got, later = first[2 * k + j], late[2 * k + j]
@@ -386,8 +395,10 @@ def judge(plan, rows, report):
                     misses[(k, name, state, got, value)] += 1
     for k, column in enumerate(plan.columns):
         wrong = len({state for column_index, _, state, _, _ in misses if column_index == k})
-        report.note(f"  {column.name}, {column.form} form: "
-                    f"{f'wrong in {wrong} of 16 input states' if wrong else 'every state right'}")
+        tied = "".join(f", {name} tied to {level}" for name, level in column.tied)
+        states = 2 ** len(column.inputs)
+        report.note(f"  {column.name}, {column.form} form{tied}: "
+                    f"{f'wrong in {wrong} of {states} input states' if wrong else 'every state right'}")
     for (k, name, state, got, value), times in sorted(misses.items()):
         levels = " ".join(str((state >> j) & 1) for j in range(4))
         report.fault(f"{plan.columns[k].name} {name} is {got}, expected {value}, at x1 x2 x3 x4 = {levels} "

@@ -9,6 +9,7 @@ from trenza.spice import load_corners
 from trenza.views import liberty, verilog
 
 TYPICAL = "tt"
+BARE_KINDS = {"tap": "Tap cell", "fill": "Filler"}
 
 
 def library_cells(folder, template):
@@ -73,6 +74,9 @@ def write_verilog(folder, template, library, limits, lib_dir, output):
     written = []
     for cell, (_, signals, _) in cells.items():
         if not signals:
+            path = Path(output) / f"{cell}.v"
+            write_atomically(path, verilog.bare_module(cell, BARE_KINDS.get(cell.split("_")[1], "Cell")))
+            written.append(path)
             continue
         delays = verilog.path_delays(parsed, cell, verilog.SPECIFY_ENTRY)
         drive = int(cell.rsplit("_", 1)[1])

@@ -137,7 +137,8 @@ def cell_group(result, area):
         ("area", number(area)),
         ("cell_leakage_power", number(sum(watts for _, watts in leakage) / len(leakage))),
     ]))
-    for state, watts in leakage:
+    # A tie cell has one state and no input to name it by, so cell_leakage_power alone gives it.
+    for state, watts in leakage if function.inputs else ():
         when = "&".join(name if level else f"!{name}" for name, level in state.items())
         group.groups.append(Group("leakage_power", [], attributes([("value", number(watts)), ("when", quoted(when))])))
     group.groups += supply_pins()

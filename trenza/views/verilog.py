@@ -8,7 +8,7 @@ from trenza.functions import VERILOG, cell_function
 # Verilog takes the middle entry of each delay table, slew index 3 and load index 3.
 SPECIFY_ENTRY = (3, 3)
 NAMES = {"dcvs_oa22": "Dual-rail OA22", "dcvs_ao221": "Dual-rail AO221", "dcvs_xnor2": "Dual-rail XNOR2",
-         "dcvs_nor2": "Dual-rail NOR2", "inv": "Inverter"}
+         "dcvs_nor2": "Dual-rail NOR2", "inv": "Inverter", "buf": "Buffer", "tie": "Tie cell"}
 
 
 class VerilogError(ValueError):
@@ -62,7 +62,9 @@ def module(cell, delays, source, drive):
     lines += [",\n".join(ports), "`ifdef USE_POWER_PINS", "    ,", "    inout  VPWR,", "    inout  VGND,",
               "    inout  VPB,", "    inout  VNB", "`endif", ");", ""]
     value = function.text(VERILOG)
-    if function.dual:
+    if function.constant:
+        lines += [f"    assign {name} = 1'b{level};" for name, level in function.outputs_of({}).items()]
+    elif function.dual:
         legal = " & ".join(f"({name} ^ {name}_N)" for name in function.inputs)
         true, complement = function.outputs
         lines += [f"    wire legal = {legal};", f"    wire function_value = {value};", "",
@@ -71,15 +73,24 @@ def module(cell, delays, source, drive):
     else:
         lines += [f"    assign {function.outputs[0]} = {value};"]
 
-    lines += ["", "    specify"]
-    for pin in function.pins:
-        for output in function.outputs:
-            if (pin, output) not in delays:
-                raise VerilogError(f"{cell}: {source} has no arc from {pin} to {output}")
-            rise, fall = delays[pin, output]
-            lines.append(f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
-    lines += ["    endspecify", "", "endmodule", ""]
+    if function.pins:
+        lines += ["", "    specify"]
+        for pin in function.pins:
+            for output in function.outputs:
+                if (pin, output) not in delays:
+                    raise VerilogError(f"{cell}: {source} has no arc from {pin} to {output}")
+                rise, fall = delays[pin, output]
+                lines.append(f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines.append("    endspecify")
+    lines += ["", "endmodule", ""]
     return "\n".join(lines)
+
+
+def bare_module(cell, kind):
+    """A cell with no logic, such as the tap or the filler: its supplies alone."""
+    return "\n".join([f"// {kind} of the {cell.split('_')[0]} library, no logic, written by trenza views --verilog.",
+                      "`timescale 1ns / 1ps", "", f"module {cell} (", "`ifdef USE_POWER_PINS", "    inout  VPWR,",
+                      "    inout  VGND,", "    inout  VPB,", "    inout  VNB", "`endif", ");", "endmodule", ""])
 
 
 # COMPRESSOR MACROS

@@ -1,0 +1,12 @@
+// Filler of the trz16 library, no logic, written by trenza views --verilog.
+`timescale 1ns / 1ps
+
+module trz16_fill_1 (
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+endmodule

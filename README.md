@@ -11,7 +11,7 @@ make test         # unit tests, make prove, the build and characterisation, make
 
 trenza is a Python 3.11 tool and two SKY130 cell libraries. It retargets our dual-rail DCVSL compressor cells, which come from the optimized Momeni approximate 4-2 compressor, from 2.72 um rows to t16, a 16-track, 5.44 um high-drive template. The retargeter reads a Magic layout, recovers its devices, nets, input pairs and latch, orders the two pull-down trees so that every gate mirrors its partner's, refolds the devices, snaps the pins to the new track grid, drops the source's taps (t16 is tapless) and routes the cell again in li1 and metal1.
 
-The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts the kit's cells. Its internal nets run in metal1 on rows at 0.495 and 0.82 um, under the via pads of the pins on track 3, and climb to the row at 2.21 um only where no landing is within reach, so that the block router can reach every pin. The target library, trz16, holds the retargeted cells and the cells that have no source (inv_4 and the tap so far), which the same drawing engine draws from their CDL and a short placement plan. Every schematic in cells/ is written directly. The layout of record of a cell is the GDS that Magic writes from its .mag, with the template's full-width implant bands added, so that NSDM and PSDM run on across every abutment.
+The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts the kit's cells. Its internal nets run in metal1 on rows at 0.495 and 0.82 um, under the via pads of the pins on track 3, and climb to the row at 2.21 um only where no landing is within reach, so that the block router can reach every pin. The target library, trz16, holds the retargeted cells and the cells that have no source (inv_4, buf_8, tie_1, the tap and the filler), which the same drawing engine draws from their CDL and a short placement plan. Every schematic in cells/ is written directly. The layout of record of a cell is the GDS that Magic writes from its .mag, with the template's full-width implant bands added, so that NSDM and PSDM run on across every abutment.
 
 ## Cells
 
@@ -25,12 +25,21 @@ The source library, trz, is drawn in Magic Tcl on the kit's hd rows and abuts th
 | trz16_dcvs_ao221_2 | as trz_dcvs_ao221_1, drive 2 | 8.28 x 5.44 | `trenza retarget --fold 2 --match-rails` |
 | trz16_dcvs_xnor2_2 | as trz_dcvs_xnor2_1, drive 2 | 5.52 x 5.44 | `trenza retarget --fold 2 --match-rails` |
 | trz16_dcvs_nor2_2 | as trz_dcvs_nor2_1, drive 2 | 4.60 x 5.44 | `trenza retarget --fold 2 --match-rails` |
+| trz16_dcvs_oa22_1 | as trz_dcvs_oa22_1 | 5.52 x 5.44 | `trenza retarget --fold 1 --match-rails` |
+| trz16_dcvs_ao221_1 | as trz_dcvs_ao221_1 | 8.28 x 5.44 | `trenza retarget --fold 1 --match-rails` |
+| trz16_dcvs_xnor2_1 | as trz_dcvs_xnor2_1 | 5.52 x 5.44 | `trenza retarget --fold 1 --match-rails` |
+| trz16_dcvs_nor2_1 | as trz_dcvs_nor2_1 | 4.60 x 5.44 | `trenza retarget --fold 1 --match-rails` |
 | trz16_inv_4 | Y = !A | 1.84 x 5.44 | `trenza draw` |
+| trz16_buf_8 | X = A | 3.22 x 5.44 | `trenza draw` |
+| trz16_tie_1 | HI = 1, LO = 0 | 1.38 x 5.44 | `trenza draw` |
 | trz16_tap_1 | substrate and well ties | 0.46 x 5.44 | `trenza draw` |
+| trz16_fill_1 | rails, wells and implants | 0.46 x 5.44 | `trenza draw` |
 | trz16_cmp42_opt | Carry and Sum of eqs. (7) and (8), both rails | 14.26 x 5.44 | block/trz16_cmp42_opt.toml, OpenROAD |
 | trz16_cmp42_orig | Carry and Sum of forms (4) and (5), both rails | 30.36 x 5.44 | block/trz16_cmp42_orig.toml, OpenROAD |
 
-Every row cell above passes drc, abutment, lvs, pex, lef, liberty and arcs in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. The two compressor macros are blocks (`row = false`), with no Liberty, and pass drc, lvs, pex, lef, original and logic. trz16_tap_1 has no device and no output, so `signoff` compares it with no kit cell and simulates no logic for it. lvs leaves a tap's ties to VPB and VNB to the routed check, which compares each transistor's body in slice4, where trz16_tap_1 is every row's only tie and also its filler, and in trz_slice4, where the kit's tap cell ties the rows of the source cells. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The other drives, buf_8, tie_1, fill_1 and the plan's other slice4 columns are not built yet, and signoff/pending lists each of them.
+Every row cell above passes drc, abutment, lvs, pex, lef, liberty and arcs in `signoff run` (the DCVSL sources abut the kit's hd cells too), and every cell with a transistor passes original and logic. The two compressor macros are blocks (`row = false`), with no Liberty, and pass drc, lvs, pex, lef, original and logic. trz16_tap_1 and trz16_fill_1 have no device and no output, so `signoff` compares them with no kit cell and simulates no logic for them. lvs leaves a tap's ties to VPB and VNB to the routed check, which compares each transistor's body in slice4, where trz16_tap_1 is every row's only tie, and in trz_slice4, where the kit's tap cell ties the rows of the source cells. The five central cells of the brief are trz16_dcvs_oa22_2, trz16_dcvs_ao221_2, trz16_dcvs_xnor2_2, trz16_inv_4 and trz16_tap_1. The drive-2 source cells are not drawn yet, and signoff/pending lists them.
+
+trz16_buf_8 is one diffusion strip in each band: an input finger of 1.3 um nfet and 2.0 um pfet, then four output fingers of the same sizes, 5.2 um of nfet and 8.0 um of pfet as the kit's buf_8 has, in 7 sites against the kit's 12 hd sites (17.52 um2 against 15.01 um2). trz16_tie_1 drives HI through a 1.0 um pfet whose gate is LO and LO through a 0.65 um nfet whose gate is HI, so no gate is tied to a rail; it is 3 sites (7.51 um2 against 3.75 um2 for the kit's conb_1). trz16_fill_1 holds the rails, the wells and the logic cells' implant bands, and its LEF class is CORE SPACER. The drive-1 DCVSL cells take the same sites as drive 2: at drive 1 every tree device is still one strip of its own column, half the height of the 2.0 um n band. Stacking two drive-1 tree strips in one column is not done, so their sizes have no before and after yet.
 
 A DCVSL cell is one stage with buffered outputs. Two complementary nfet trees pull Q_N low when the function is true and Q low when it is false, a cross-coupled pair of 0.42 um pfet_01v8 loads restores the high side, and two inverters (nfet 0.65 um, pfet 1.0 um at drive 1) drive X = !Q_N and X_N = !Q. The tree fingers of oa22 and xnor2 are 0.65 um. Every tree device of ao221 is two 0.5 um fingers, so that its three-high complementary path holds its node under the specification's contention limit with the slow-nfet models. Drive 2 doubles every device. The cells in cells/dcvs_*.cdl hold one device-level subcircuit and the wrappers trz_* and trz16_*, so that the source and every retargeted form of a drive match one schematic.
 
@@ -130,9 +139,9 @@ The after times are from `make bench` at commit e518ecb on an otherwise idle mac
 
 ## The blocks
 
-slice4 is four 4:2 compressor columns of trz16 cells, placed and routed by OpenROAD-flow-scripts on platform/trz16 (`make block`) and judged by signoff's routed check in signoff/trz16.toml. Three columns take the optimized form, and one the original form's Sum through two xnor2 and an oa22 used as an OR, so that every row cell is used. trz_slice4 is the same four columns built from the drive-1 source cells on the kit's hd rows, with the kit's inverters on the input rails and the kit's buffers on the outputs, placed and routed on the kit's sky130hd platform and judged by the routed check of signoff/trz.toml. doc/slice4.md holds both plans, the flow settings and the figures side by side.
+slice4 is four 4:2 compressor columns of trz16 cells, placed and routed by OpenROAD-flow-scripts on platform/trz16 (`make block`) and judged by signoff's routed check in signoff/trz16.toml. Three columns take the optimized form, at drive 1 and drive 2 and at drive 2 with trz16_tie_1 holding a missing fourth input at 0, and one the original forms at both drives, so that every row cell is used. trz16_buf_8 drives every output, and the flow fills the rows with trz16_fill_1 and places trz16_tap_1 at the template's 14 um pitch. The platform names buf_8 as the flow's buffer, tie_1 as its tie cell and fill_1 as its filler, so the flow's repair steps and clock tree synthesis run as they do on the kit's platform and find nothing they may change. trz_slice4 is the same four columns built from the drive-1 source cells on the kit's hd rows, with the kit's inverters on the input rails and the kit's buffers on the outputs, placed and routed on the kit's sky130hd platform and judged by the routed check of signoff/trz.toml. doc/slice4.md holds both plans, the flow settings and the figures side by side.
 
-`python -m trenza.block` writes each structural netlist from its column plan and refuses a plan that places a cell or pin missing from the LEF files it is given. `make check-block` holds every instance pin of each routed netlist on the structural netlist's net and runs the routed netlist in Icarus over all 65,536 input states of the four columns against trenza/equations.py, with our Verilog models and, for trz_slice4, the kit's functional models.
+`python -m trenza.block` writes each structural netlist from its column plan and refuses a plan that places a cell or pin missing from the LEF files it is given. `make check-block` holds every instance pin of each routed netlist on the structural netlist's net and runs the routed netlist in Icarus over all 65,536 input states of the four columns against trenza/equations.py, with our Verilog models and, for trz_slice4, the kit's functional models. A tied input's vector bit drives nothing, and the column is judged with the input at its tie level.
 
 ## Liberty and Verilog
 
@@ -144,6 +153,8 @@ lib/ holds the Liberty of both libraries at the two locked corners, tt_025C_1v80
 - The grid is the kit's seven hd slews (10 ps to 1.5 ns, 20 to 80 %) by seven loads from 0.5 fF to 128 fF for each step of drive, in equal ratios. Delays are taken at 50 %, the kit's thresholds.
 - Internal energy is what the cell's supply delivers in a transition beyond leakage and the C V^2 of the loads that it charges. Both outputs of a DCVSL cell switch in every transition, so each takes half. A deck of its own with a 1 ps step gives the energy of trz16_dcvs_ao221_2's B1-rising slot, where X rises unwatched, within 10 % at grid point [6][6]; at [3][3] the characteriser's 0.104 pJ is 12.6 % over that deck's 0.092 pJ, a listed miss of tests/test_built.py (local run on the build of commit 011b04c). Input capacitance is a pin's charge over its edges at the sharpest edge and lightest load, over the supply.
 - The Verilog model gives the function in the true inputs, drives x on both outputs while a rail pair is equal, and holds a specify block with every path's rise and fall delay from the middle entry of the tt tables.
+- trz16_tie_1 has no input. One operating point gives its leakage and its levels with open outputs, where each must be within 10 % of its rail, and with 10 uA drawn from HI and sunk into LO, which the characterisation result keeps as loaded_v. Its Liberty gives HI the function 1 and LO the function 0, with no arc, and its model assigns the constants.
+- The tap and the filler have a Liberty cell with area and supplies only, marked dont_use, and a model with the supply ports only, as the kit's fill_1 has.
 
 The Liberty is written and read with liberty-parser from PyPI, which formats Liberty groups and parses them back, so that the writer builds groups rather than text and the Verilog writer reads its delays with the same parser.
 

@@ -1,15 +1,17 @@
 # slice4 and trz_slice4
 
-slice4 is four 4:2 compressor columns built from the trz16 row cells, placed and routed by OpenROAD-flow-scripts on our own platform, platform/trz16. Columns c0, c1 and c3 use the optimized form, eqs. (7) and (8). Column c2 takes the original forms (4) and (5), so that the block uses trz16_dcvs_nor2_2 and trz16_dcvs_xnor2_2 too. trz_slice4 is the same four columns built from the trz source cells at drive 1 on the kit's hd rows, on the kit's own sky130hd platform, so that the source library has a routed block of its own. The column plans are block/slice4.toml and block/trz_slice4.toml, and `python -m trenza.block PLAN --lef LEF ... -o NETLIST` writes each structural netlist from its plan, after it has found every placed cell and pin in the LEF files.
+slice4 is four 4:2 compressor columns built from the trz16 row cells, placed and routed by OpenROAD-flow-scripts on our own platform, platform/trz16. Columns c0, c1 and c3 use the optimized form, eqs. (7) and (8), c0 at drive 1 and c1 and c3 at drive 2. c3 has no fourth partial product, and trz16_tie_1 holds its X4 at 0. Column c2 takes the original forms (4) and (5), so that the block uses nor2 and xnor2 too, and trz16_buf_8 drives every output. trz_slice4 is the same four columns built from the trz source cells at drive 1 on the kit's hd rows, on the kit's own sky130hd platform, so that the source library has a routed block of its own. The column plans are block/slice4.toml and block/trz_slice4.toml, and `python -m trenza.block PLAN --lef LEF ... -o NETLIST` writes each structural netlist from its plan, after it has found every placed cell and pin in the LEF files.
 
 ## Columns
 
 | column | form | Carry | Sum |
 |---|---|---|---|
-| c0, c1, c3 | optimized | trz16_dcvs_oa22_2 with A1, A2, B1, B2 = X1, X2, X3, X4 | trz16_dcvs_ao221_2 with the same inputs and C1 = Carry_N, C1_N = Carry |
-| c2 | original | trz16_dcvs_nor2_2 of the nor2 of (X1, X2) and the nor2 of (X3, X4) | two trz16_dcvs_xnor2_2 on (X1, X2) and (X3, X4), and a nor2 of the two, read from its Y_N |
+| c0 | optimized | trz16_dcvs_oa22_1 with A1, A2, B1, B2 = X1, X2, X3, X4 | trz16_dcvs_ao221_1 with the same inputs and C1 = Carry_N, C1_N = Carry |
+| c1 | optimized | trz16_dcvs_oa22_2, as in c0 | trz16_dcvs_ao221_2, as in c0 |
+| c2 | original | trz16_dcvs_nor2_2 of trz16_dcvs_nor2_1 on (X1, X2) and on (X3, X4) | trz16_dcvs_nor2_2 of trz16_dcvs_xnor2_1 on (X1, X2) and trz16_dcvs_xnor2_2 on (X3, X4), read from its Y_N |
+| c3 | optimized, X4 = 0 | trz16_dcvs_oa22_2, with B2 and B2_N from trz16_tie_1's LO and HI | trz16_dcvs_ao221_2, the same |
 
-Each partial product enters single-rail, and a trz16_inv_4 makes its complementary rail. An optimized column holds 6 instances and the original one 10, 28 in all. The rails that nothing reads stay open: X_N of every Sum cell, Y_N of the Carry nor2 in c2 and Y of its Sum nor2.
+Each partial product enters single-rail, and a trz16_inv_4 makes its complementary rail. The first level of c2 is at drive 1 and the NORs that drive its outputs at drive 2, with one XNOR2 at drive 2, so that the block holds both drives of every DCVSL cell. Every output port is driven by a trz16_buf_8 from the net of the port's name with _unbuffered. An optimized column holds 8 instances, the tied one 8 and the original one 12, 36 in all. The rails that nothing reads stay open: X_N of every Sum cell, Y_N of the Carry nor2 in c2 and Y of its Sum nor2.
 
 trz_slice4 takes trz_dcvs_oa22_1, trz_dcvs_ao221_1, trz_dcvs_nor2_1 and trz_dcvs_xnor2_1 in the same places, sky130_fd_sc_hd__inv_2 for the complementary rails, and a sky130_fd_sc_hd__buf_2 on each output, which the cell drives through the net of the port's name with _unbuffered. An optimized column holds 8 instances and the original one 12, 36 in all.
 
@@ -17,7 +19,7 @@ trz_slice4 takes trz_dcvs_oa22_1, trz_dcvs_ao221_1, trz_dcvs_nor2_1 and trz_dcvs
 
 | port | direction | meaning |
 |---|---|---|
-| ck_x1 to ck_x4 | input | the four partial products of column k |
+| ck_x1 to ck_x4 | input | the four partial products of column k; c3 has no c3_x4 |
 | ck_sum | output | Sum of column k, true rail |
 | ck_carry | output | Carry of column k, true rail |
 | VDD, VSS | supply | met5 straps of the power grid |
@@ -32,16 +34,16 @@ trz_slice4 takes trz_dcvs_oa22_1, trz_dcvs_ao221_1, trz_dcvs_nor2_1 and trz_dcvs
 | tracks | li1 on the template's pin grid, met1 to met5 at the technology LEF's pitches | the kit's |
 | power | met1 followpins on the 0.48 um rails, met4 straps 1.6 um wide every 30 sites, met5 straps 1.6 um wide every 2 rows (platform/trz16/pdn.tcl) | the same grid |
 | taps | trz16_tap_1 from `tapcell -distance 14`, and at both ends of every row | sky130_fd_sc_hd__tapvpwrvgnd_1 from `tapcell -distance 14` |
-| fill | trz16_tap_1 | the kit's fill_1 to fill_8 |
+| fill | trz16_fill_1 | the kit's fill_1 to fill_8 |
 | netlist | block/slice4.v, every instance and signal net dont_touch | block/trz_slice4.v, the same |
-| optimisation | no buffering, resizing, pin swap, buffer removal, cloning or clock tree | the repair steps run, on a netlist that is all dont_touch, with pin swap, port buffers, buffer removal and cloning off |
+| optimisation | the repair steps run with trz16_buf_8 as the buffer and trz16_tie_1 as the tie cell, on a netlist that is all dont_touch, with pin swap, port buffers, buffer removal and cloning off | the same with the kit's cells |
 | constraints | a virtual clock of 2.0 ns, inputs at 0.122 ns slew, 16 fF on each output | the same clock and slew, 8 fF on each output |
 
-Each output load is the tt input load of a column's X1: inv_4 A, oa22 A1 and ao221 A1 in slice4, and inv_2 A, oa22_1 A1 and ao221_1 A1 in trz_slice4. In slice4 the floorplan, resize and clock tree steps call repair_timing, repair_design and clock_tree_synthesis with no switch to skip them, and all three refuse a library that has no buffer, so block/no_repair.tcl replaces them with a note. The kit has buffers, so in trz_slice4 they run and find nothing they may change, and clock tree synthesis finds no clock net. global_connect skips dont_touch instances, so block/keep.tcl joins the supply pins before it freezes the instances. The kit's own power grid puts straps 27.2 um apart, which do not fit trz_slice4's core of 27 um (PDN-0185), so both blocks take platform/trz16/pdn.tcl, whose followpins are the same 0.48 um rails every 5.44 um.
+Each output load is the tt input load of a column's X1: inv_4 A, oa22 A1 and ao221 A1 in slice4, and inv_2 A, oa22_1 A1 and ao221_1 A1 in trz_slice4. The floorplan, resize and clock tree steps call repair_timing, repair_design and clock_tree_synthesis with no switch to skip them. All three refused a library with no buffer, so until trz16_buf_8 a script replaced them with a note in slice4 and the compressor macros. platform/trz16/config.mk now names buf_8, tie_1 and fill_1 as the flow's buffer, tie and filler cells, so no replacement remains: in both blocks and both macros the repair steps run and find nothing they may change, and clock tree synthesis takes trz16_buf_8 as its buffer and finds no clock net. global_connect skips dont_touch instances, so block/keep.tcl joins the supply pins before it freezes the instances. The kit's own power grid puts straps 27.2 um apart, which do not fit trz_slice4's core of 27 um (PDN-0185), so both blocks take platform/trz16/pdn.tcl, whose followpins are the same 0.48 um rails every 5.44 um.
 
 ## Figures
 
-From `make block` in the clean-clone CI run at commit 40ac8b5, whose step times doc/ci_times.md records (93 s for slice4 and 108 s for trz_slice4, each from floorplan to the final GDS and its timing). The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/DESIGN.timing.rpt.
+The figures are of the blocks before the drive-1 columns, the tie cell and buf_8 joined slice4, from `make block` in the clean-clone CI run at commit 40ac8b5, whose step times doc/ci_times.md records (93 s for slice4 and 108 s for trz_slice4, each from floorplan to the final GDS and its timing). The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/DESIGN.timing.rpt.
 
 | figure | slice4 | trz_slice4 |
 |---|---|---|
@@ -68,4 +70,4 @@ The dense cells also shrank the die, so the met5 straps every 5 rows (27.2 um) n
 
 ## Fill
 
-trz16_fill_1 is not drawn yet, so trz16_tap_1 fills the gaps. Each cell's nwell reaches 0.19 um past its sides, so a gap under 1.65 um leaves less than the 1.27 um that nwell.2a asks. The placed slice4 of commit e6f2a55, before the dense cells, streamed out and checked with the kit's KLayout deck (FEOL, BEOL and off-grid), gave six nwell.2a errors without fill and none with 328 taps as fill. The block of the CI run at 40ac8b5 holds 256 taps in all. The tap is one site wide and abuts every row cell in every flip in signoff's abutment check.
+The flow fills every gap with trz16_fill_1, one site of rails, wells and implant bands, so the nwell and the implants run on across each row. Each cell's nwell reaches 0.19 um past its sides, so an empty gap under 1.65 um would leave less than the 1.27 um that nwell.2a asks. The placed slice4 of commit e6f2a55, before the dense cells, streamed out and checked with the kit's KLayout deck (FEOL, BEOL and off-grid), gave six nwell.2a errors without fill and none with 328 taps as fill, and until trz16_fill_1 the tap filled the rows (256 taps in the CI run at 40ac8b5). trz16_tap_1 now stands only where `tapcell -distance 14` puts it, at both ends of every row and at the template's tap pitch of 14 um. The filler abuts every row cell in every flip in signoff's abutment check.
