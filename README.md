@@ -60,7 +60,7 @@ At drives 1 and 2 every device of these cells takes one column, so `--fold 2` fr
 
 ## Measured figures
 
-From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the clean-clone CI run at commit 40ac8b5, on the extracted netlists, unless a line says otherwise.
+From `signoff run signoff/trz16.toml` and `signoff run signoff/trz.toml` in the clean-clone CI run at commit 3348433, on the extracted netlists, unless a line says otherwise.
 
 ### Size
 
@@ -83,12 +83,16 @@ The margin bench (trenza/checks/margin.py) finds the weakest single pull-down pa
 | trz16_dcvs_oa22_2 | ss | B1_N B2_N | 14.37 | 19.35 | 0.185 |
 | trz16_dcvs_xnor2_2 | ss | A B | 14.37 | 19.35 | 0.196 |
 | trz16_dcvs_nor2_2 | ss | A_N B_N | 14.37 | 19.35 | 0.169 |
+| trz16_dcvs_ao221_1 | ss | A2_N B2_N C1_N | 13.08 | 21.07 | 0.310 |
+| trz16_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.278 |
+| trz16_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.292 |
+| trz16_dcvs_nor2_1 | ss | A_N B_N | 15.63 | 26.24 | 0.249 |
 | trz_dcvs_ao221_1 | ss | A2_N B2_N C1_N | 15.98 | 27.24 | 0.370 |
 | trz_dcvs_oa22_1 | ss | B1_N B2_N | 15.63 | 26.24 | 0.270 |
 | trz_dcvs_xnor2_1 | ss | A B | 15.63 | 26.24 | 0.276 |
 | trz_dcvs_nor2_1 | ss | A_N B_N | 15.63 | 26.24 | 0.226 |
 
-The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 12.28 %. One full-height strip per tree device took the fs contention of ao221_2 from 27.24 % (four 0.5 um fingers in two columns, CI run at 349e502) to 17.46 %, and its flip from 0.387 ns to 0.232 ns.
+The specification's limits are 35 % for both contention rows and 1.0 ns for the flip. The worst contention over 30 mismatch samples at tt is 15.79 %, on trz16_dcvs_nor2_1. The drive-1 cells have the sources' device sizes, and oa22_1, xnor2_1 and nor2_1 hold the same contention as their sources. ao221_1, whose tree devices are one 1.0 um strip each where its source has two 0.5 um fingers, holds 13.08 % against the source's 15.98 %. One full-height strip per tree device took the fs contention of ao221_2 from 27.24 % (four 0.5 um fingers in two columns, CI run at 349e502) to 17.46 %, and its flip from 0.387 ns to 0.232 ns.
 
 ### Balance
 
@@ -100,6 +104,10 @@ The balance bench (trenza/checks/balance.py) compares the extracted wiring capac
 | trz16_dcvs_oa22_2 | 1.719 | 1.728 | 0.53 | 1.17 |
 | trz16_dcvs_xnor2_2 | 1.999 | 1.964 | 1.73 | 5.95 |
 | trz16_dcvs_nor2_2 | 1.763 | 1.798 | 1.97 | 0.21 |
+| trz16_dcvs_ao221_1 | 2.399 | 2.437 | 1.57 | 0.64 |
+| trz16_dcvs_oa22_1 | 2.015 | 2.030 | 0.76 | 3.58 |
+| trz16_dcvs_xnor2_1 | 2.129 | 2.153 | 1.09 | 6.21 |
+| trz16_dcvs_nor2_1 | 1.817 | 1.835 | 0.97 | 1.07 |
 
 The specification allows 10 %. With only the stubs from the estimate, ao221_2 came to 5.6 % (Q 2.321 fF, Q_N 2.458 fF) in the build's first extraction, and the extraction-matched stubs took it to 0.82 %.
 
@@ -114,16 +122,23 @@ The benches cmp42_opt and cmp42_orig (trenza/checks/compressor.py) walk all 16 i
 
 Each outline is exactly its cells side by side, inside the bound of 10 % more. signoff's figures CELL.area_um2 for the macros, 86.67 and 181.98 um2, are their bounding boxes with the nwell overhang and the rail halves. The error vectors and their signs are those that trenza/equations.py gives and Table 1 of the optimized Momeni paper lists. The optimized macro is half the area of the original and 51 % slower at ss on this walk, because where only the !Carry term moves, its Sum waits for Carry to close the three-high stack of the ao221. The walk takes 15 of the 240 input changes, so the worst delay is over those only.
 
-### Delay against the kit
+### Against the kit
 
-A one-off reading of the Liberty committed at e518ecb and the kit's, worst arc at 53 ps input slew and 5 fF load (the script is not kept, and brief:bench:kit is still pending):
+The kit bench (trenza/checks/kit.py, `[[bench]] kit` in signoff/trz16.toml) runs our cells and the kit's of the same function on the netlists that `signoff extract` writes. Every switching rail comes from an extracted sky130_fd_sc_hd__buf_2 driven by a 0.1 ns ramp, and every output rail carries 10 fF. Delay is the slowest side state of the worst arc to the true output, energy is the supply's charge beyond leakage over that arc, and the compressor is the two cells (or the kit's three, with an inv_1 for Carry_N) walked over every input change. From the CI run at 3348433:
 
-| cell | tt (ps) | ss (ps) | area (um2) | kit cell | tt (ps) | ss (ps) | area (um2) |
-|---|---|---|---|---|---|---|---|
-| trz16_dcvs_oa22_2 | 244 | 370 | 30.03 | sky130_fd_sc_hd__o22a_2 | 241 | 429 | 10.01 |
-| trz16_dcvs_ao221_2 | 309 | 472 | 45.04 | sky130_fd_sc_hd__a221o_2 | 389 | 721 | 11.26 |
-| trz16_dcvs_xnor2_2 | 241 | 368 | 30.03 | sky130_fd_sc_hd__xnor2_2 | 155 | 241 | 16.27 |
-| trz16_inv_4 | 36 | 44 | 10.01 | sky130_fd_sc_hd__inv_4 | 47 | 64 | 6.26 |
+| cell | tt delay (ns) | ss delay (ns) | tt energy (fJ) | tt leakage (nW) | pin (fF) | area (um2) | kit cell | tt delay (ns) | ss delay (ns) | tt energy (fJ) | tt leakage (nW) | pin (fF) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| trz16_dcvs_oa22_2 | 0.339 | 0.522 | 106.4 | 1.069 | 2.53 | 30.03 | o22a_2 | 0.393 | 0.590 | 36.1 | 0.021 | 2.64 | 10.01 |
+| trz16_dcvs_ao221_2 | 0.426 | 0.652 | 126.7 | 1.075 | 4.19 | 45.04 | a221o_2 | 0.552 | 0.848 | 38.0 | 0.018 | 2.56 | 11.26 |
+| trz16_dcvs_xnor2_2 | 0.335 | 0.520 | 103.8 | 1.073 | 4.09 | 30.03 | xnor2_2 | 0.328 | 0.483 | 36.7 | 0.034 | 8.93 | 16.27 |
+
+| compressor | tt delay (ns) | ss delay (ns) | tt energy per input change (fJ) | tt leakage (nW) | area (um2) |
+|---|---|---|---|---|---|
+| trz16_dcvs_oa22_2 and ao221_2, joined by ideal nodes | 0.566 | 0.877 | 91.5 | 2.144 | 75.07 |
+| o22a_2, inv_1 and a221o_2, joined by ideal nodes | 0.665 | 1.046 | 31.1 | 0.045 | 25.02 |
+| trz16_cmp42_opt, with its wiring and tap | 0.608 | 0.942 | 97.0 | 2.144 | 77.57 |
+
+oa22_2 and ao221_2 are 11 to 23 % faster than the kit's cells at both corners, and our compressor is 15 % faster than the kit's three cells at tt and 16 % at ss, at three times their area and energy. Every DCVSL cell leaks about 1.07 nW at tt against the kit's 0.02 to 0.03 nW. xnor2_2 is 2 % slower than the kit's at tt and 8 % at ss, so the stretch row kit_delay_ratio (at most 1.0) is missed at 1.020 and 1.077 and stays in signoff/pending for the sizing study.
 
 ### Retarget time
 

@@ -43,20 +43,20 @@ Each output load is the tt input load of a column's X1: inv_4 A, oa22 A1 and ao2
 
 ## Figures
 
-The figures are of the blocks before the drive-1 columns, the tie cell and buf_8 joined slice4, from `make block` in the clean-clone CI run at commit 40ac8b5, whose step times doc/ci_times.md records (93 s for slice4 and 108 s for trz_slice4, each from floorplan to the final GDS and its timing). The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/DESIGN.timing.rpt.
+From `make block` in the clean-clone CI run at commit 3348433, whose step times doc/ci_times.md records (67 s for slice4 and 92 s for trz_slice4, each from floorplan to the final GDS and its timing). The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/DESIGN.timing.rpt.
 
 | figure | slice4 | trz_slice4 |
 |---|---|---|
-| die | 40.93 x 40.93 um | 35.24 x 35.24 um |
-| core | 1186.1 um2 | 922.1 um2 |
-| logic | 28 instances, 545.5 um2 | 36 instances, 390.4 um2 |
-| utilisation | 46.0 % | 42.3 % |
-| taps and fill | 256 trz16_tap_1, 640.6 um2 | 105 of the kit's taps and fills, 531.8 um2 |
-| wire length | 791 um (met1 252, met2 336, met3 200, met4 3) | 602 um (met1 175, met2 389, met3 38) |
-| worst path at tt | c1_x4 to c1_sum, 0.616 ns | c3_x4 to c3_sum, 0.895 ns |
-| worst path at ss | c1_x4 to c1_sum, 0.940 ns | c3_x4 to c3_sum, 1.522 ns |
+| die | 45.33 x 45.33 um | 35.24 x 35.24 um |
+| core | 1336.3 um2 | 922.1 um2 |
+| logic | 36 instances, 683.2 um2 | 36 instances, 390.4 um2 |
+| utilisation | 51.1 % | 42.3 % |
+| taps and fill | 261 instances, 653.1 um2 | 105 of the kit's taps and fills, 531.8 um2 |
+| wire length | 765 um (met1 247, met2 356, met3 162) | 602 um (met1 175, met2 389, met3 38) |
+| worst path at tt | c0_x2 to c0_sum, 0.856 ns | c3_x4 to c3_sum, 0.895 ns |
+| worst path at ss | c0_x4 to c0_sum, 1.368 ns | c3_x4 to c3_sum, 1.522 ns |
 
-The worst path of both blocks at both corners runs through the input inverter, X_N of the Carry oa22 and C1 of the Sum ao221. At ss it takes 0.365 ns in the oa22 and 0.516 ns in the ao221 of slice4, and 0.512 ns, 0.676 ns and 0.254 ns in the oa22, ao221 and output buffer of trz_slice4. The drive-1 sources on hd rows take 28 % less logic area than the drive-2 cells on t16 rows and are 62 % slower at ss, 44 % of the difference in the output buffer that slice4 does not have. With the cells before the dense planner (CI run at commit 349e502) slice4's die was 46.30 um square with 715.7 um2 of logic, and its worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes both blocks in DRC (Magic and KLayout) and LVS, and `make check-block` passes both. tests/test_built.py reads each cell's delay on slice4's worst path at both corners from the committed Liberty at the report's input slew and load, and works the die, core, logic and tap areas by hand from the LEF sizes and the flow's floorplan rule.
+slice4's taps and fill are 20 trz16_tap_1 and 241 trz16_fill_1 in the DEF of a local build of the same commit. Its worst path now runs through the drive-1 column c0: at ss 0.053 ns in the input inverter, 0.508 ns to X_N of oa22_1, 0.636 ns through C1 of ao221_1 and 0.169 ns in buf_8. trz_slice4's worst path takes the same cells at drive 1 on hd rows with the kit's inv_2 and buf_2, 0.512 ns, 0.676 ns and 0.254 ns in the oa22, ao221 and output buffer, so the drive-1 column of slice4 is 10 % faster at ss, over half of it in buf_8 against buf_2. The drive-2 column c1 of the CI run at 40ac8b5, before the output buffers, took 0.940 ns at ss. With the cells before the dense planner (CI run at commit 349e502) slice4's die was 46.30 um square with 715.7 um2 of logic, and its worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes both blocks in DRC (Magic and KLayout) and LVS, and `make check-block` passes both. tests/test_built.py reads each cell's delay on slice4's worst path at both corners from the committed Liberty at the report's input slew and load, and works the die, core, logic and tap areas by hand from the LEF sizes and the flow's floorplan rule.
 
 ## Pin access
 
