@@ -347,3 +347,39 @@ def test_tie_levels_and_leakage_against_a_deck_of_its_own(tmp_path):
     leakage = float(library.get_groups("cell", "trz16_tie_1")[0]["cell_leakage_power"])
     assert leakage == pytest.approx(-vdd * values["leak"] * 1e9, abs=1e-4)
     assert 0 < leakage < 1e-4
+
+
+# XNOR2 AFTER AN EARLIER SWITCH
+# A node of the tree that is cut off sits at its leakage level from an operating point, but a real switch of A leaves
+# it a threshold below VDD, so the second edge of a pulse on A is timed against the shipped table.
+SS = next(corner for corner in spice.load_corners(ROOT / "signoff" / "trz.limits.toml") if corner.process == "ss")
+XNOR2 = "trz_dcvs_xnor2_1"
+
+
+def test_xnor2_second_edge_of_a_pulse_against_the_liberty(tmp_path):
+    from liberty.parser import parse_liberty
+    from trenza.characterise import SLEW_HIGH, SLEW_LOW, read_ports
+
+    netlist = extracted(XNOR2)
+    vdd, ramp = SS.vdd, 0.01 / (SLEW_HIGH - SLEW_LOW)
+    rise_ns, fall_ns = 1.0, 4.0
+    nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "A": "a", "A_N": "an", "B": "0", "B_N": "vpwr",
+             "Y": "y", "Y_N": "yn"}
+    pulse = [(0, 0), (rise_ns, 0), (rise_ns + ramp, 1), (fall_ns, 1), (fall_ns + ramp, 0)]
+    lines = [f"* {XNOR2}, A pulsed with B low, written for the test", *spice.corner_header(SS),
+             f'.include "{netlist}"', f"vpwr vpwr 0 {vdd:g}",
+             "va a 0 pwl(" + " ".join(f"{time:.6g}n {vdd * level:g}" for time, level in pulse) + ")",
+             "van an 0 pwl(" + " ".join(f"{time:.6g}n {vdd * (1 - level):g}" for time, level in pulse) + ")",
+             f"xdut {' '.join(nodes[port] for port in read_ports(netlist, XNOR2))} {XNOR2}",
+             "cy y 0 0.5f", "cyn yn 0 0.5f"]
+    control = [f"tran 0.1p {fall_ns + 3:g}n 0 1p",
+               f"meas tran cross when v(yn)={vdd / 2:g} fall=1 td={fall_ns:g}n", "echo pulse finished"]
+    text = "\n".join([*lines, ".control", *control, ".endc", ".end", ""])
+    values = spice.read_log(spice.run(text, tmp_path, "pulse"), ["cross"], (), "pulse", "pulse finished")
+    delay = values["cross"] * 1e9 - (fall_ns + ramp / 2)
+
+    library = parse_liberty((ROOT / "lib" / f"trz__{SS.name}.lib").read_text())
+    timing = next(timing for timing in library.get_groups("cell", XNOR2)[0].get_groups("pin", "Y_N")[0]
+                  .get_groups("timing") if str(timing["related_pin"]).strip('"') == "A")
+    table = float(timing.get_groups("cell_fall")[0].get_array("values")[0][0])
+    assert abs(delay - table) <= max(0.05 * table, 0.002), f"{delay:.4f} ns after the pulse, {table:.4f} ns in the table"
