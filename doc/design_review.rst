@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, row 20 from the first place and route of the dense cells, rows 21 and 22 from the first place and route of trz_slice4, rows 23 to 26 from the nor2 cells, the compressor macros and their first sign-off, and rows 27 and 28 from a trial of trenza on a fresh clone as a new user would run it. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
+The plan was reviewed before any design work against the brief and the plan alone. Each row is a fault shown with a failing case, and the plan was changed for it. Rows 11 and 12 come from a second review of the plan, row 13 from a sizing run of the margin bench, row 14 from the first place and route of slice4, rows 15 to 19 from the review of the plan's Density section, which draws one strip per device column, row 20 from the first place and route of the dense cells, rows 21 and 22 from the first place and route of trz_slice4, rows 23 to 26 from the nor2 cells, the compressor macros and their first sign-off, rows 27 and 28 from a trial of trenza on a fresh clone as a new user would run it, and row 29 from a timing run of xnor2 after an earlier switch. A row whose last column says "not covered yet" names a part that is not built, and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The plan was reviewed before any design work against the brief and the plan alon
      - serious
      - The library build keeps its layouts in build/t16, where no command line of the README writes, and ``make`` never reads out/.
      - tests/test_cli.py: the README's retarget example, and one that writes a cell of the library's name, leave a built layout and its GDS byte for byte as they were, and ``make`` runs nothing after them.
+   * - 29
+     - Transients started from rest, leaving xnor2's cut-off tree node at leakage level; after an A switch, Y_N fell 6.9 % past ss tables.
+     - moderate
+     - Edges are also timed after an opposite edge; tables take the slower.
+     - tests/test_built.py pulses xnor2's A.

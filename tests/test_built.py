@@ -356,13 +356,14 @@ SS = next(corner for corner in spice.load_corners(ROOT / "signoff" / "trz.limits
 XNOR2 = "trz_dcvs_xnor2_1"
 
 
-def test_xnor2_second_edge_of_a_pulse_against_the_liberty(tmp_path):
-    from liberty.parser import parse_liberty
+def xnor2_pulse(folder):
+    """Delay of Y_N after A's second edge, and the supply's energy over that edge beyond leakage and the C V^2 of Y,
+    which rises."""
     from trenza.characterise import SLEW_HIGH, SLEW_LOW, read_ports
 
     netlist = extracted(XNOR2)
     vdd, ramp = SS.vdd, 0.01 / (SLEW_HIGH - SLEW_LOW)
-    rise_ns, fall_ns = 1.0, 4.0
+    rise_ns, fall_ns, end_ns = 1.0, 4.0, 7.0
     nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "A": "a", "A_N": "an", "B": "0", "B_N": "vpwr",
              "Y": "y", "Y_N": "yn"}
     pulse = [(0, 0), (rise_ns, 0), (rise_ns + ramp, 1), (fall_ns, 1), (fall_ns + ramp, 0)]
@@ -372,14 +373,34 @@ def test_xnor2_second_edge_of_a_pulse_against_the_liberty(tmp_path):
              "van an 0 pwl(" + " ".join(f"{time:.6g}n {vdd * (1 - level):g}" for time, level in pulse) + ")",
              f"xdut {' '.join(nodes[port] for port in read_ports(netlist, XNOR2))} {XNOR2}",
              "cy y 0 0.5f", "cyn yn 0 0.5f"]
-    control = [f"tran 0.1p {fall_ns + 3:g}n 0 1p",
-               f"meas tran cross when v(yn)={vdd / 2:g} fall=1 td={fall_ns:g}n", "echo pulse finished"]
+    control = [f"tran 0.1p {end_ns:g}n 0 1p",
+               f"meas tran cross when v(yn)={vdd / 2:g} fall=1 td={fall_ns:g}n",
+               f"meas tran supply integ i(vpwr) from={fall_ns - 0.5:g}n to={end_ns:g}n",
+               f"meas tran quiet find i(vpwr) at={end_ns * 0.999:g}n", "echo pulse finished"]
     text = "\n".join([*lines, ".control", *control, ".endc", ".end", ""])
-    values = spice.read_log(spice.run(text, tmp_path, "pulse"), ["cross"], (), "pulse", "pulse finished")
+    values = spice.read_log(spice.run(text, folder, "pulse"), ["cross", "supply", "quiet"], (), "pulse",
+                            "pulse finished")
     delay = values["cross"] * 1e9 - (fall_ns + ramp / 2)
+    drawn = -vdd * (values["supply"] - values["quiet"] * (end_ns - fall_ns + 0.5) * 1e-9)
+    return delay, (drawn - 0.5e-15 * vdd ** 2) * 1e12
 
+
+def test_xnor2_second_edge_of_a_pulse_against_the_liberty(tmp_path):
+    from liberty.parser import parse_liberty
+
+    delay, _ = xnor2_pulse(tmp_path)
     library = parse_liberty((ROOT / "lib" / f"trz__{SS.name}.lib").read_text())
     timing = next(timing for timing in library.get_groups("cell", XNOR2)[0].get_groups("pin", "Y_N")[0]
                   .get_groups("timing") if str(timing["related_pin"]).strip('"') == "A")
     table = float(timing.get_groups("cell_fall")[0].get_array("values")[0][0])
     assert abs(delay - table) <= max(0.05 * table, 0.002), f"{delay:.4f} ns after the pulse, {table:.4f} ns in the table"
+
+
+def test_xnor2_energy_after_a_switch_against_a_deck_of_its_own(tmp_path):
+    delay, energy = xnor2_pulse(tmp_path)
+    result = json.loads((ROOT / "build" / "characterise" / SS.name / f"{XNOR2}.json").read_text())
+    arc = next(arc for arc in result["arcs"]
+               if (arc["input"], arc["rising"], arc["output"], arc["side"]) == ("A", False, "Y_N", {"B": 0}))
+    assert arc["switched"]["delay_ns"][0][0] == pytest.approx(delay, rel=0.02)
+    assert arc["switched"]["energy_pj"][0][0] == pytest.approx(energy, rel=0.05)
+    assert arc["switched"]["energy_pj"][0][0] != pytest.approx(2 * energy, rel=0.05)

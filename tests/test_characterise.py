@@ -10,8 +10,9 @@ from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
 from trenza import spice
-from trenza.characterise import (EDGE_START_NS, SLEWS_NS, CharacteriseError, Slot, characterise, choose, edge_timing,
-                                 internal_energy, leakage_of, slowest)
+from trenza.characterise import (EDGE_START_NS, SLEWS_NS, CharacteriseError, Deck, Pulse, Slot, Table, characterise,
+                                 choose, edge_timing, internal_energy, larger, leakage_of, load_cell, moved_by,
+                                 pulses_of, slowest, timed_by, window_ns)
 from trenza.functions import cell_function
 from trenza.views import liberty
 
@@ -155,6 +156,61 @@ def test_energy_takes_off_every_rising_load_watched_or_not(watched, unwatched):
     assert energy == pytest.approx(0.164, rel=1e-6)
 
 
+# The second edge's share of the run starts EDGE_START_NS later than the first's, so it leaks that much less.
+@pytest.mark.parametrize("edge_index, leaking_ns", [(0, 0), (1, EDGE_START_NS)])
+def test_energy_takes_off_the_leakage_of_its_own_edge(edge_index, leaking_ns):
+    slot = Slot("A", True, (("Y", False),), ((),), (("Y", False),))
+    slew_ns, load_pf, leakage_w = 0.122474, 0.01, 1e-6
+    duration_s = (window_ns(slew_ns, load_pf, 4) - leaking_ns) * 1e-9
+    values = {"g_supply": -(0.05e-12 + leakage_w * duration_s) / VDD}
+    energy = internal_energy(values, "g", slot, VDD, 4, slew_ns, load_pf, leakage_w, edge_index)
+    assert energy == pytest.approx(0.05, rel=1e-6)
+
+
+# PULSES
+XNOR2 = cell_function("trz16_dcvs_xnor2_2")
+RISE_LOW = Slot("A", True, (("Y", False),), ((("B", 0),),), (("Y", False), ("Y_N", True)))
+FALL_LOW = Slot("A", False, (("Y", True),), ((("B", 0),),), (("Y", True), ("Y_N", False)))
+
+
+def test_an_edge_is_timed_from_rest_first_and_after_a_switch_second():
+    side = (("B", 0),)
+    assert timed_by(RISE_LOW, side, "rest") == (Pulse("A", True, side), 0)
+    assert timed_by(RISE_LOW, side, "switched") == (Pulse("A", False, side), 1)
+    assert moved_by(XNOR2, Pulse("A", True, side), 0) == RISE_LOW.moves
+    assert moved_by(XNOR2, Pulse("A", False, side), 1) == RISE_LOW.moves
+    assert moved_by(XNOR2, Pulse("A", True, (("B", 1),)), 1) == (("Y", False), ("Y_N", True))
+
+
+def test_opposite_edges_in_one_side_state_share_their_pulses():
+    side = (("B", 0),)
+    assert pulses_of([(RISE_LOW, side), (FALL_LOW, side)]) == [Pulse("A", True, side), Pulse("A", False, side)]
+    assert len(pulses_of([(RISE_LOW, side), (FALL_LOW, (("B", 1),))])) == 4
+
+
+@pytest.mark.parametrize("count", [0, 3])
+def test_pulses_that_do_not_fit_the_deck_fail(count):
+    deck = Deck(load_cell(INVERTER, "trz16_inv_4"), typical(), INVERTER, 2)
+    pulses = [Pulse("A", rising, ()) for rising in (True, False, True)][:count]
+    with pytest.raises(CharacteriseError, match=f"{count} pulses for a deck of 2 instances"):
+        deck.set_pulses(pulses, SLEWS_NS[0], 0.0005)
+
+
+def test_spare_instances_are_held_where_the_first_pulse_starts():
+    deck = Deck(load_cell(INVERTER, "trz16_inv_4"), typical(), INVERTER, 2)
+    deck.set_pulses([Pulse("A", False, ())], SLEWS_NS[0], 0.0005)
+    assert deck.lines[0] == "alter @vin1_a[pwl] = [ 0n 1.8 1e+06n 1.8 ]"
+    assert deck.lines[-1].startswith("alter @vin0_a[pwl] = [ 0n 1.8 0.05n 1.8 ")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_point_takes_the_larger_case(order):
+    cases = [Table([[0.30, 0.20]], [[0.05, 0.08]], [[0.010, 0.020]]),
+             Table([[0.28, 0.25]], [[0.06, 0.07]], [[0.012, 0.018]])]
+    found = larger(*(cases[index] for index in order))
+    assert found == Table([[0.30, 0.25]], [[0.06, 0.08]], [[0.012, 0.020]])
+
+
 # LEAKAGE
 @pytest.mark.parametrize("level, volts", [(0, 0.1 * VDD + 1e-6), (1, VDD - 0.1 * VDD - 1e-6)])
 def test_leakage_with_an_output_just_past_ten_percent_of_its_level_fails(level, volts):
@@ -197,6 +253,7 @@ from pathlib import Path
 
 deck = Path(sys.argv[-1]).read_text()
 fault, target = os.environ.get("FAKE_FAULT", ""), os.environ.get("FAKE_NAME", "")
+slower = os.environ.get("FAKE_SLOWER", "")
 vdd = float(re.search(r"(?m)^\\.param vdd=(\\S+)", deck)[1])
 held, rises = {}, {}
 for line in deck.splitlines():
@@ -220,12 +277,17 @@ for line in deck.splitlines():
         value = 0.0 if held[name.split("_")[1]] > vdd / 2 else vdd
     elif end == "end":
         value = vdd if rises[prefix] else 0.0
+        if fault == "stuck" and name == target:
+            value = vdd - value
     elif end == "supply":
         value = -2e-14
     elif name.endswith("_q_a"):
         value = 1.5e-14
     else:
-        value = {"first": 1.8e-10, "cross": 2e-10, "second": 2.2e-10}[end]
+        # Each edge comes 0.15 ns after its own start, and 10 ps later on the edge that FAKE_SLOWER names.
+        start = float(re.search(r"td=(\\S+)n", line)[1]) * 1e-9
+        edge = prefix.split("_")[-2]
+        value = {"first": 1.8e-10, "cross": 2e-10, "second": 2.2e-10}[end] + start - 5e-11 + 1e-11 * (edge == slower)
     if name == target and fault == "missing":
         continue
     if name == target and fault == "garbled":
@@ -250,17 +312,33 @@ def test_fake_ngspice_gives_a_whole_result(fake_ngspice):
     result = characterise(INVERTER, "trz16_inv_4", typical(), fake_ngspice)
     assert [(arc.input, arc.rising, arc.output, arc.output_rises) for arc in result.arcs] == [
         ("A", True, "Y", False), ("A", False, "Y", True)]
+    assert result.arcs[0].table.delay_ns[6][6] == pytest.approx(0.15 - SLEWS_NS[6] / 0.6 / 2)
     assert result.capacitance_pf == {"A": pytest.approx(1.5e-14 / VDD * 1e12)}
     assert result.leakage_nw == [({"A": 0}, pytest.approx(1.8)), ({"A": 1}, pytest.approx(1.8))]
     assert sorted(path.name for path in fake_ngspice.glob("*.sp")) == ["grid.sp", "search.sp"]
 
 
+@pytest.mark.parametrize("slower", ["0", "1"])
+def test_each_table_takes_the_slower_of_rest_and_switched(fake_ngspice, monkeypatch, slower):
+    monkeypatch.setenv("FAKE_SLOWER", slower)
+    result = characterise(INVERTER, "trz16_inv_4", typical(), fake_ngspice)
+    for arc in result.arcs:
+        rest, switched = arc.rest.delay_ns[3][3], arc.switched.delay_ns[3][3]
+        assert (rest - switched) * (1 if slower == "0" else -1) == pytest.approx(0.01, abs=1e-5)
+        assert arc.table.delay_ns[3][3] == max(rest, switched)
+        assert arc.search_delays_ns == [pytest.approx(max(rest, switched))]
+
+
 @pytest.mark.parametrize("fault, target, message", [
     ("missing", "leak0_1_current", "no value for leak0_1_current"),
-    ("missing", "search0_0_y_second", "no value for search0_0_y_second"),
-    ("missing", "p6_6_1_y_end", "no value for p6_6_1_y_end"),
-    ("garbled", "search0_1_y_cross", "search0_1_y_cross = '0.3.1' is not a number"),
+    ("missing", "search0_0_0_y_second", "no value for search0_0_0_y_second"),
+    ("missing", "search0_0_1_y_cross", "no value for search0_0_1_y_cross"),
+    ("missing", "p6_6_1_0_y_end", "no value for p6_6_1_0_y_end"),
+    ("missing", "p6_6_1_1_supply", "no value for p6_6_1_1_supply"),
+    ("garbled", "search0_1_0_y_cross", "search0_1_0_y_cross = '0.3.1' is not a number"),
+    ("garbled", "p0_0_1_1_y_first", "p0_0_1_1_y_first = '0.3.1' is not a number"),
     ("garbled", "p0_0_1_q_a", "p0_0_1_q_a = '0.3.1' is not a number"),
+    ("stuck", "p3_3_0_1_y_end", "Y ends at 0.000 V, not within 10% of its rail (p3_3_0_1_y"),
     ("error", "", "ngspice reported 'Error: no such vector v(s0_y)'"),
     ("truncated", "", "the deck did not run to its end"),
 ])

@@ -25,7 +25,7 @@ TIE_LOAD_UA = 10.0          # drawn from HI and sunk into LO for a tie cell's lo
 
 # TIMING OF A RUN
 EDGE_START_NS = 0.05
-SETTLE_NS = 2.0             # after the input edge, plus the load through DRIVE_OHMS
+SETTLE_NS = 2.0             # after each input edge, plus the load through DRIVE_OHMS
 DRIVE_OHMS = 60e3           # of a drive-1 output stage, generous at ss
 POINTS = 20                 # largest time step is the window over this; the truncation error sets the rest
 
@@ -90,6 +90,36 @@ class Slot:
         return f"{self.input} {'rise' if self.rising else 'fall'} to {moves}"
 
 
+# An operating point leaves a tree node that the side state cuts off at its leakage level, where a real switch of the
+# input leaves it near a threshold below VDD (xnor2), so every edge is timed twice: from rest, as the first edge of a
+# pulse, and after an earlier opposite edge of the same pair, as the second edge of the opposite pulse.
+CASES = ("rest", "switched")
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """An input switched one way from rest in a side state, and back."""
+    input: str
+    rising: bool                # first edge of the true input
+    side: tuple                 # (input, level) of every other input
+
+
+def timed_by(slot, side, case):
+    """The pulse and its edge (0 or 1) that time a slot's edge in one side state, from rest or after a switch."""
+    if case == "rest":
+        return Pulse(slot.input, slot.rising, side), 0
+    return Pulse(slot.input, not slot.rising, side), 1
+
+
+def pulses_of(slots_and_sides):
+    """Every pulse that times the given (slot, side state) pairs in both cases, each once and in order."""
+    found = {}
+    for slot, side in slots_and_sides:
+        for case in CASES:
+            found.setdefault(timed_by(slot, side, case)[0], len(found))
+    return list(found)
+
+
 def plan_slots(function):
     """A slot for each input edge and each way that some side state moves the outputs. A binate input (xnor2)
     moves its outputs either way, depending on the side state, so it gets a slot for each."""
@@ -144,7 +174,20 @@ def ramp_ns(slew_ns):
 
 
 def window_ns(slew_ns, load_pf, drive):
+    """Start of the second edge of a pulse, and the length of the first edge's share of the run."""
     return EDGE_START_NS + ramp_ns(slew_ns) + SETTLE_NS + DRIVE_OHMS * load_pf * 1e-12 / drive * 1e9
+
+
+def edge_window_ns(edge_index, slew_ns, load_pf, drive):
+    """Start and end of one edge's share of a pulse run."""
+    second = window_ns(slew_ns, load_pf, drive)
+    if edge_index == 0:
+        return 0.0, second
+    return second, 2 * second - EDGE_START_NS
+
+
+def edge_start_ns(edge_index, slew_ns, load_pf, drive):
+    return EDGE_START_NS if edge_index == 0 else window_ns(slew_ns, load_pf, drive)
 
 
 def node(slot_index, pin):
@@ -160,14 +203,16 @@ def held(volts):
     return pwl([(0, volts), (1e6, volts)])
 
 
-def edge(start_volts, end_volts, slew_ns):
-    start, ramp = EDGE_START_NS, ramp_ns(slew_ns)
-    return pwl([(0, start_volts), (start, start_volts), (start + ramp, end_volts), (1e6, end_volts)])
+def pulse_edges(start_volts, end_volts, slew_ns, second_ns):
+    first, ramp = EDGE_START_NS, ramp_ns(slew_ns)
+    return pwl([(0, start_volts), (first, start_volts), (first + ramp, end_volts), (second_ns, end_volts),
+                (second_ns + ramp, start_volts), (1e6, start_volts)])
 
 
 class Deck:
-    def __init__(self, cell, corner, netlist, slots):
-        self.cell, self.corner, self.netlist, self.slots = cell, corner, Path(netlist), slots
+    """width instances of the cell, each held in a state or driven by the pulse of its index."""
+    def __init__(self, cell, corner, netlist, width):
+        self.cell, self.corner, self.netlist, self.width = cell, corner, Path(netlist), width
         self.lines = []
         self.wanted = []
 
@@ -175,7 +220,7 @@ class Deck:
         cell, vdd = self.cell, self.corner.vdd
         lines = [f"* {cell.name} characterisation at {self.corner.name}", *spice.corner_header(self.corner),
                  f'.include "{self.netlist.resolve()}"', OPTIONS, ""]
-        for index, slot in enumerate(self.slots):
+        for index in range(self.width):
             nodes = []
             for port in cell.ports:
                 if port in ("VGND", "VNB"):
@@ -184,7 +229,7 @@ class Deck:
                     nodes.append(node(index, "vpwr"))
                 else:
                     nodes.append(node(index, port))
-            lines += [f"* {slot.label}", f"x{index} {' '.join(nodes)} {cell.name}",
+            lines += [f"x{index} {' '.join(nodes)} {cell.name}",
                       f"vsupply{index} {node(index, 'vpwr')} 0 {vdd:g}"]
             lines += [f"vin{index}_{pin.lower()} {node(index, pin)} 0 pwl(0 0 1 0)" for pin in cell.function.pins]
             lines += [f"cload{index}_{pin.lower()} {node(index, pin)} 0 1f" for pin in cell.function.outputs]
@@ -196,18 +241,26 @@ class Deck:
         for pin, level in self.cell.function.rails(levels).items():
             self.lines.append(f"alter @vin{index}_{pin.lower()}[pwl] = [ {held(vdd * level)} ]")
 
-    def set_edge(self, index, slot, side, slew_ns):
+    def set_pulses(self, pulses, slew_ns, load_pf):
+        """Instances past the pulses are held where the first pulse starts, and not measured."""
         vdd, function = self.corner.vdd, self.cell.function
-        levels = dict(side, **{slot.input: 0 if slot.rising else 1})
-        self.set_state(index, levels)
-        start = function.rails(levels)
-        end = function.rails(dict(levels, **{slot.input: 1 - levels[slot.input]}))
-        for pin in function.pins:
-            if start[pin] != end[pin]:
-                self.lines.append(f"alter @vin{index}_{pin.lower()}[pwl] = [ {edge(vdd * start[pin], vdd * end[pin], slew_ns)} ]")
+        if not 0 < len(pulses) <= self.width:
+            raise CharacteriseError(f"{len(pulses)} pulses for a deck of {self.width} instances")
+        second = window_ns(slew_ns, load_pf, self.cell.drive)
+        for index in range(len(pulses), self.width):
+            self.set_state(index, dict(pulses[0].side, **{pulses[0].input: 0 if pulses[0].rising else 1}))
+        for index, pulse in enumerate(pulses):
+            levels = dict(pulse.side, **{pulse.input: 0 if pulse.rising else 1})
+            self.set_state(index, levels)
+            start = function.rails(levels)
+            end = function.rails(dict(levels, **{pulse.input: 1 - levels[pulse.input]}))
+            for pin in function.pins:
+                if start[pin] != end[pin]:
+                    edges = pulse_edges(vdd * start[pin], vdd * end[pin], slew_ns, second)
+                    self.lines.append(f"alter @vin{index}_{pin.lower()}[pwl] = [ {edges} ]")
 
     def set_loads(self, load_pf):
-        for index, _ in enumerate(self.slots):
+        for index in range(self.width):
             for pin in self.cell.function.outputs:
                 self.lines.append(f"alter cload{index}_{pin.lower()} = {load_pf:g}p")
 
@@ -215,26 +268,33 @@ class Deck:
         self.lines.append(f"meas tran {name} {expression}")
         self.wanted.append(name)
 
-    def transient(self, tag, slew_ns, load_pf, charges=False):
-        """One transient of every slot at one grid point; measures delay, slew and final level of each moved
-        output, and the energy from the slot's supply."""
+    def transient(self, tag, pulses, slew_ns, load_pf, charges=False):
+        """One transient of every pulse at one grid point. Each edge of a pulse has its own share of the run, in
+        which the delay, slew and final level of each output that it moves are measured, with the energy from the
+        pulse's supply and, where asked, the charge into the input's rails on the first edge."""
         vdd, cell = self.corner.vdd, self.cell
-        end_ns = window_ns(slew_ns, load_pf, cell.drive)
+        end_ns = edge_window_ns(1, slew_ns, load_pf, cell.drive)[1]
         self.lines.append(f"tran {end_ns / POINTS / 10:.6g}n {end_ns:.6g}n 0 {end_ns / POINTS:.6g}n")
-        for index, slot in enumerate(self.slots):
-            for output, rises in slot.outputs:
-                out, way = f"v({node(index, output)})", "rise" if rises else "fall"
-                low, high = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
-                name = f"{tag}_{index}_{output.lower()}"
-                self.measure(f"{name}_cross", f"when {out}={DELAY_AT * vdd:.6g} {way}=1")
-                self.measure(f"{name}_first", f"when {out}={low * vdd:.6g} {way}=1")
-                self.measure(f"{name}_second", f"when {out}={high * vdd:.6g} {way}=1")
-                self.measure(f"{name}_end", f"find {out} at={end_ns * 0.999:.6g}n")
-            self.measure(f"{tag}_{index}_supply", f"integ i(vsupply{index}) from=0 to={end_ns:.6g}n")
+        for index, pulse in enumerate(pulses):
+            for edge_index in (0, 1):
+                start_ns = edge_start_ns(edge_index, slew_ns, load_pf, cell.drive)
+                begin_ns, finish_ns = edge_window_ns(edge_index, slew_ns, load_pf, cell.drive)
+                for output, rises in moved_by(cell.function, pulse, edge_index):
+                    out, way = f"v({node(index, output)})", "rise" if rises else "fall"
+                    low, high = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
+                    after = f"{way}=1 td={start_ns:.6g}n"
+                    name = f"{tag}_{index}_{edge_index}_{output.lower()}"
+                    self.measure(f"{name}_cross", f"when {out}={DELAY_AT * vdd:.6g} {after}")
+                    self.measure(f"{name}_first", f"when {out}={low * vdd:.6g} {after}")
+                    self.measure(f"{name}_second", f"when {out}={high * vdd:.6g} {after}")
+                    self.measure(f"{name}_end", f"find {out} at={finish_ns * 0.999:.6g}n")
+                self.measure(f"{tag}_{index}_{edge_index}_supply",
+                             f"integ i(vsupply{index}) from={begin_ns:.6g}n to={finish_ns:.6g}n")
             if charges:
-                for pin in (slot.input, f"{slot.input}_N") if cell.function.dual else (slot.input,):
+                begin_ns, finish_ns = edge_window_ns(0, slew_ns, load_pf, cell.drive)
+                for pin in (pulse.input, f"{pulse.input}_N") if cell.function.dual else (pulse.input,):
                     self.measure(f"{tag}_{index}_q_{pin.lower()}",
-                                 f"integ i(vin{index}_{pin.lower()}) from=0 to={end_ns:.6g}n")
+                                 f"integ i(vin{index}_{pin.lower()}) from={begin_ns:.6g}n to={finish_ns:.6g}n")
         self.lines.append("destroy all")
 
     def operating_point(self, tag, states):
@@ -251,7 +311,7 @@ class Deck:
     def saved(self):
         """Only what the measures read is kept, which holds ngspice's memory and time down on the grid's runs."""
         vectors = []
-        for index, _ in enumerate(self.slots):
+        for index in range(self.width):
             vectors.append(f"i(vsupply{index})")
             vectors += [f"v({node(index, pin)})" for pin in self.cell.function.outputs]
             vectors += [f"i(vin{index}_{pin.lower()})" for pin in self.cell.function.pins]
@@ -260,6 +320,16 @@ class Deck:
     def text(self):
         return "\n".join([*self.circuit(), "", ".control", self.saved(), *self.lines, f"echo {DONE}", ".endc", ".end",
                           ""])
+
+
+def moved_by(function, pulse, edge_index):
+    """(output, whether it rises) of every output that one edge of a pulse moves."""
+    levels = dict(pulse.side, **{pulse.input: 0 if pulse.rising else 1})
+    if edge_index == 1:
+        levels[pulse.input] = 1 - levels[pulse.input]
+    before = function.outputs_of(levels)
+    after = function.outputs_of(dict(levels, **{pulse.input: 1 - levels[pulse.input]}))
+    return tuple((output, bool(after[output])) for output in function.outputs if before[output] != after[output])
 
 
 # RESULTS
@@ -277,8 +347,10 @@ class Arc:
     output: str
     output_rises: bool
     side: dict
-    search_delays_ns: list
-    table: Table
+    search_delays_ns: list      # slower case of each side state at MIDDLE
+    table: Table                # the larger of the two cases at each point
+    rest: Table
+    switched: Table
 
 
 @dataclass
@@ -297,30 +369,44 @@ class Result:
     loaded_v: dict = field(default_factory=dict)    # a tie cell's outputs under TIE_LOAD_UA
 
 
-def edge_timing(values, name, output, rises, vdd, slew_ns, where):
-    """Delay and slew in ns of one output of one slot, from its measures."""
+def edge_timing(values, name, output, rises, vdd, slew_ns, where, start_ns=EDGE_START_NS):
+    """Delay and slew in ns of one output on one edge that starts at start_ns, from its measures."""
     final = values[f"{name}_end"]
     if abs(final - (vdd if rises else 0.0)) > SETTLED * vdd:
         raise CharacteriseError(f"{where}: {output} ends at {final:.3f} V, not within {SETTLED:.0%} of its rail "
                                 f"({name}, slew {slew_ns} ns)")
     # A slow edge into a lightly loaded stage can cross its output before the input's own 50 %, so a delay may be
     # negative; it may not start before the input edge does.
-    middle = (EDGE_START_NS + ramp_ns(slew_ns) / 2) * 1e-9
+    middle = (start_ns + ramp_ns(slew_ns) / 2) * 1e-9
     delay = values[f"{name}_cross"] - middle
     slew = abs(values[f"{name}_second"] - values[f"{name}_first"])
-    if values[f"{name}_cross"] <= EDGE_START_NS * 1e-9 or slew <= 0:
+    if values[f"{name}_cross"] <= start_ns * 1e-9 or slew <= 0:
         raise CharacteriseError(f"{where}: {output} crosses before its input edge starts ({delay * 1e9:.4f} ns "
                                 f"from the input's 50 %) or has no slew ({slew * 1e9:.4f} ns) in {name}")
     return delay * 1e9, slew * 1e9
 
 
-def internal_energy(values, name, slot, vdd, drive, slew_ns, load_pf, leakage_w):
-    """Energy in pJ that one slot's supply gives beyond leakage and the C V2 of every load that it charges, watched
-    or not. The source current is negative while the supply delivers."""
-    window = window_ns(slew_ns, load_pf, drive) * 1e-9
+def case_timing(values, tag, pulses, slot, side, output, rises, case, vdd, slew_ns, load_pf, drive, where):
+    """Delay and slew of one output of a slot in one side state and case, from the pulse that times it."""
+    pulse, edge_index = timed_by(slot, side, case)
+    name = f"{tag}_{pulses.index(pulse)}_{edge_index}_{output.lower()}"
+    return edge_timing(values, name, output, rises, vdd, slew_ns, where,
+                       edge_start_ns(edge_index, slew_ns, load_pf, drive))
+
+
+def larger(first, second):
+    """Each point of each table from whichever of two tables of one shape is larger there."""
+    return Table(*([[max(pair) for pair in zip(*rows)] for rows in zip(getattr(first, key), getattr(second, key))]
+                   for key in ("delay_ns", "slew_ns", "energy_pj")))
+
+
+def internal_energy(values, name, slot, vdd, drive, slew_ns, load_pf, leakage_w, edge_index=0):
+    """Energy in pJ that a pulse's supply gives over one edge's share of the run beyond leakage and the C V2 of every
+    load that the slot's edge charges, watched or not. The source current is negative while the supply delivers."""
+    begin_ns, finish_ns = edge_window_ns(edge_index, slew_ns, load_pf, drive)
     drawn = -vdd * values[f"{name}_supply"]
     charged = sum(load_pf * 1e-12 * vdd ** 2 for _, rises in slot.moves if rises)
-    return (drawn - charged - leakage_w * window) * 1e12
+    return (drawn - charged - leakage_w * (finish_ns - begin_ns) * 1e-9) * 1e12
 
 
 def leakage_of(values, tag, states, function, vdd, where):
@@ -393,67 +479,77 @@ def characterise(netlist, name, corner, folder):
     searched_slots = plan_slots(function)
 
     # FIRST RUN: LEAKAGE AND SIDE STATES
-    deck = Deck(cell, corner, netlist, searched_slots)
+    deepest = max(len(slot.candidates) for slot in searched_slots)
+    searches = [pulses_of((slot, slot.candidates[min(candidate, len(slot.candidates) - 1)]) for slot in searched_slots)
+                for candidate in range(deepest)]
+    width = max(len(pulses) for pulses in searches)
+    deck = Deck(cell, corner, netlist, width)
     states = function.states()
-    width = len(searched_slots)
     batches = [states[start:start + width] for start in range(0, len(states), width)]
     for number, batch in enumerate(batches):
         for index, state in enumerate(batch):
             deck.set_state(index, state)
         deck.operating_point(f"leak{number}", batch)
-    deepest = max(len(slot.candidates) for slot in searched_slots)
     deck.set_loads(loads[MIDDLE[1]])
-    for candidate in range(deepest):
-        for index, slot in enumerate(searched_slots):
-            deck.set_edge(index, slot, slot.candidates[min(candidate, len(slot.candidates) - 1)], slews[MIDDLE[0]])
-        deck.transient(f"search{candidate}", slews[MIDDLE[0]], loads[MIDDLE[1]])
+    for candidate, pulses in enumerate(searches):
+        deck.set_pulses(pulses, slews[MIDDLE[0]], loads[MIDDLE[1]])
+        deck.transient(f"search{candidate}", pulses, slews[MIDDLE[0]], loads[MIDDLE[1]])
     values = read(deck, folder, "search", where)
 
     leakage = [entry for number, batch in enumerate(batches)
                for entry in leakage_of(values, f"leak{number}", batch, function, corner.vdd, where)]
     leakage_w = sum(watts for _, watts in leakage) / len(leakage) * 1e-9
     slots, searched = [], {}
-    for index, slot in enumerate(searched_slots):
-        delays = {output: [edge_timing(values, f"search{candidate}_{index}_{output.lower()}", output, rises,
-                                       corner.vdd, slews[MIDDLE[0]], where)[0]
-                           for candidate in range(len(slot.candidates))]
+    for slot in searched_slots:
+        # A side state is ranked by the slower of its two cases.
+        delays = {output: [max(case_timing(values, f"search{candidate}", searches[candidate], slot, side, output, rises,
+                                           case, corner.vdd, slews[MIDDLE[0]], loads[MIDDLE[1]], cell.drive, where)[0]
+                               for case in CASES)
+                           for candidate, side in enumerate(slot.candidates)]
                   for output, rises in slot.outputs}
         for chosen in choose(slot, delays):
             slots.append(chosen)
             searched[len(slots) - 1] = delays
 
     # SECOND RUN: THE GRID IN THE SLOWEST SIDE STATE
-    sweep = Deck(cell, corner, netlist, slots)
+    pulses = pulses_of((slot, slot.candidates[0]) for slot in slots)
+    sweep = Deck(cell, corner, netlist, len(pulses))
     points = []
     for slew_index, slew_ns in enumerate(slews):
-        for index, slot in enumerate(slots):
-            sweep.set_edge(index, slot, slot.candidates[0], slew_ns)
         for load_index, load_pf in enumerate(loads):
             sweep.set_loads(load_pf)
+            sweep.set_pulses(pulses, slew_ns, load_pf)
             tag = f"p{slew_index}_{load_index}"
-            sweep.transient(tag, slew_ns, load_pf, charges=(slew_index, load_index) == (0, 0))
+            sweep.transient(tag, pulses, slew_ns, load_pf, charges=(slew_index, load_index) == (0, 0))
             points.append((tag, slew_index, load_index))
     values = read(sweep, folder, "grid", where)
 
     arcs = []
     for index, slot in enumerate(slots):
+        side = slot.candidates[0]
         for output, rises in slot.outputs:
-            table = Table(*([[None] * len(loads) for _ in slews] for _ in range(3)))
-            for tag, slew_index, load_index in points:
-                delay, slew = edge_timing(values, f"{tag}_{index}_{output.lower()}", output, rises, corner.vdd,
-                                          slews[slew_index], where)
-                table.delay_ns[slew_index][load_index] = delay
-                table.slew_ns[slew_index][load_index] = slew
-                table.energy_pj[slew_index][load_index] = internal_energy(
-                    values, f"{tag}_{index}", slot, corner.vdd, cell.drive, slews[slew_index], loads[load_index],
-                    leakage_w)
-            arcs.append(Arc(slot.input, slot.rising, output, rises, dict(slot.candidates[0]), searched[index][output],
-                            table))
+            cases = {}
+            for case in CASES:
+                pulse, edge_index = timed_by(slot, side, case)
+                found = Table(*([[None] * len(loads) for _ in slews] for _ in range(3)))
+                for tag, slew_index, load_index in points:
+                    slew_ns, load_pf = slews[slew_index], loads[load_index]
+                    delay, slew = case_timing(values, tag, pulses, slot, side, output, rises, case, corner.vdd,
+                                              slew_ns, load_pf, cell.drive, where)
+                    found.delay_ns[slew_index][load_index] = delay
+                    found.slew_ns[slew_index][load_index] = slew
+                    found.energy_pj[slew_index][load_index] = internal_energy(
+                        values, f"{tag}_{pulses.index(pulse)}_{edge_index}", slot, corner.vdd, cell.drive, slew_ns,
+                        load_pf, leakage_w, edge_index)
+                cases[case] = found
+            arcs.append(Arc(slot.input, slot.rising, output, rises, dict(side), searched[index][output],
+                            larger(*cases.values()), cases["rest"], cases["switched"]))
 
     # INPUT CAPACITANCE
     # Each pin's charge is taken where it switches, over both edges, at the lightest load and the sharpest edge.
     charges = {pin: [] for pin in function.pins}
-    for index, slot in enumerate(slots):
+    for slot in slots:
+        index = pulses.index(timed_by(slot, slot.candidates[0], "rest")[0])
         for pin in (slot.input, f"{slot.input}_N") if function.dual else (slot.input,):
             charges[pin].append(abs(values[f"p0_0_{index}_q_{pin.lower()}"]))
     capacitance = {}

@@ -163,10 +163,11 @@ slice4 is four 4:2 compressor columns of trz16 cells, placed and routed by OpenR
 lib/ holds the Liberty of both libraries at the two locked corners, tt_025C_1v80 and ss_100C_1v60, and verilog/ a model of every cell with a transistor. `make models` writes both under build/ with `trenza views --lib` and `trenza views --verilog`, and `make views` copies them over the committed ones, which signoff's rebuilt check compares with a fresh build. Every figure comes from our own ngspice runs (trenza/characterise.py) on build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff's own checks simulate.
 
 - One ngspice process serves one cell at one corner, in its own folder under build/characterise, with one thread. A pool as wide as the machine runs them.
-- An input pair is driven as a DCVSL driver drives it, both rails ramping together and crossing at 50 %. One transient of a pair gives the tables of both rails and both outputs, and each rail has its own timing and internal_power groups with its own sense (A1 to X of oa22 is positive unate, A1_N to X negative unate). The inputs of xnor2 are non-unate, and their tables hold the slower of the two input edges.
-- The first run measures the leakage of every input state, checks each output against the cell's function there, and times every side state of each pair at one grid point (slew 122 ps, load index 3). The second run sweeps the grid in the slowest side state. One side state serves both outputs where it lies within 1 % of each output's slowest.
+- An input pair is driven as a DCVSL driver drives it, both rails ramping together and crossing at 50 %. One transient of a pair gives the tables of both rails and both outputs, and each rail has its own timing and internal_power groups with its own sense (A1 to X of oa22 is positive unate, A1_N to X negative unate). The inputs of xnor2 are non-unate, and their tables hold the slower of the two input edges, each timed from rest and after an earlier opposite edge as below.
+- Each pair is pulsed: from the operating point of a side state it switches one way, settles for the window of the grid point, and switches back. Every edge is timed twice, from rest as the first edge of its own pulse and after an earlier opposite edge of the same pair as the second edge of the opposite pulse, and each point of the delay, transition and energy tables takes the larger of the two. An operating point leaves a tree node that the side state cuts off at its leakage level, where a switch leaves it near a threshold below VDD, so in xnor2 an A edge that must charge that node through the tree comes later after a switch than from rest.
+- The first run measures the leakage of every input state, checks each output against the cell's function there, and times every side state of each pair at one grid point (slew 122 ps, load index 3), ranking it by the slower of its two cases. The second run sweeps the grid in the slowest side state. One side state serves both outputs where it lies within 1 % of each output's slowest.
 - The grid is the kit's seven hd slews (10 ps to 1.5 ns, 20 to 80 %) by seven loads from 0.5 fF to 128 fF for each step of drive, in equal ratios. Delays are taken at 50 %, the kit's thresholds.
-- Internal energy is what the cell's supply delivers in a transition beyond leakage and the C V^2 of the loads that it charges. Both outputs of a DCVSL cell switch in every transition, so each takes half. A deck of its own with a 1 ps step gives the energy of trz16_dcvs_ao221_2's B1-rising slot, where X rises unwatched, within 10 % at grid point [6][6]; at [3][3] the characteriser's 0.104 pJ is 12.6 % over that deck's 0.092 pJ, a listed miss of tests/test_built.py (local run on the build of commit 011b04c). Input capacitance is a pin's charge over its edges at the sharpest edge and lightest load, over the supply.
+- Internal energy is what the cell's supply delivers over an edge's share of its pulse beyond leakage and the C V^2 of the loads that the edge charges. Both outputs of a DCVSL cell switch in every transition, so each takes half. A deck of its own with a 1 ps step gives the energy of trz16_dcvs_ao221_2's B1-rising slot, where X rises unwatched, within 10 % at grid point [6][6]; at [3][3] the characteriser's 0.104 pJ is 12.6 % over that deck's 0.092 pJ, a listed miss of tests/test_built.py (local run on the build of commit 011b04c). tests/test_built.py pulses A of the extracted trz_dcvs_xnor2_1 at ss with B low in a deck of its own, and holds the Y_N fall after the second edge to the Liberty's [0][0] within 5 % or 2 ps and the characteriser's delay and energy of that edge within 2 and 5 %. Input capacitance is a pin's charge over its edges from rest at the sharpest edge and lightest load, over the supply.
 - The Verilog model gives the function in the true inputs, drives x on both outputs while a rail pair is equal, and holds a specify block with every path's rise and fall delay from the middle entry of the tt tables.
 - trz16_tie_1 has no input. One operating point gives its leakage and its levels with open outputs, where each must be within 10 % of its rail, and with 10 uA drawn from HI and sunk into LO, which the characterisation result keeps as loaded_v. Its Liberty gives HI the function 1 and LO the function 0, with no arc, and its model assigns the constants.
 - The tap and the filler have a Liberty cell with area and supplies only, marked dont_use, and a model with the supply ports only, as the kit's fill_1 has.
