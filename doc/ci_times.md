@@ -1,22 +1,22 @@
 # CI times
 
-Measured by .ci/run on 2026-12-20 on 8 cores, at commit 3348433.
+Measured by .ci/run on 2026-12-21 on 8 cores, at commit a4e91db.
 
 | step | seconds |
 |---|---|
-| install | 45 |
-| unit tests | 279 |
-| prove | 0 |
-| layouts and LEF | 93 |
-| characterisation | 459 |
+| install | 47 |
+| unit tests | 471 |
+| prove | 1 |
+| layouts and LEF | 72 |
+| characterisation | 895 |
 | check-pins | 2 |
-| macros | 220 |
-| slice4 flow | 67 |
-| trz_slice4 flow | 92 |
-| check-block | 7 |
-| signoff run trz16 | 798 |
-| signoff run trz | 111 |
-| tests of the build | 41 |
-| total | 2215 |
+| macros | 256 |
+| slice4 flow | 69 |
+| trz_slice4 flow | 91 |
+| check-block | 8 |
+| signoff run trz16 | 777 |
+| signoff run trz | 127 |
+| tests of the build | 54 |
+| total | 2870 |
 
-The characterisation runs took 1991 s in all, the sum of each run's wall time with its Python around ngspice. Half of it, 995 s, is what the step would take on 2 cores if the runs shared them evenly: an estimate, not a measurement.
+The characterisation runs took 3030 s in all, the sum of each run's wall time with its Python around ngspice. Half of it, 1515 s, is what the step would take on 2 cores if the runs shared them evenly: an estimate, not a measurement.

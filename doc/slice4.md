@@ -43,7 +43,7 @@ Each output load is the tt input load of a column's X1: inv_4 A, oa22 A1 and ao2
 
 ## Figures
 
-From `make block` in the clean-clone CI run at commit 3348433, whose step times doc/ci_times.md records (67 s for slice4 and 92 s for trz_slice4, each from floorplan to the final GDS and its timing). The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/DESIGN.timing.rpt.
+From `make block` in the clean-clone CI run at commit a4e91db, whose step times doc/ci_times.md records (69 s for slice4 and 91 s for trz_slice4, each from floorplan to the final GDS and its timing). The timing is block/timing.tcl on the final database with the parasitics that OpenRCX extracted, in build/block/DESIGN.timing.rpt.
 
 | figure | slice4 | trz_slice4 |
 |---|---|---|
@@ -56,7 +56,7 @@ From `make block` in the clean-clone CI run at commit 3348433, whose step times 
 | worst path at tt | c0_x2 to c0_sum, 0.856 ns | c3_x4 to c3_sum, 0.895 ns |
 | worst path at ss | c0_x4 to c0_sum, 1.368 ns | c3_x4 to c3_sum, 1.522 ns |
 
-slice4's taps and fill are 20 trz16_tap_1 and 241 trz16_fill_1 in the DEF of a local build of the same commit. Its worst path now runs through the drive-1 column c0: at ss 0.053 ns in the input inverter, 0.508 ns to X_N of oa22_1, 0.636 ns through C1 of ao221_1 and 0.169 ns in buf_8. trz_slice4's worst path takes the same cells at drive 1 on hd rows with the kit's inv_2 and buf_2, 0.512 ns, 0.676 ns and 0.254 ns in the oa22, ao221 and output buffer, so the drive-1 column of slice4 is 10 % faster at ss, over half of it in buf_8 against buf_2. The drive-2 column c1 of the CI run at 40ac8b5, before the output buffers, took 0.940 ns at ss. With the cells before the dense planner (CI run at commit 349e502) slice4's die was 46.30 um square with 715.7 um2 of logic, and its worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes both blocks in DRC (Magic and KLayout) and LVS, and `make check-block` passes both. tests/test_built.py reads each cell's delay on slice4's worst path at both corners from the committed Liberty at the report's input slew and load, and works the die, core, logic and tap areas by hand from the LEF sizes and the flow's floorplan rule.
+slice4's taps and fill are 20 trz16_tap_1 and 241 trz16_fill_1 in the DEF of the same run. Its worst path now runs through the drive-1 column c0: at ss 0.054 ns in the input inverter, 0.508 ns to X_N of oa22_1, 0.636 ns through C1 of ao221_1 and 0.169 ns in buf_8. trz_slice4's worst path takes the same cells at drive 1 on hd rows with the kit's inv_2 and buf_2, 0.512 ns, 0.676 ns and 0.254 ns in the oa22, ao221 and output buffer, so the drive-1 column of slice4 is 10 % faster at ss, over half of it in buf_8 against buf_2. The drive-2 column c1 of the CI run at 40ac8b5, before the output buffers, took 0.940 ns at ss. With the cells before the dense planner (CI run at commit 349e502) slice4's die was 46.30 um square with 715.7 um2 of logic, and its worst paths took 0.767 ns at tt and 1.262 ns at ss. signoff's routed check passes both blocks in DRC (Magic and KLayout) and LVS, and `make check-block` passes both. tests/test_built.py reads each cell's delay on slice4's worst path at both corners from the committed Liberty at the report's input slew and load, and works the die, core, logic and tap areas by hand from the LEF sizes and the flow's floorplan rule.
 
 ## Pin access
 
