@@ -124,7 +124,7 @@ Each outline is exactly its cells side by side, inside the bound of 10 % more. s
 
 ### Against the kit
 
-The kit bench (trenza/checks/kit.py, `[[bench]] kit` in signoff/trz16.toml) runs our cells and the kit's of the same function on the netlists that `signoff extract` writes. Every switching rail comes from an extracted sky130_fd_sc_hd__buf_2 driven by a 0.1 ns ramp, and every output rail carries 10 fF. Delay is the slowest side state of the worst arc to the true output, energy is the supply's charge beyond leakage over that arc, and the compressor is the two cells (or the kit's three, with an inv_1 for Carry_N) walked over every input change. From the CI run at 3348433:
+The kit bench (trenza/checks/kit.py, `[[bench]] kit` in signoff/trz16.toml) runs our cells and the kit's of the same function on the netlists that `signoff extract` writes. Every switching rail comes from an extracted sky130_fd_sc_hd__buf_2 driven by a 0.1 ns ramp, and every output rail carries 10 fF. Delay is timed from the 50 % point of the ramp at the driver's input, so it includes the buf_2's delay into the cell's input capacitance, and is that of the slowest side state of the worst arc to the true output. Energy is the mean, over every arc where the true output moves, of what the cell's own supply gives beyond leakage, the drivers' left out. The compressor is the two cells (or the kit's three, with an inv_1 for Carry_N) walked over every input change. From the CI run at 3348433:
 
 | cell | tt delay (ns) | ss delay (ns) | tt energy (fJ) | tt leakage (nW) | pin (fF) | area (um2) | kit cell | tt delay (ns) | ss delay (ns) | tt energy (fJ) | tt leakage (nW) | pin (fF) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The kit bench (trenza/checks/kit.py, `[[bench]] kit` in signoff/trz16.toml) runs
 | o22a_2, inv_1 and a221o_2, joined by ideal nodes | 0.665 | 1.046 | 31.1 | 0.045 | 25.02 |
 | trz16_cmp42_opt, with its wiring and tap | 0.608 | 0.942 | 97.0 | 2.144 | 77.57 |
 
-oa22_2 and ao221_2 are 11 to 23 % faster than the kit's cells at both corners, and our compressor is 15 % faster than the kit's three cells at tt and 16 % at ss, at three times their area and energy. Every DCVSL cell leaks about 1.07 nW at tt against the kit's 0.02 to 0.03 nW. xnor2_2 is 2 % slower than the kit's at tt and 8 % at ss, so the stretch row kit_delay_ratio (at most 1.0) is missed at 1.020 and 1.077 and stays in signoff/pending for the sizing study.
+oa22_2 and ao221_2 are 11 to 23 % faster than the kit's cells at both corners, driver included, and our compressor is 15 % faster than the kit's three cells at tt and 16 % at ss, at three times their area and energy. Every DCVSL cell leaks about 1.07 nW at tt against the kit's 0.02 to 0.03 nW. xnor2_2 is 2 % slower than the kit's at tt and 8 % at ss, so the stretch row kit_delay_ratio (at most 1.0) is missed at 1.020 and 1.077 and stays in signoff/pending for the sizing study.
 
 ### Retarget time
 
