@@ -78,6 +78,8 @@ build/lef/trz16.lef build/lef/trz16_site.lef &: $(T16_CELLS:%=build/t16/%.mag) $
 # signoff extract writes the netlist that its own checks simulate, so the Liberty is characterised on exactly that.
 models: $(T16_LIBS) $(TRZ_LIBS) $(T16_MODELS) $(TRZ_MODELS) $(MACRO_MODELS)
 
+EXTRACTED = $(T16_TIMED:%=build/extracted/%.spice) $(TRZ_CELLS:%=build/extracted/%.spice)
+
 build/extracted/trz16_%.spice: build/gds/trz16_%.gds signoff/trz16.toml
 	$(SIGNOFF) extract signoff/trz16.toml trz16_$*
 
@@ -214,12 +216,14 @@ check-pins: $(VENV)
 	$(PYTHON) -m trenza.checks.pins build/gds --template $(T16) --cells $(T16_CELLS)
 	$(PYTHON) -m trenza.checks.pins build/gds --template $(HD) --no-mirror --cells $(TRZ_CELLS)
 
+# The netlists are extracted one at a time, and then both libraries' characterisation pools run side by side, so
+# that the machine stays busy while each waits on its ao221 runs.
 test: $(VENV)
 	@mkdir -p build && rm -f $(STEPS)
 	@$(call step,unit tests,$(PYTEST))
 	@$(call step,prove,$(PYTHON) -m trenza.prove)
 	@$(call step,layouts and LEF,$(MAKE) layouts)
-	@$(call step,characterisation,$(MAKE) models)
+	@$(call step,characterisation,$(MAKE) $(EXTRACTED) && $(MAKE) -j2 models)
 	@$(call step,check-pins,$(MAKE) check-pins)
 	@$(call step,macros,$(MAKE) macros)
 	@$(call step,slice4 flow,$(MAKE) block-slice4)

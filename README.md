@@ -162,7 +162,7 @@ slice4 is four 4:2 compressor columns of trz16 cells, placed and routed by OpenR
 
 lib/ holds the Liberty of both libraries at the two locked corners, tt_025C_1v80 and ss_100C_1v60, and verilog/ a model of every cell with a transistor. `make models` writes both under build/ with `trenza views --lib` and `trenza views --verilog`, and `make views` copies them over the committed ones, which signoff's rebuilt check compares with a fresh build. Every figure comes from our own ngspice runs (trenza/characterise.py) on build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff's own checks simulate.
 
-- One ngspice process serves one cell at one corner, in its own folder under build/characterise, with one thread. A pool as wide as the machine runs them.
+- One ngspice process serves one cell at one corner, in its own folder under build/characterise, with one thread. A pool as wide as the machine runs them, and `make test` runs the pools of the two libraries side by side.
 - An input pair is driven as a DCVSL driver drives it, both rails ramping together and crossing at 50 %. One transient of a pair gives the tables of both rails and both outputs, and each rail has its own timing and internal_power groups with its own sense (A1 to X of oa22 is positive unate, A1_N to X negative unate). The inputs of xnor2 are non-unate, and their tables hold the slower of the two input edges, each timed from rest and after an earlier opposite edge as below.
 - Each pair is pulsed: from the operating point of a side state it switches one way, settles for the window of the grid point, and switches back. Every edge is timed twice, from rest as the first edge of its own pulse and after an earlier opposite edge of the same pair as the second edge of the opposite pulse, and each point of the delay, transition and energy tables takes the larger of the two. An operating point leaves a tree node that the side state cuts off at its leakage level, where a switch leaves it near a threshold below VDD, so in xnor2 an A edge that must charge that node through the tree comes later after a switch than from rest.
 - The first run measures the leakage of every input state, checks each output against the cell's function there, and times every side state of each pair at one grid point (slew 122 ps, load index 3), ranking it by the slower of its two cases. The second run sweeps the grid in the slowest side state. One side state serves both outputs where it lies within 1 % of each output's slowest.
